@@ -1,0 +1,190 @@
+.. ===========================================================================
+.. design_review.rst    faults found in the nosdl plan
+.. ===========================================================================
+
+=====================
+nosdl design review
+=====================
+
+1 Scope
+=======
+
+The plan of the macro was read against the specification, the locked limits
+and the reference paper by reviewers who had no part in it. They worked
+concrete cases through it by hand (headroom, corners, the controller's
+sequences, the energy and CPU budgets) and reported only the faults that they
+could show with a failing case. A second reading of the plan added two cases
+on the statistics of the sense margin and on the timing seen by the column
+bench. Every fault is listed below with the fix now in the design and the
+bench or row that covers it. The result column says what the covering run
+showed, and names the run.
+
+2 Findings
+==========
+
+The findings are given in the following table. Severity is S (the macro or a
+figure would be wrong) or M (a budget or a margin would be off).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 4 28 18 18
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+     - Result
+   * - 1
+     - DOUT returns to a fixed level in every precharge phase, so a read 1
+       after a read 0 has no DOUT edge and access time is void
+     - S
+     - An output latch, transparent while the delayed SE is high, holds DOUT
+       to the next read
+     - column_read in both orders, macro_energy
+     - RESULT_1
+   * - 2
+     - An inverter pair gives DL = DIN, so every bit is stored inverted, and
+       a NAND4 followed by NAND2 and an inverter selects the 15 other rows
+     - S
+     - DIN passes one inverter at the macro input (DL = NOT data). The row
+       driver is NAND4, inverter, NAND2 with enable, inverter. WSB is
+       NAND2(select, WSEN) and two inverters
+     - pattern_typical, node A after a write of 1 in cell_write
+     - RESULT_2
+   * - 3
+     - The column and decoder benches are driven by bench sources, so the
+       control-line energy (15 to 25% of the pattern) reaches no model
+       parameter
+     - S
+     - A periphery bench with full line loads, and every parameter bench
+       counts the charge of its control inputs on the supply it measures
+     - model_error_pct at typical (the model is not built yet)
+     - pending
+   * - 4
+     - The 1->0 write fails at sf and slow, 1.08 V and -40 C, because N4
+       raises B only to WWL less a threshold of about 0.62 V with body effect
+     - S
+     - The cell is sized at sf first, inverter A skewed low, N4 wide. The
+       margin is measured as the macro runs a write and may be negative
+     - cell_write at slow and sf, pattern_corners at sf
+     - RESULT_4
+   * - 5
+     - Through an NMOS pass gated by SE, the sense pull-down gate reaches
+       only about 0.42 V at slow and cold
+     - S
+     - The pull-down gate is the DL-side latch node, with SE as a series
+       enable
+     - column_sense at slow and sf, macro_pattern at slow
+     - RESULT_5
+   * - 6
+     - SE enables the latch before it isolates the lines, so each read-0
+       amplifier draws charge from the shared HI line
+     - S
+     - SE turns the passes off and a local copy delayed by an inverter pair
+       enables the latch. column_sense loads HI with the whole macro's HI
+       in its worst state
+     - column_sense at typical and fast
+     - RESULT_6
+   * - 7
+     - The rows judged on the extracted column would pass on the schematic
+     - S
+     - The drawn column gets its layout key, and until then a pending row
+       says that access_time and the sense margin are judged on the
+       schematic
+     - signoff/pending (the column is not drawn yet)
+     - pending
+   * - 8
+     - The CPU budget sums to 244 minutes before faults and builds, and one
+       macro run may pass the 30-minute default time-out
+     - S
+     - One macro_pattern run is timed, the bench gets 90 minutes, runs save
+       only the measured nodes, and the sparse solver is replaced by KLU
+     - timed signoff sim of macro_pattern at typical and slow, wall time of
+       CI
+     - RESULT_8
+   * - 9
+     - The read-1 sense distance taken on DL (near 0 V) reports about 0.7 V
+       where the latch node sees 0.1 to 0.2 V
+     - S
+     - Both distances are measured on the DL-side latch node at strobe
+     - column_sense at slow with the latch node probed on a read 1
+     - RESULT_9
+   * - 10
+     - HI's turn-off step differs from DL's, which favours reading 1
+     - M
+     - HI's precharge and load are sized to give the same step
+     - hi_minus_dl_mv in column_sense
+     - RESULT_10
+   * - 11
+     - The droop and leakage budgets contradicted each other
+     - M
+     - One figure of 1.5 nA a cell at fast, a droop budget of 30 mV, and
+       array_leakage with all cells holding 1
+     - array_leakage at fast, the read-0 level in column_sense
+     - RESULT_11
+   * - 12
+     - Reset during a write clears the address while WWL is enabled, so
+       row 0 can rise
+     - M
+     - Reset drops the enables at once and clears the address and data at
+       the next clock edge
+     - the controller bench (not built yet), ctrl_cosim
+     - RESULT_12
+   * - 13
+     - The write driver fights the precharge at the start of P1
+     - M
+     - The driver is enabled by WDEN together with the buffered precharge
+       signal
+     - column_write
+     - RESULT_13
+   * - 14
+     - The energy table undercounted the SE, PRE_N and address-change
+       energy
+     - M
+     - Recounted
+     - macro_energy
+     - RESULT_14
+   * - 15
+     - The first read SNM target left too little room for sampling error
+       in a 30-sample sigma
+     - M
+     - Target mean 215 mV
+     - read_snm_mean and read_snm_sigma
+     - RESULT_15
+   * - 16
+     - The model printed no droop
+     - M
+     - The model prints droop_mv
+     - the model (not built yet)
+     - pending
+   * - 17
+     - A delayed SE that is also delayed on its fall keeps the output latch
+       transparent after the passes reconnect the latch to the precharging
+       lines
+     - S
+     - The local enable is SE and its delayed copy, so it rises late and
+       falls with SE
+     - column_read with DOUT held through P0, bit_errors
+     - RESULT_17
+   * - 18
+     - Taking the smaller sense distance in each sample folds the trip
+       point's spread into a narrow distribution. With both distances at
+       190 mV and a trip-point sigma of 40 mV, each distance is 30 mV at
+       mean minus 4 sigma, yet the goal on the smaller one computes 62 mV
+     - S
+     - The read-0 and read-1 distances are printed as figures of their own,
+       each with its mean and sigma rows and a 60 mV goal in the project's
+       configuration, beside the locked row
+     - sense_read0 and sense_read1 rows
+     - RESULT_18
+   * - 19
+     - A column bench that applies RWL and SE exactly 5 ns apart leaves out
+       the macro's skew between the row driver and the SE buffer (0.3 ns at
+       slow in the plan's own budget)
+     - S
+     - column_read launches RWLEN and SE on clock edges 5 ns apart through
+       the macro's control buffers and row driver, with full 16-column line
+       loads
+     - column_read at every corner
+     - RESULT_19
