@@ -1,14 +1,27 @@
 * ============================================================================
 * nosdl_cell.spice    zero-sensitive 7T SRAM cell
 * ============================================================================
-* Provisional first cut, to be replaced by the sized cell.
 
 .subckt nosdl_cell DL RWL WWL WSB VDDA VSS
-XP1 A  B   VDDA VDDA sg13_lv_pmos w=0.15u l=0.40u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u
-XN1 A  B   VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28u pd=2.28u
-XP2 B  A   VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u
-XN2 B  A   T    VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u
-XN3 T  WSB VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
-XN4 DL WWL B    VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28u pd=2.28u
-XN5 DL RWL B    VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 as=6.80e-14 ad=6.80e-14 ps=1.08u pd=1.08u
+
+* Inverter A, skewed low
+* The 1->0 write leaves B at WWL less the N4 threshold, so A must switch
+* below about 0.4 V at ss and -40 C. N1 is long because sg13_lv has a strong
+* reverse short-channel effect (threshold 0.55 V at 0.13 um, about 0.35 V at
+* 0.7 um, ss and -40 C), which lowers the switching point without a wide gate.
+XP1 A  B   VDDA VDDA sg13_lv_pmos w=0.15u l=0.40u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ weak; longer adds B load and costs read margin
+XN1 A  B   VSS  VSS  sg13_lv_nmos w=1.40u l=0.70u ng=1 as=4.76e-13 ad=4.76e-13 ps=3.48u pd=3.48u  $ long for low threshold
+
+* Inverter B with tail
+XP2 B  A   VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ minimum, N4 must overpower it
+XN2 B  A   T    VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.10e-13 ad=5.10e-13 ps=3.68u pd=3.68u  $ cell ratio 10 holds the read bump
+XN3 T  WSB VSS  VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 as=8.50e-13 ad=8.50e-13 ps=5.68u pd=5.68u  $ tail ratio 17
+
+* Access devices
+* N4 is kept narrow because it leaks into a precharged DL whenever the cell
+* holds 1. A length of 0.2 um lowers its threshold by about 60 mV for the
+* write at two to three times the leakage of a 0.13 um device.
+XN4 DL WWL B    VSS  sg13_lv_nmos w=0.25u l=0.20u ng=1 as=8.50e-14 ad=8.50e-14 ps=1.18u pd=1.18u  $ write access
+XN5 DL RWL B    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ minimum, 40 uA read at ss
+
 .ends nosdl_cell
