@@ -3,7 +3,6 @@ cell_snm read static noise margin of nosdl_cell
 * cell_snm.sp    read static noise margin of the cell
 * ============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .csparam vsupply = {vdd}
 
 * ----------------------------------------------------------------------------

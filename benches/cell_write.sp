@@ -3,7 +3,6 @@ cell_write 1->0 write margin of nosdl_cell
 * cell_write.sp    write margin and write-1 check of the cell
 * ============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .csparam vsupply = {vdd}
 
 * ----------------------------------------------------------------------------
