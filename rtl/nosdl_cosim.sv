@@ -1,0 +1,66 @@
+// ============================================================================
+// nosdl_cosim.sv    d_cosim wrapper of controller and pattern source
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+// d_cosim maps the first node of each list to the highest bit, so a deck
+// lists the ports as written in the two concatenations below.
+//   in   {DOUT[15:0], rst_n, clk}
+//   out  {done, window, DIN[15:0], WDEN, WWLEN, WSEN, SE, RWLEN, PRE_N, A[3:0]}
+module nosdl_cosim (
+    input  logic [17:0] in,
+    output logic [27:0] out
+);
+
+    logic        clk;
+    logic        rst_n;
+    logic [15:0] dout;
+
+    logic        req;
+    logic        we;
+    logic [3:0]  addr;
+    logic [15:0] wdata;
+    logic        window;
+    logic        done;
+
+    logic [3:0]  A;
+    logic        PRE_N, RWLEN, SE, WSEN, WWLEN, WDEN;
+    logic [15:0] DIN;
+
+    assign clk   = in[0];
+    assign rst_n = in[1];
+    assign dout  = in[17:2];
+
+    nosdl_pattern pattern (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .dout   (dout),
+        .req    (req),
+        .we     (we),
+        .addr   (addr),
+        .wdata  (wdata),
+        .window (window),
+        .done   (done)
+    );
+
+    nosdl_ctrl ctrl (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .req    (req),
+        .we     (we),
+        .addr   (addr),
+        .wdata  (wdata),
+        .A      (A),
+        .PRE_N  (PRE_N),
+        .RWLEN  (RWLEN),
+        .SE     (SE),
+        .WSEN   (WSEN),
+        .WWLEN  (WWLEN),
+        .WDEN   (WDEN),
+        .DIN    (DIN)
+    );
+
+    assign out = {done, window, DIN, WDEN, WWLEN, WSEN, SE, RWLEN, PRE_N, A};
+
+endmodule

@@ -1,0 +1,118 @@
+// ============================================================================
+// nosdl_ctrl.sv    access sequencer and input registers
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module nosdl_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        req,
+    input  logic        we,
+    input  logic [3:0]  addr,
+    input  logic [15:0] wdata,
+    output logic [3:0]  A,
+    output logic        PRE_N,
+    output logic        RWLEN,
+    output logic        SE,
+    output logic        WSEN,
+    output logic        WWLEN,
+    output logic        WDEN,
+    output logic [15:0] DIN
+);
+
+    // ------------------------------------------------------------------------
+    // Phase sequencer
+    // ------------------------------------------------------------------------
+
+    logic       active;
+    logic       write;
+    logic [1:0] phase;
+
+    logic       take;
+    logic       next_active;
+    logic       next_write;
+    logic [1:0] next_phase;
+
+    // A request is taken while idle or at the end of P3, so accesses can
+    // follow each other with no idle phase.
+    assign take = req && (!active || phase == 2'd3);
+
+    always_comb begin
+        if (take) begin
+            next_active = 1'b1;
+            next_write  = we;
+            next_phase  = 2'd0;
+        end else if (active && phase != 2'd3) begin
+            next_active = 1'b1;
+            next_write  = write;
+            next_phase  = phase + 2'd1;
+        end else begin
+            next_active = 1'b0;
+            next_write  = 1'b0;
+            next_phase  = 2'd0;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            active <= 1'b0;
+            write  <= 1'b0;
+            phase  <= 2'd0;
+        end else begin
+            active <= next_active;
+            write  <= next_write;
+            phase  <= next_phase;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Macro enables
+    // ------------------------------------------------------------------------
+
+    logic read_access;
+    logic write_access;
+
+    assign read_access  = next_active && !next_write;
+    assign write_access = next_active &&  next_write;
+
+    // Every enable is a flop with an asynchronous reset, so reset drops them
+    // at once and they never glitch.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            PRE_N <= 1'b0;
+            RWLEN <= 1'b0;
+            SE    <= 1'b0;
+            WSEN  <= 1'b0;
+            WWLEN <= 1'b0;
+            WDEN  <= 1'b0;
+        end else begin
+            PRE_N <= next_active && next_phase != 2'd0;
+            RWLEN <= read_access  && next_phase == 2'd1;
+            SE    <= read_access  && next_phase[1];
+            WSEN  <= write_access && next_phase != 2'd0;
+            WWLEN <= write_access && next_phase == 2'd2;
+            WDEN  <= write_access && (next_phase == 2'd1 || next_phase == 2'd2);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Address and data registers
+    // ------------------------------------------------------------------------
+
+    // DIN is loaded on writes only, so the DIN inverters stay quiet on reads.
+    // The reset of A and DIN is synchronous on purpose. Clearing A together
+    // with the enables could select row 0 while a wordline enable is still
+    // falling through its buffer.
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            A   <= 4'd0;
+            DIN <= 16'd0;
+        end else if (take) begin
+            A <= addr;
+            if (we)
+                DIN <= wdata;
+        end
+    end
+
+endmodule
