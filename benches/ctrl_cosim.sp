@@ -21,7 +21,9 @@ XRST   rst_pin   rst_src vbench 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 
 * Bit 0 sits between the bridge thresholds, so the pattern source sees it
-* unknown and must count it as an error on every read.
+* unknown and must count it as an error on every read. The 16 reads of an
+* 16'hAAAA word then match 15 bits and the 16 reads of a 16'h5555 word none,
+* so bit_errors must be 512 - 16 x 15 = 272.
 VONE   one_src  0 {vdd}
 VZERO  zero_src 0 0
 VMID   dout_mid 0 {vdd/2}
