@@ -15,6 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists rtl
 
 netlists:
+	$(PYTHON) scripts/column.py
 	$(PYTHON) scripts/netlist.py
 
 include rtl/rtl.mk

@@ -1,77 +1,96 @@
-column_read: read access time of one column
+* nosdl read access time of column 0, timed through the macro's own drivers
 * ============================================================================
 * column_read.sp    read access time, both output edges
 * ============================================================================
 
+* The column is read inside the whole macro, so RWL comes through the
+* control buffer, decoder and row driver and SE through its own buffer,
+* each with the full 16-column line load. The skew between them is part of
+* the access time.
+
 .include cells/nosdl_column.spice
+.include cells/nosdl_macro.spice
+.include benches/macro_state_read.spice
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-vdd     vdd   0 {vdd}
-vdda    vdda  0 {vdd}
-vbench  vb    0 {vdd}
+
+VVDD   vdd    0 {vdd}
+VVDDA  vdda   0 {vdd}
+VBENCH vbench 0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Stimulus, five nanosecond phases from t = 5 ns
+* Controller phases on 5 ns clock edges
 * ----------------------------------------------------------------------------
-* Access 1 reads row 1, access 2 reads row 0 and access 3 reads row 1 again,
-* so DOUT falls in access 2 and rises in access 3.
-vpre   pre_in  0 pwl(0 0  10n 0  10.05n {vdd}  25n {vdd}  25.05n 0  30n 0  30.05n {vdd}
-+                      45n {vdd}  45.05n 0  50n 0  50.05n {vdd}  65n {vdd}  65.05n 0)
-vrwl0  rwl0_in 0 pwl(0 0  30n 0  30.05n {vdd}  35n {vdd}  35.05n 0)
-vrwl1  rwl1_in 0 pwl(0 0  10n 0  10.05n {vdd}  15n {vdd}  15.05n 0
-+                      50n 0  50.05n {vdd}  55n {vdd}  55.05n 0)
-vse    se_in   0 pwl(0 0  15n 0  15.05n {vdd}  25n {vdd}  25.05n 0  35n 0  35.05n {vdd}
-+                      45n {vdd}  45.05n 0  55n 0  55.05n {vdd}  65n {vdd}  65.05n 0)
+
+* Access 1 reads word 1 (bit 0 is 1), access 2 word 0 (bit 0 is 0) and
+* access 3 word 1 again, so DOUT0 falls in access 2 and rises in access 3.
+VPRE   pre_src   0 pwl(0 0 10n 0 10.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd}
++                      45n {vdd} 45.1n 0 50n 0 50.1n {vdd} 65n {vdd} 65.1n 0)
+VRWLEN rwlen_src 0 pwl(0 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0
++                      30n 0 30.1n {vdd} 35n {vdd} 35.1n 0
++                      50n 0 50.1n {vdd} 55n {vdd} 55.1n 0)
+VSE    se_src    0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0
++                      35n 0 35.1n {vdd} 45n {vdd} 45.1n 0
++                      55n 0 55.1n {vdd} 65n {vdd} 65.1n 0)
+VA0    a0_src    0 pwl(0 {vdd} 25n {vdd} 25.1n 0 45n 0 45.1n {vdd})
+
+XPRE   pre_n  pre_src   vbench 0 sg13g2_buf_1
+XRWLEN rwlen  rwlen_src vbench 0 sg13g2_buf_1
+XSE    se     se_src    vbench 0 sg13g2_buf_1
+XA0    a0     a0_src    vbench 0 sg13g2_buf_1
+XLOW   low    vbench 0 sg13g2_tielo
 
 * ----------------------------------------------------------------------------
-* Drivers on the bench supply
+* Macro, DOUT loaded with one kit gate a bit
 * ----------------------------------------------------------------------------
-xbpre   pre_n pre_in  vb 0 sg13g2_buf_4
-xbrwl0  rwl0  rwl0_in vb 0 sg13g2_buf_2
-xbrwl1  rwl1  rwl1_in vb 0 sg13g2_buf_2
-xbse    se    se_in   vb 0 sg13g2_buf_4
-xtielo  low   vb 0 sg13g2_tielo
-xtiehi  high  vb 0 sg13g2_tiehi
 
-* ----------------------------------------------------------------------------
-* Column, DOUT loaded with one gate
-* ----------------------------------------------------------------------------
-xcol
-+ rwl0 rwl1 low low low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low low
-+ high high high high high high high high high high high high high high high high
-+ hi pre_n se low low dout vdd vdda 0
-+ nosdl_column
-xload   load dout vb 0 sg13g2_inv_1
+XMACRO a0 low low low pre_n rwlen se low low low
++      low low low low low low low low
++      low low low low low low low low
++      dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++      dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++      vdd vdda 0 nosdl_macro
 
-* ----------------------------------------------------------------------------
-* Cell states, row 0 holds 0 and every other row holds 1
-* ----------------------------------------------------------------------------
-.ic v(xcol.xcell0.a)=0 v(xcol.xcell0.b)={vdd}
-+ v(xcol.xcell1.a)={vdd} v(xcol.xcell1.b)=0 v(xcol.xcell2.a)={vdd} v(xcol.xcell2.b)=0
-+ v(xcol.xcell3.a)={vdd} v(xcol.xcell3.b)=0 v(xcol.xcell4.a)={vdd} v(xcol.xcell4.b)=0
-+ v(xcol.xcell5.a)={vdd} v(xcol.xcell5.b)=0 v(xcol.xcell6.a)={vdd} v(xcol.xcell6.b)=0
-+ v(xcol.xcell7.a)={vdd} v(xcol.xcell7.b)=0 v(xcol.xcell8.a)={vdd} v(xcol.xcell8.b)=0
-+ v(xcol.xcell9.a)={vdd} v(xcol.xcell9.b)=0 v(xcol.xcell10.a)={vdd} v(xcol.xcell10.b)=0
-+ v(xcol.xcell11.a)={vdd} v(xcol.xcell11.b)=0 v(xcol.xcell12.a)={vdd} v(xcol.xcell12.b)=0
-+ v(xcol.xcell13.a)={vdd} v(xcol.xcell13.b)=0 v(xcol.xcell14.a)={vdd} v(xcol.xcell14.b)=0
-+ v(xcol.xcell15.a)={vdd} v(xcol.xcell15.b)=0
-+ v(xcol.xsense.q)=0 v(xcol.xsense.qb)={vdd}
+XQ0  q0  dout0  vbench 0 sg13g2_inv_1
+XQ1  q1  dout1  vbench 0 sg13g2_inv_1
+XQ2  q2  dout2  vbench 0 sg13g2_inv_1
+XQ3  q3  dout3  vbench 0 sg13g2_inv_1
+XQ4  q4  dout4  vbench 0 sg13g2_inv_1
+XQ5  q5  dout5  vbench 0 sg13g2_inv_1
+XQ6  q6  dout6  vbench 0 sg13g2_inv_1
+XQ7  q7  dout7  vbench 0 sg13g2_inv_1
+XQ8  q8  dout8  vbench 0 sg13g2_inv_1
+XQ9  q9  dout9  vbench 0 sg13g2_inv_1
+XQ10 q10 dout10 vbench 0 sg13g2_inv_1
+XQ11 q11 dout11 vbench 0 sg13g2_inv_1
+XQ12 q12 dout12 vbench 0 sg13g2_inv_1
+XQ13 q13 dout13 vbench 0 sg13g2_inv_1
+XQ14 q14 dout14 vbench 0 sg13g2_inv_1
+XQ15 q15 dout15 vbench 0 sg13g2_inv_1
 
 * ----------------------------------------------------------------------------
 * Access time
 * ----------------------------------------------------------------------------
-.save v(rwl0) v(rwl1) v(dout)
-.tran 100p 70n
 
-.meas tran read0_start when v(rwl0)={vdd/2} rise=1
-.meas tran read0_end   when v(dout)={vdd/2} fall=1
-.meas tran read1_start when v(rwl1)={vdd/2} rise=2
-.meas tran read1_end   when v(dout)={vdd/2} rise=2
-.meas tran read0_ns    param='(read0_end - read0_start) * 1e9'
-.meas tran read1_ns    param='(read1_end - read1_start) * 1e9'
-.meas tran access_time_ns param='max(read0_ns, read1_ns)'
+.csparam vsupply = {vdd}
+
+.control
+save v(xmacro.rwl0) v(xmacro.rwl1) v(xmacro.se_buf) v(dout0)
+tran 0.1n 70n
+
+let half = 0.5 * vsupply
+meas tran read0_start when v(xmacro.rwl0)=half rise=1
+meas tran read0_end   when v(dout0)=half fall=1 td=30n
+meas tran read1_start when v(xmacro.rwl1)=half rise=1 td=45n
+meas tran read1_end   when v(dout0)=half rise=1 td=50n
+meas tran strobe0     when v(xmacro.se_buf)=half rise=1 td=30n
+let read0_ns = 1e9 * (read0_end - read0_start)
+let read1_ns = 1e9 * (read1_end - read1_start)
+let access_time_ns = 0.5 * (read0_ns + read1_ns + abs(read0_ns - read1_ns))
+let strobe_after_rwl_ns = 1e9 * (strobe0 - read0_start)
+print read0_ns read1_ns access_time_ns strobe_after_rwl_ns
+.endc
 
 .end

@@ -1,17 +1,23 @@
 # ============================================================================
-# rtl.mk    Icarus build of the d_cosim controller image
+# rtl.mk    Icarus builds of the d_cosim controller images
 # ============================================================================
 
 BUILD_DIR ?= build
 IVERILOG  ?= iverilog
 
-COSIM_VVP     := $(BUILD_DIR)/rtl/nosdl_cosim.vvp
-COSIM_SOURCES := rtl/nosdl_ctrl.sv benches/nosdl_pattern.sv rtl/nosdl_cosim.sv
+# One image a pattern source, around the same controller and wrapper
+COSIM_VVP        := $(BUILD_DIR)/rtl/nosdl_cosim.vvp
+ENERGY_VVP       := $(BUILD_DIR)/rtl/nosdl_energy.vvp
+CONTROL_SOURCES  := rtl/nosdl_ctrl.sv rtl/nosdl_cosim.sv
 
 .PHONY: rtl
 
-rtl: $(COSIM_VVP)
+rtl: $(COSIM_VVP) $(ENERGY_VVP)
 
-$(COSIM_VVP): $(COSIM_SOURCES)
+$(COSIM_VVP): $(CONTROL_SOURCES) benches/nosdl_pattern.sv
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s nosdl_cosim -o $@ $(COSIM_SOURCES)
+	$(IVERILOG) -g2012 -Wall -s nosdl_cosim -o $@ $^
+
+$(ENERGY_VVP): $(CONTROL_SOURCES) benches/nosdl_energy.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s nosdl_cosim -o $@ $^

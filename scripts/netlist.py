@@ -13,13 +13,8 @@ ADDRESS_BITS = 4
 
 CONTROLS = ["PRE_N", "RWLEN", "SE", "WSEN", "WWLEN", "WDEN"]
 
-# Estimated wire loads (fF)
-# A row line crosses 16 cells of about 2.6 um pitch on Metal2 at about
-# 0.2 fF/um, and a control line crosses 16 columns plus the decoder.
-ROW_WIRE_FF = 9
-CONTROL_WIRE_FF = 12
-ADDRESS_WIRE_FF = 7
-HI_WIRE_FF = 12
+# Every leaf carries the estimated wire load of the line that it drives,
+# so this level adds none.
 
 
 def banner(name, description, comment="*"):
@@ -52,14 +47,11 @@ def macro():
     for control in CONTROLS:
         buffer = "nosdl_ctrlbuf_strong" if control in ("PRE_N", "SE") else "nosdl_ctrlbuf"
         lines.append(f"XB{control} {control} {control}_BUF VDD VSS {buffer}")
-        lines.append(f"CW{control} {control}_BUF VSS {CONTROL_WIRE_FF}f")
     lines.append("")
 
     lines += ["* address buffers"]
     for bit in range(ADDRESS_BITS):
         lines.append(f"XA{bit} A{bit} AT{bit} AC{bit} VDD VSS nosdl_addrbuf")
-        lines.append(f"CWT{bit} AT{bit} VSS {ADDRESS_WIRE_FF}f")
-        lines.append(f"CWC{bit} AC{bit} VSS {ADDRESS_WIRE_FF}f")
     lines.append("")
 
     lines += ["* row drivers"]
@@ -67,9 +59,6 @@ def macro():
         selects = [f"AT{bit}" if row >> bit & 1 else f"AC{bit}" for bit in range(ADDRESS_BITS)]
         lines.append(f"XR{row} {' '.join(selects)} RWLEN_BUF WWLEN_BUF WSEN_BUF "
                      f"RWL{row} WWL{row} WSB{row} VDD VSS nosdl_rowdrv")
-    for row in range(WORDS):
-        for line in ("RWL", "WWL", "WSB"):
-            lines.append(f"CW{line}{row} {line}{row} VSS {ROW_WIRE_FF}f")
     lines.append("")
 
     lines += ["* data inputs"]
@@ -82,9 +71,36 @@ def macro():
     for bit in range(BITS):
         lines.append(f"XC{bit} {rows} HI PRE_N_BUF SE_BUF WDEN_BUF DINB{bit} DOUT{bit} "
                      f"VDD VDDA VSS nosdl_column")
-    lines.append(f"CWHI HI VSS {HI_WIRE_FF}f")
     lines += ["", ".ends nosdl_macro"]
     return lines
+
+
+# ----------------------------------------------------------------------------
+# Initial array state for the macro benches
+# ----------------------------------------------------------------------------
+
+def initial_state(name, description, words, instance="xmacro"):
+    lines = banner(name, description)
+    lines += generated_note() + [""]
+    for bit in range(BITS):
+        nodes = []
+        for row in range(WORDS):
+            cell = f"{instance}.xc{bit}.xcell{row}"
+            a, b = ("{vdd}", "0") if words[row] >> bit & 1 else ("0", "{vdd}")
+            nodes += [f"v({cell}.a)={a}", f"v({cell}.b)={b}"]
+        for start in range(0, len(nodes), 4):
+            lines.append(".ic " + " ".join(nodes[start:start + 4]))
+    return lines
+
+
+# Word 0 holds a lone 0 in bit 0 among 1s, the worst case of the shared HI
+# line, and every other cell holds 1 for the largest read-0 droop.
+STATES = {
+    "macro_state0.spice": ("every macro cell starts holding 0", [0x0000] * WORDS),
+    "macro_state1.spice": ("every macro cell starts holding 1", [0xFFFF] * WORDS),
+    "macro_state_read.spice": ("word 0 holds FFFE, the other words FFFF",
+                               [0xFFFE] + [0xFFFF] * (WORDS - 1)),
+}
 
 
 def write(path, lines):
@@ -96,6 +112,8 @@ def main():
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "cells")
     args = parser.parse_args()
     write(args.out / "nosdl_macro.spice", macro())
+    for name, (description, words) in STATES.items():
+        write(ROOT / "benches" / name, initial_state(name, description, words))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,39 @@
+* nosdl macro with its controller, 64-access pattern
+* ============================================================================
+* macro_pattern.sp    whole macro writes and reads the checkerboard
+* ============================================================================
+
+.include benches/macro_harness.spice
+.include benches/macro_state0.spice
+
+* XSPICE cuts the truncation tolerance to 1 wherever a d_cosim instance is
+* present. The analog default of 7 is restored here, and the relative
+* tolerance is ngspice's default, which together run a whole-macro
+* transient about three times faster.
+.option xtrtol=7 reltol=1e-3
+
+.model ctrl_image d_cosim simulation="ivlng" sim_args=["build/rtl/nosdl_cosim.vvp"]
+
+* ----------------------------------------------------------------------------
+* Run and energy window
+* ----------------------------------------------------------------------------
+
+.control
+save v(window) vvdd#branch vvdda#branch
+
+* d_cosim opens its image when the transient starts, and the image path is
+* taken from the project root.
+cd $ROOT
+tran 0.5n 1320n
+rusage totiter
+
+let half = 0.5 * vsupply
+meas tran t_start when v(window)=half rise=1
+meas tran t_end   when v(window)=half fall=1
+meas tran q_vdd  integ vvdd#branch  from=t_start to=t_end
+meas tran q_vdda integ vvdda#branch from=t_start to=t_end
+let pattern_energy_pj = -1e12 * vsupply * (q_vdd + q_vdda)
+print pattern_energy_pj
+.endc
+
+.end

@@ -1,0 +1,108 @@
+// ============================================================================
+// nosdl_energy.sv    access list of the read energy bench
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+// Same ports as the checkerboard source, so the d_cosim wrapper serves both.
+module nosdl_pattern (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [15:0] dout,
+    output logic        req,
+    output logic        we,
+    output logic [3:0]  addr,
+    output logic [15:0] wdata,
+    output logic        window,
+    output logic        done
+);
+
+    localparam int ACCESSES = 10;
+    localparam int BITS     = 16;
+
+    logic        started;
+    logic [1:0]  beat;
+    logic [4:0]  index;
+    logic [4:0]  previous;
+    logic [7:0]  matched;
+    logic [7:0]  reads;
+
+    // ------------------------------------------------------------------------
+    // Access list
+    // ------------------------------------------------------------------------
+
+    // Four writes, then each word read back. Words 0 and 1 are read twice,
+    // and the second read of each is the one whose energy is taken. Words 2
+    // and 3 hold a lone 0 among 1s and the reverse, the worst case of the
+    // shared HI line.
+    function automatic logic [15:0] word_data(input logic [3:0] word);
+        case (word)
+            4'd0:    return 16'h0000;
+            4'd1:    return 16'hFFFF;
+            4'd2:    return 16'hFFFE;
+            default: return 16'h0001;
+        endcase
+    endfunction
+
+    function automatic logic [3:0] word_of(input logic [4:0] k);
+        case (k)
+            5'd0, 5'd4, 5'd5: return 4'd0;
+            5'd1, 5'd6, 5'd7: return 4'd1;
+            5'd2, 5'd8:       return 4'd2;
+            default:          return 4'd3;
+        endcase
+    endfunction
+
+    function automatic int matching_bits(input logic [15:0] seen,
+                                         input logic [15:0] wanted);
+        int count = 0;
+        for (int i = 0; i < BITS; i++)
+            if (seen[i] === wanted[i])
+                count++;
+        return count;
+    endfunction
+
+    assign req      = started && index < ACCESSES;
+    assign we       = index < 5'd4;
+    assign addr     = word_of(index);
+    assign wdata    = word_data(word_of(index));
+    assign previous = index - 5'd1;
+
+    // ------------------------------------------------------------------------
+    // Sequence and DOUT check
+    // ------------------------------------------------------------------------
+
+    always @(posedge clk) begin
+        if (!rst_n) begin
+            started <= 1'b0;
+            beat    <= 2'd0;
+            index   <= 5'd0;
+            matched <= 8'd0;
+            window  <= 1'b0;
+            done    <= 1'b0;
+        end else if (!started) begin
+            started <= 1'b1;
+        end else if (!done) begin
+            beat <= beat + 2'd1;
+            if (beat == 2'd0) begin
+                if (index == 5'd0)
+                    window <= 1'b1;
+
+                if (index >= 5'd5 && index < ACCESSES)
+                    matched <= matched
+                               + matching_bits(dout, word_data(word_of(previous)));
+
+                if (index == ACCESSES) begin
+                    window <= 1'b0;
+                    done   <= 1'b1;
+                    $display("read_bit_errors = %0d",
+                             (ACCESSES - 4) * BITS
+                             - (matched + matching_bits(dout, word_data(word_of(previous)))));
+                end
+
+                index <= index + 5'd1;
+            end
+        end
+    end
+
+endmodule

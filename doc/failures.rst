@@ -1,0 +1,181 @@
+.. ===========================================================================
+.. failures.rst    design failures met while building the macro
+.. ===========================================================================
+
+========================
+nosdl design failures
+========================
+
+Each failure met on the way is kept here with its symptom, its cause and the
+fix. The figures come from the schematic, simulated with ``signoff sim`` at
+the corner named, without mismatch unless a sample count is given.
+
+1 Cell
+======
+
+1.1 1->0 write with a 0.13 um inverter A
+----------------------------------------
+
+Symptom
+   With every length at 0.13 um (N1 0.8 um wide, N4 0.8 um, P1 0.15/0.40),
+   the write margin was 50 mV at slow and 93 mV at sf, against a limit of
+   100 mV at mean minus 4 sigma.
+
+Cause
+   N4 lifts B only to about WWL less 0.45 V, and inverter A switches above
+   that level. Widening N1 to 5 um and N4 to 3 um at 0.13 um reached only
+   146 mV. A longer P1 made it worse, because its gate loads B.
+
+Fix
+   N1 was made long. sg13_lv has a strong reverse short-channel effect (at ss
+   and -40 C the threshold is 0.55 V at 0.13 um, 0.49 V at 0.18 um and
+   0.34 V at 0.7 um), so a 1.40/0.70 N1 lowers the switching point of
+   inverter A without a wide gate.
+
+1.2 Long and wide N4
+--------------------
+
+Symptom
+   N4 at 2.0/1.0 with N1 at 1.5/0.6 gave a write margin of 348 mV at slow,
+   but the read SNM fell to 24 mV at fast and 48 mV at fs, and a cell
+   holding 1 leaked 25 nA into DL at fast.
+
+Cause
+   Inverter A's switching point drops too far at the hot corners, and a long
+   N4 with its low threshold leaks.
+
+Fix
+   N4 went back to a narrow device.
+
+1.3 Leakage against write margin
+--------------------------------
+
+Symptom
+   N4 at 0.45/0.13 with N1 2.0/1.0 and P1 0.15/0.7 met the leakage target of
+   1.5 nA a cell at fast (1.3 nA), but 8 samples gave a write margin of
+   147 mV with a sigma of 11 mV at slow and a read SNM of 119 mV with a sigma
+   of 4 mV at fs. Both land about 3 mV above their limits at four sigma.
+
+Cause
+   The write margin wants a low N4 threshold and the leakage a high one.
+
+Fix
+   N4 is 0.25/0.20 in the committed cell, which gains about 65 mV of write
+   margin at two to three times the leakage (2.1 nA a cell at fast). The
+   cell misses the plan's leakage target, and the array misses the stretch
+   row on leakage (section 4).
+
+2 Sense amplifier and column
+============================
+
+2.1 HI kicked up at strobe
+--------------------------
+
+Symptom
+   A read of 0 resolved as 1. The SE edge pushed HI to 1.35 V while DL
+   stayed near 1.22 V.
+
+Cause
+   Each column's share of HI was about 4 fF against a 30 fF DL, so the
+   charge through the SE pass device lifted HI about seven times more than
+   DL. Matching only the turn-off step of the precharge does not cover the
+   SE step.
+
+Fix
+   Each column's share of HI carries a kit MIM capacitor, which brings it to
+   the capacitance of a DL, and HI uses the same precharge device as DL.
+
+2.2 Pull-down stack kicked the DL-side node
+-------------------------------------------
+
+Symptom
+   A read of 0 still resolved as 1 with both latch nodes equal.
+
+Cause
+   With the enable at the bottom of the HI-side stack, the inner nodes of
+   the stack sat near 0.8 V. When the enable fired they fell and coupled the
+   DL-side node down through the gate-source capacitance.
+
+Fix
+   The enable transistor is at the top of the stack, so the inner nodes stay
+   discharged.
+
+2.3 Static current on a read 1
+------------------------------
+
+Symptom
+   About 12 fJ more on every read of 1 and every write of 1.
+
+Cause
+   The inverter that buffered the DL-side latch node sat at the read-1 clamp
+   of about 0.5 V and conducted.
+
+Fix
+   The output latch is set and reset by PMOS stacks gated directly by the
+   latch nodes and by the inverted local enable.
+
+2.4 Trip point moved the wrong way
+----------------------------------
+
+Symptom
+   A wider HI-side pull-down (1.6 um) lowered the trip point to 743 mV
+   instead of raising it.
+
+Cause
+   The pull-down acts on the HI side, so a stronger one helps a read 0
+   resolve and moves the trip point down.
+
+Fix
+   The pull-down is 0.65 um wide, which puts the trip point near three
+   quarters of VDD.
+
+3 Controller in d_cosim
+=======================
+
+3.1 Double clock edges through the bridge
+-----------------------------------------
+
+Symptom
+   The controller stepped two phases on some clock edges.
+
+Cause
+   With separate in_low and in_high thresholds, the adc_bridge passes each
+   clock edge through an unknown state, and Icarus counts both 0->x and
+   x->1 as a posedge.
+
+Fix
+   Clock and reset cross the bridge at one threshold. DOUT keeps the band,
+   so a level between the thresholds reads as unknown and counts as an
+   error.
+
+3.2 Image path of d_cosim
+-------------------------
+
+Symptom
+   ngspice did not find the compiled controller image.
+
+Cause
+   ngspice runs in its own run folder, and it lowercases ``$ROOT`` inside a
+   model's ``sim_args``.
+
+Fix
+   The benches run ``cd $ROOT`` in their control section before the
+   transient, because d_cosim opens its image when the transient starts.
+
+4 Macro
+=======
+
+4.1 Array leakage
+-----------------
+
+Symptom
+   With every cell holding 1 and the macro idle, VDDA draws 5.6 uA at fast
+   (array_leakage), against the stretch row of 0.5 uA.
+
+Cause
+   The leakage into DL through N4 and N5 is only about 2.1 nA a cell. The
+   rest is the cell's own subthreshold current at 1.32 V and 85 C, mostly
+   through the long N1, whose low threshold is what gives the write margin.
+
+Fix
+   None yet. The stretch row stays unmet and is listed as pending.
