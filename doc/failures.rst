@@ -179,3 +179,23 @@ Cause
 
 Fix
    None yet. The stretch row stays unmet and is listed as pending.
+
+4.2 Whole-macro run time
+------------------------
+
+Symptom
+   The first 60 ns of the read energy bench took 4 min 51 s of CPU at
+   typical, so the 1320 ns pattern bench would have passed its 90-minute
+   limit.
+
+Cause
+   ngspice cuts the truncation tolerance to 1 wherever an XSPICE instance is
+   present (d_cosim here), and the project's relative tolerance of 1e-4 adds
+   to the step count. Replacing the kit's MIM capacitor on HI by a plain
+   capacitor changed nothing (3 min 33 s against 3 min 17 s).
+
+Fix
+   The two whole-macro decks restore the analog truncation tolerance
+   (``xtrtol=7``) and take ngspice's default relative tolerance (1e-3). The
+   same 60 ns then took 2 min 6 s, of which about 1 min is the initial
+   operating point.
