@@ -1,4 +1,4 @@
-* nosdl controller alone in d_cosim, phase table and DOUT check
+* nosdl controller alone in d_cosim, phase table
 * ============================================================================
 * ctrl_cosim.sp    controller smoke testbench through d_cosim
 * ============================================================================
@@ -16,20 +16,6 @@ XCLK   clk_pin   clk_src vbench 0 sg13g2_buf_1
 XRST   rst_pin   rst_src vbench 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
-* DOUT held at 16'hAAAA with bit 0 at mid-supply
-* ----------------------------------------------------------------------------
-
-* Bit 0 sits between the bridge thresholds, so the pattern source sees it
-* unknown and must count it as an error on every read. The 16 reads of an
-* 16'hAAAA word then match 15 bits and the 16 reads of a 16'h5555 word none,
-* so bit_errors must be 512 - 16 x 15 = 272.
-VONE   one_src  0 {vdd}
-VZERO  zero_src 0 0
-VMID   dout_mid 0 {vdd/2}
-XONE   d_one  one_src  vbench 0 sg13g2_buf_1
-XZERO  d_zero zero_src vbench 0 sg13g2_buf_1
-
-* ----------------------------------------------------------------------------
 * Controller in d_cosim
 * ----------------------------------------------------------------------------
 
@@ -40,13 +26,7 @@ AEDGE [clk_pin rst_pin] [clk_d rst_d] edge_bridge
 .model edge_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=10p fall_delay=10p
 
-ADOUT [d_one d_zero d_one d_zero d_one d_zero d_one d_zero
-+      d_one d_zero d_one d_zero d_one d_zero d_one dout_mid]
-+     [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] level_bridge
-.model level_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
-+ rise_delay=10p fall_delay=10p
-
-ACTRL [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 rst_d clk_d]
+ACTRL [rst_d clk_d]
 +     [done_d window_d
 +      din15_d din14_d din13_d din12_d din11_d din10_d din9_d din8_d
 +      din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d

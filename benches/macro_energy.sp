@@ -23,6 +23,8 @@
 * from its precharge phase.
 .control
 save v(window) vvdd#branch vvdda#branch
++     v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
 * d_cosim opens its image when the transient starts, and the image path is
 * taken from the project root.
@@ -42,6 +44,13 @@ let read_energy_0_pj = -1e12 * vsupply * (q_zero_vdd + q_zero_vdda)
 let read_energy_1_pj = -1e12 * vsupply * (q_one_vdd + q_one_vdda)
 let read_energy_ratio_pct = 100 * read_energy_0_pj / read_energy_1_pj
 print read_energy_0_pj read_energy_1_pj read_energy_ratio_pct
+
+* DOUT for the post script, in the run folder
+cd $SIGNOFF_DIR
+set wr_singlescale
+set wr_vecnames
+wrdata dout.txt v(window) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .endc
 
 .end

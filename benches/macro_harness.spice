@@ -35,16 +35,10 @@ AEDGE [clk_pin rst_pin] [clk_d rst_d] edge_bridge
 * Controller and pattern source in d_cosim
 * ----------------------------------------------------------------------------
 
-* DOUT keeps a band, so a level between the thresholds reads as unknown
-* and counts as a bit error.
-ADOUT [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
-+     [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
-+     level_bridge
-.model level_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
-+ rise_delay=10p fall_delay=10p
-
-ACTRL [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0
-+      rst_d clk_d]
+* DOUT stays out of the controller image. A d_cosim input that switches
+* between clock edges stalled ngspice's time step, so the deck writes DOUT
+* and a post script checks it.
+ACTRL [rst_d clk_d]
 +     [done_d window_d
 +      din15_d din14_d din13_d din12_d din11_d din10_d din9_d din8_d
 +      din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d

@@ -20,6 +20,8 @@
 
 .control
 save v(window) vvdd#branch vvdda#branch
++     v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
 * d_cosim opens its image when the transient starts, and the image path is
 * taken from the project root.
@@ -34,6 +36,13 @@ meas tran q_vdd  integ vvdd#branch  from=t_start to=t_end
 meas tran q_vdda integ vvdda#branch from=t_start to=t_end
 let pattern_energy_pj = -1e12 * vsupply * (q_vdd + q_vdda)
 print pattern_energy_pj
+
+* DOUT for the post script, in the run folder
+cd $SIGNOFF_DIR
+set wr_singlescale
+set wr_vecnames
+wrdata dout.txt v(window) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .endc
 
 .end

@@ -8,7 +8,6 @@
 module nosdl_pattern (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic [15:0] dout,
     output logic        req,
     output logic        we,
     output logic [3:0]  addr,
@@ -18,14 +17,10 @@ module nosdl_pattern (
 );
 
     localparam int ACCESSES = 10;
-    localparam int BITS     = 16;
 
     logic        started;
     logic [1:0]  beat;
     logic [4:0]  index;
-    logic [4:0]  previous;
-    logic [7:0]  matched;
-    logic [7:0]  reads;
 
     // ------------------------------------------------------------------------
     // Access list
@@ -53,23 +48,13 @@ module nosdl_pattern (
         endcase
     endfunction
 
-    function automatic int matching_bits(input logic [15:0] seen,
-                                         input logic [15:0] wanted);
-        int count = 0;
-        for (int i = 0; i < BITS; i++)
-            if (seen[i] === wanted[i])
-                count++;
-        return count;
-    endfunction
-
     assign req      = started && index < ACCESSES;
     assign we       = index < 5'd4;
     assign addr     = word_of(index);
     assign wdata    = word_data(word_of(index));
-    assign previous = index - 5'd1;
 
     // ------------------------------------------------------------------------
-    // Sequence and DOUT check
+    // Sequence
     // ------------------------------------------------------------------------
 
     always @(posedge clk) begin
@@ -77,7 +62,6 @@ module nosdl_pattern (
             started <= 1'b0;
             beat    <= 2'd0;
             index   <= 5'd0;
-            matched <= 8'd0;
             window  <= 1'b0;
             done    <= 1'b0;
         end else if (!started) begin
@@ -88,16 +72,9 @@ module nosdl_pattern (
                 if (index == 5'd0)
                     window <= 1'b1;
 
-                if (index >= 5'd5 && index < ACCESSES)
-                    matched <= matched
-                               + matching_bits(dout, word_data(word_of(previous)));
-
                 if (index == ACCESSES) begin
                     window <= 1'b0;
                     done   <= 1'b1;
-                    $display("read_bit_errors = %0d",
-                             (ACCESSES - 4) * BITS
-                             - (matched + matching_bits(dout, word_data(word_of(previous)))));
                 end
 
                 index <= index + 5'd1;

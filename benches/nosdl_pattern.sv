@@ -1,5 +1,5 @@
 // ============================================================================
-// nosdl_pattern.sv    64-access checkerboard pattern and DOUT check
+// nosdl_pattern.sv    64-access checkerboard pattern source
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -7,7 +7,6 @@
 module nosdl_pattern (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic [15:0] dout,
     output logic        req,
     output logic        we,
     output logic [3:0]  addr,
@@ -17,14 +16,10 @@ module nosdl_pattern (
 );
 
     localparam int ACCESSES = 64;
-    localparam int BITS     = 16;
 
-    logic        started;
-    logic [1:0]  beat;
-    logic [6:0]  index;
-    logic [6:0]  previous;
-    logic [9:0]  matched;
-    logic [15:0] expected;
+    logic       started;
+    logic [1:0] beat;
+    logic [6:0] index;
 
     // ------------------------------------------------------------------------
     // Access list
@@ -36,35 +31,25 @@ module nosdl_pattern (
         return (k[5] ^ k[0]) ? 16'h5555 : 16'hAAAA;
     endfunction
 
-    assign req      = started && index < ACCESSES;
-    assign we       = !index[4];
-    assign addr     = index[3:0];
-    assign wdata    = word_data(index);
-    assign previous = index - 7'd1;
-    assign expected = word_data(previous);
-
-    function automatic int matching_bits(input logic [15:0] seen,
-                                         input logic [15:0] wanted);
-        int count = 0;
-        for (int i = 0; i < BITS; i++)
-            if (seen[i] === wanted[i])
-                count++;
-        return count;
-    endfunction
+    assign req   = started && index < ACCESSES;
+    assign we    = !index[4];
+    assign addr  = index[3:0];
+    assign wdata = word_data(index);
 
     // ------------------------------------------------------------------------
-    // Sequence and DOUT check
+    // Sequence and energy window
     // ------------------------------------------------------------------------
 
     // The controller takes a held request at the first edge while idle and
-    // then at every fourth edge, which is when beat is 0. DOUT of a read is
-    // sampled at the edge that ends its P3.
+    // then at every fourth edge, which is when beat is 0. The window opens
+    // at the first access and closes at the precharge phase after the last.
+    // DOUT is checked by the deck's post script, because a d_cosim input
+    // that switches between clock edges stalled ngspice's time step.
     always @(posedge clk) begin
         if (!rst_n) begin
             started <= 1'b0;
             beat    <= 2'd0;
             index   <= 7'd0;
-            matched <= 10'd0;
             window  <= 1'b0;
             done    <= 1'b0;
         end else if (!started) begin
@@ -77,15 +62,10 @@ module nosdl_pattern (
                     $display("window_start_ns = %0.3f", $realtime);
                 end
 
-                if (index != 7'd0 && previous[4])
-                    matched <= matched + matching_bits(dout, expected);
-
                 if (index == ACCESSES) begin
                     window <= 1'b0;
                     done   <= 1'b1;
                     $display("window_end_ns = %0.3f", $realtime);
-                    $display("bit_errors = %0d",
-                             512 - (matched + matching_bits(dout, expected)));
                 end
 
                 index <= index + 7'd1;

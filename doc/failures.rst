@@ -199,3 +199,23 @@ Fix
    (``xtrtol=7``) and take ngspice's default relative tolerance (1e-3). The
    same 60 ns then took 2 min 6 s, of which about 1 min is the initial
    operating point.
+
+4.3 Time step stalled at a DOUT edge
+------------------------------------
+
+Symptom
+   The pattern bench stopped at 1211.55 ns of 1320 ns at typical with
+   "Timestep too small" (6.25e-22 s) at the DOUT load gate of bit 15. A
+   second run with 2 fF on every DOUT load gate output stopped at the same
+   instant. The same deck ran to the end at slow.
+
+Cause
+   DOUT reached the controller image through adc_bridges, so d_cosim took
+   inputs that switched between clock edges, at times that the analog step
+   does not land on. The run stalled at one such edge.
+
+Fix
+   DOUT no longer enters the controller image. The deck writes DOUT and the
+   energy window to a file, and a post script (benches/bit_errors.py) counts
+   the bits that miss the pattern, with a level between 30% and 70% of VDD
+   counted as an error.

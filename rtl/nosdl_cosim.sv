@@ -6,16 +6,15 @@
 
 // d_cosim maps the first node of each list to the highest bit, so a deck
 // lists the ports as written in the two concatenations below.
-//   in   {DOUT[15:0], rst_n, clk}
+//   in   {rst_n, clk}
 //   out  {done, window, DIN[15:0], WDEN, WWLEN, WSEN, SE, RWLEN, PRE_N, A[3:0]}
 module nosdl_cosim (
-    input  logic [17:0] in,
+    input  logic [1:0]  in,
     output logic [27:0] out
 );
 
     logic        clk;
     logic        rst_n;
-    logic [15:0] dout;
 
     logic        req;
     logic        we;
@@ -30,12 +29,10 @@ module nosdl_cosim (
 
     assign clk   = in[0];
     assign rst_n = in[1];
-    assign dout  = in[17:2];
 
     nosdl_pattern pattern (
         .clk    (clk),
         .rst_n  (rst_n),
-        .dout   (dout),
         .req    (req),
         .we     (we),
         .addr   (addr),
