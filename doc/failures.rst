@@ -129,6 +129,40 @@ Fix
    The pull-down is 0.65 um wide, which puts the trip point near three
    quarters of VDD.
 
+2.5 HI discharged through the latch at every read 0
+---------------------------------------------------
+
+Symptom
+   An all-0 read drew 0.17 pJ from VDDA, although no cell discharges a
+   line. Almost all of it flowed in the first 0.6 ns of the precharge phase.
+
+Cause
+   The local enable came from a NAND and an inverter, so it fell one to two
+   gate delays after SE. The passes reconnect as soon as SE falls below VDD
+   less a PMOS threshold, so for that time each read-0 amplifier still had
+   its HI-side node pulled down while HI was being precharged.
+
+Fix
+   The enable is SE passed by a transmission gate that the delayed copy opens,
+   so it falls with SE itself. A third inverter in the delay opens the gate
+   late enough that the passes are off first. VDDA per all-0 read fell to
+   0.13 pJ, and the sense amplifiers' own VDD energy fell as well
+   because the enable inverter and its crowbar current are gone.
+
+2.6 Output latch stacks too weak at slow
+----------------------------------------
+
+Symptom
+   With the set and reset stacks at 0.4 um, DOUT never changed in
+   column_read at slow, while column_sense and the typical corner passed.
+
+Cause
+   Two 0.4 um PMOS in series at ss and -40 C did not overwrite the keeper's
+   0.15/0.40 NMOS.
+
+Fix
+   The stacks stay at 0.6 um.
+
 3 Controller in d_cosim
 =======================
 
