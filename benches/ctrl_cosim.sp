@@ -31,7 +31,10 @@ ACTRL [rst_d clk_d]
 +      din15_d din14_d din13_d din12_d din11_d din10_d din9_d din8_d
 +      din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d
 +      wden_d wwlen_d wsen_d se_d rwlen_d pre_n_d a3_d a2_d a1_d a0_d] ctrl_image
-.model ctrl_image d_cosim simulation="ivlng" sim_args=["build/rtl/nosdl_cosim.vvp"]
+* ngspice runs the deck in build/signoff/NAME/spec/BENCH/RUN and lowercases
+* the path, so the image is reached from there by a relative path.
+.model ctrl_image d_cosim simulation="ivlng"
++ sim_args=["../../../../../../build/rtl/nosdl_cosim.vvp"]
 
 * ----------------------------------------------------------------------------
 * Outputs into kit gates
@@ -60,9 +63,6 @@ XDIN0   din0   din0_a   vbench 0 sg13g2_buf_1
 .control
 save v(vbench) v(window) v(pre_n) v(rwlen) v(se) v(wsen) v(wwlen) v(wden) v(a0)
 
-* d_cosim opens its image when the transient starts, and ngspice runs in
-* its own folder, so the image path is taken from the project root.
-cd $ROOT
 tran 0.5n 1320n
 
 let half = 0.5 * v(vbench)[0]

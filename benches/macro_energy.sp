@@ -12,7 +12,10 @@
 * transient about three times faster.
 .option xtrtol=7 reltol=1e-3
 
-.model ctrl_image d_cosim simulation="ivlng" sim_args=["build/rtl/nosdl_energy.vvp"]
+* ngspice runs the deck in build/signoff/NAME/spec/BENCH/RUN and lowercases
+* the path, so the image is reached from there by a relative path.
+.model ctrl_image d_cosim simulation="ivlng"
++ sim_args=["../../../../../../build/rtl/nosdl_energy.vvp"]
 
 * ----------------------------------------------------------------------------
 * Run and read energies
@@ -26,9 +29,6 @@ save v(window) vvdd#branch vvdda#branch
 +     v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
-* d_cosim opens its image when the transient starts, and the image path is
-* taken from the project root.
-cd $ROOT
 tran 0.5n 240n
 
 let half = 0.5 * vsupply
@@ -45,8 +45,7 @@ let read_energy_1_pj = -1e12 * vsupply * (q_one_vdd + q_one_vdda)
 let read_energy_ratio_pct = 100 * read_energy_0_pj / read_energy_1_pj
 print read_energy_0_pj read_energy_1_pj read_energy_ratio_pct
 
-* DOUT for the post script, in the run folder
-cd $SIGNOFF_DIR
+* DOUT for the post script
 set wr_singlescale
 set wr_vecnames
 wrdata dout.txt v(window) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

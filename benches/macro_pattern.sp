@@ -12,7 +12,10 @@
 * transient about three times faster.
 .option xtrtol=7 reltol=1e-3
 
-.model ctrl_image d_cosim simulation="ivlng" sim_args=["build/rtl/nosdl_cosim.vvp"]
+* ngspice runs the deck in build/signoff/NAME/spec/BENCH/RUN and lowercases
+* the path, so the image is reached from there by a relative path.
+.model ctrl_image d_cosim simulation="ivlng"
++ sim_args=["../../../../../../build/rtl/nosdl_cosim.vvp"]
 
 * ----------------------------------------------------------------------------
 * Run and energy window
@@ -23,9 +26,6 @@ save v(window) vvdd#branch vvdda#branch
 +     v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
-* d_cosim opens its image when the transient starts, and the image path is
-* taken from the project root.
-cd $ROOT
 tran 0.5n 1320n
 rusage totiter
 
@@ -37,8 +37,7 @@ meas tran q_vdda integ vvdda#branch from=t_start to=t_end
 let pattern_energy_pj = -1e12 * vsupply * (q_vdd + q_vdda)
 print pattern_energy_pj
 
-* DOUT for the post script, in the run folder
-cd $SIGNOFF_DIR
+* DOUT for the post script
 set wr_singlescale
 set wr_vecnames
 wrdata dout.txt v(window) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -21,3 +21,4 @@ $(COSIM_VVP): $(CONTROL_SOURCES) benches/nosdl_pattern.sv
 $(ENERGY_VVP): $(CONTROL_SOURCES) benches/nosdl_energy.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s nosdl_cosim -o $@ $^
+
