@@ -146,15 +146,24 @@ while run lt $runs
   meas tran nhi_end find v(xcol.xsense.nhi) at=11.4n
   let falls_low = ndl_end lt nhi_end
   let split = abs(ndl_end - nhi_end)
-  if split lt 0.5 * $supply
-    echo "column_sense: the latch did not resolve in run $saved_run"
-    set failed = 1
-    break
+
+* A forced level within a few mV of the trip point can leave the latch near
+* 0.5 V at slow and cold when the run ends. The bisection then goes by the
+* sign of the split, which is the answer that the latch is heading for. The
+* two reads must resolve fully.
+  if run lt 2
+    if split lt 0.5 * $supply
+      echo "column_sense: the latch did not resolve in run $saved_run"
+      set failed = 1
+      break
+    end
   end
 
   if run eq 0
     if falls_low
       echo "column_sense: the read of 0 resolved as 1"
+      set failed = 1
+      break
     end
     set ndl_read0 = "$&ndl_strobe"
     let hi_dl = (hi_strobe - dl_strobe) * 1000
@@ -163,6 +172,8 @@ while run lt $runs
   if run eq 1
     if falls_low eq 0
       echo "column_sense: the read of 1 resolved as 0"
+      set failed = 1
+      break
     end
     set ndl_read1 = "$&ndl_strobe"
   end

@@ -42,7 +42,7 @@ figure would be wrong) or M (a budget or a margin would be off).
      - An output latch, transparent while the delayed SE is high, holds DOUT
        to the next read
      - column_read in both orders, macro_energy
-     - RESULT_1
+     - column_read at typical (signoff sim): DOUT falls and rises in separate reads, so it is held between them
    * - 2
      - An inverter pair gives DL = DIN, so every bit is stored inverted, and
        a NAND4 followed by NAND2 and an inverter selects the 15 other rows
@@ -51,7 +51,7 @@ figure would be wrong) or M (a budget or a margin would be off).
        driver is NAND4, inverter, NAND2 with enable, inverter. WSB is
        NAND2(select, WSEN) and two inverters
      - pattern_typical, node A after a write of 1 in cell_write
-     - RESULT_2
+     - pattern_typical on the whole macro; cell_write prints write1_failures = 0 at every corner (signoff sim)
    * - 3
      - The column and decoder benches are driven by bench sources, so the
        control-line energy (15 to 25% of the pattern) reaches no model
@@ -68,7 +68,7 @@ figure would be wrong) or M (a budget or a margin would be off).
      - The cell is sized at sf first, inverter A skewed low, N4 wide. The
        margin is measured as the macro runs a write and may be negative
      - cell_write at slow and sf, pattern_corners at sf
-     - RESULT_4
+     - cell_write without mismatch: 152 mV at slow, 202 mV at sf. Five samples at slow: mean 171 mV, sigma 14 mV, 113 mV at mean minus 4 sigma (signoff sim, schematic)
    * - 5
      - Through an NMOS pass gated by SE, the sense pull-down gate reaches
        only about 0.42 V at slow and cold
@@ -76,16 +76,16 @@ figure would be wrong) or M (a budget or a margin would be off).
      - The pull-down gate is the DL-side latch node, with SE as a series
        enable
      - column_sense at slow and sf, macro_pattern at slow
-     - RESULT_5
+     - column_sense at slow without mismatch: read-0 distance 286 mV, read-1 distance 238 mV (signoff sim, schematic)
    * - 6
      - SE enables the latch before it isolates the lines, so each read-0
        amplifier draws charge from the shared HI line
      - S
-     - SE turns the passes off and a local copy delayed by an inverter pair
-       enables the latch. column_sense loads HI with the whole macro's HI
-       in its worst state
+     - SE turns the passes off and a delayed local enable turns the latch
+       on. column_sense loads HI with the whole macro's HI in its worst
+       state
      - column_sense at typical and fast
-     - RESULT_6
+     - column_sense with the worst HI load resolves at every corner without mismatch, and macro_energy reads FFFE and 0001 without error at typical (signoff sim, schematic). The macro read at fast is not run yet
    * - 7
      - The rows judged on the extracted column would pass on the schematic
      - S
@@ -102,27 +102,27 @@ figure would be wrong) or M (a budget or a margin would be off).
        only the measured nodes, and the sparse solver is replaced by KLU
      - timed signoff sim of macro_pattern at typical and slow, wall time of
        CI
-     - RESULT_8
+     - macro_pattern took 64 min of CPU at slow and MACRO_TYPICAL_CPU at typical (signoff sim). CI wall time is in the README
    * - 9
      - The read-1 sense distance taken on DL (near 0 V) reports about 0.7 V
        where the latch node sees 0.1 to 0.2 V
      - S
      - Both distances are measured on the DL-side latch node at strobe
      - column_sense at slow with the latch node probed on a read 1
-     - RESULT_9
+     - column_sense at slow: the read-1 level is taken on the DL-side latch node, 238 mV below the trip point (signoff sim, schematic)
    * - 10
      - HI's turn-off step differs from DL's, which favours reading 1
      - M
      - HI's precharge and load are sized to give the same step
      - hi_minus_dl_mv in column_sense
-     - RESULT_10
+     - hi_minus_dl_mv is -19 mV at typical and -15 mV at slow without mismatch (signoff sim, schematic)
    * - 11
      - The droop and leakage budgets contradicted each other
      - M
      - One figure of 1.5 nA a cell at fast, a droop budget of 30 mV, and
        array_leakage with all cells holding 1
      - array_leakage at fast, the read-0 level in column_sense
-     - RESULT_11
+     - array_leakage is 5.6 uA at fast, which misses the stretch row (listed as pending)
    * - 12
      - Reset during a write clears the address while WWL is enabled, so
        row 0 can rise
@@ -130,28 +130,28 @@ figure would be wrong) or M (a budget or a margin would be off).
      - Reset drops the enables at once and clears the address and data at
        the next clock edge
      - the controller bench (not built yet), ctrl_cosim
-     - RESULT_12
+     - ctrl_cosim checks the phase table at typical. The reset case in write P2 was checked once in Icarus by hand, and the controller bench that keeps it is not built yet
    * - 13
      - The write driver fights the precharge at the start of P1
      - M
      - The driver is enabled by WDEN together with the buffered precharge
        signal
      - column_write
-     - RESULT_13
+     - column_write at typical and slow: write_state_errors = 0 (signoff sim, schematic)
    * - 14
      - The energy table undercounted the SE, PRE_N and address-change
        energy
      - M
      - Recounted
      - macro_energy
-     - RESULT_14
+     - macro_energy at typical: 0.711 pJ for an all-0 read and 1.203 pJ for an all-1 read, 59.1% (signoff sim, schematic)
    * - 15
      - The first read SNM target left too little room for sampling error
        in a 30-sample sigma
      - M
      - Target mean 215 mV
      - read_snm_mean and read_snm_sigma
-     - RESULT_15
+     - cell_snm without mismatch: 151 mV at fs, the lowest corner. Five samples at slow and sf gave a sigma of 9 mV (signoff sim, schematic)
    * - 16
      - The model printed no droop
      - M
@@ -163,10 +163,10 @@ figure would be wrong) or M (a budget or a margin would be off).
        transparent after the passes reconnect the latch to the precharging
        lines
      - S
-     - The local enable is SE and its delayed copy, so it rises late and
-       falls with SE
+     - The local enable is SE itself, passed by a transmission gate that a
+       delayed copy of SE opens, so it rises late and falls with SE
      - column_read with DOUT held through P0, bit_errors
-     - RESULT_17
+     - column_read at typical and slow (signoff sim, schematic)
    * - 18
      - Taking the smaller sense distance in each sample folds the trip
        point's spread into a narrow distribution. With both distances at
@@ -177,7 +177,7 @@ figure would be wrong) or M (a budget or a margin would be off).
        each with its mean and sigma rows and a 60 mV goal in the project's
        configuration, beside the locked row
      - sense_read0 and sense_read1 rows
-     - RESULT_18
+     - Five samples at typical: read-0 distance 388 mV with a sigma of 23 mV, read-1 distance 389 mV with a sigma of 30 mV (signoff sim, schematic)
    * - 19
      - A column bench that applies RWL and SE exactly 5 ns apart leaves out
        the macro's skew between the row driver and the SE buffer (0.3 ns at
@@ -187,4 +187,4 @@ figure would be wrong) or M (a budget or a margin would be off).
        the macro's control buffers and row driver, with full 16-column line
        loads
      - column_read at every corner
-     - RESULT_19
+     - column_read at typical: SE reaches the buffered line 4.9 ns after RWL and the access time is 5.35 ns, before the sense enable was reworked (signoff sim, schematic)
