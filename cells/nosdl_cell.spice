@@ -13,7 +13,7 @@ XP1 A  B   VDDA VDDA sg13_lv_pmos w=0.15u l=0.40u ng=1 as=5.10e-14 ad=5.10e-14 p
 XN1 A  B   VSS  VSS  sg13_lv_nmos w=1.40u l=0.70u ng=1 as=4.76e-13 ad=4.76e-13 ps=3.48u pd=3.48u  $ long for low threshold
 
 * Inverter B with tail
-XP2 B  A   VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ minimum, N4 must overpower it
+XP2 B  A   VDDA VDDA sg13_lv_pmos w=0.15u l=0.30u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ long, so that N4 overpowers it at sf and fast
 XN2 B  A   T    VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.10e-13 ad=5.10e-13 ps=3.68u pd=3.68u  $ cell ratio 10 holds the read bump
 XN3 T  WSB VSS  VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 as=8.50e-13 ad=8.50e-13 ps=5.68u pd=5.68u  $ tail ratio 17
 

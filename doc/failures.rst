@@ -163,6 +163,24 @@ Cause
 Fix
    The stacks stay at 0.6 um.
 
+2.7 Trip search left unresolved at slow
+--------------------------------------
+
+Symptom
+   With mismatch at slow, two of five column_sense samples printed no margin.
+   Both reads of each sample resolved correctly.
+
+Cause
+   A bisection step that forces DL within 30 to 40 mV of the trip point
+   leaves both latch nodes near 0.5 V at the end of the run, where every
+   device is near its threshold at ss and -40 C. The bench stopped the search
+   as a latch that did not resolve.
+
+Fix
+   The bisection goes by the sign of the split between the latch nodes,
+   which is the way that the latch is heading. A read of 0 or 1 must still
+   resolve fully and correctly, or the sample prints no figure.
+
 3 Controller in d_cosim
 =======================
 
@@ -186,15 +204,20 @@ Fix
 -------------------------
 
 Symptom
-   ngspice did not find the compiled controller image.
+   ngspice did not find the compiled controller image, and with a missing
+   image it only warns and runs on with no controller.
 
 Cause
-   ngspice runs in its own run folder, and it lowercases ``$ROOT`` inside a
-   model's ``sim_args``.
+   ngspice runs each deck in a run folder of its own, lowercases the whole
+   ``sim_args`` string (so an absolute path with capitals fails), and does
+   not expand ``$ROOT`` there. A first fix ran ``cd $ROOT`` before the
+   transient, but then the deck could not write its DOUT file into the run
+   folder, because ngspice does not see SIGNOFF_DIR.
 
 Fix
-   The benches run ``cd $ROOT`` in their control section before the
-   transient, because d_cosim opens its image when the transient starts.
+   The decks reach the image from the run folder
+   (build/signoff/NAME/spec/BENCH/RUN) by a relative path. A wrong path
+   leaves the energy window closed, and the DOUT post script then fails.
 
 4 Macro
 =======
@@ -207,9 +230,11 @@ Symptom
    (array_leakage), against the stretch row of 0.5 uA.
 
 Cause
-   The leakage into DL through N4 and N5 is only about 2.1 nA a cell. The
-   rest is the cell's own subthreshold current at 1.32 V and 85 C, mostly
-   through the long N1, whose low threshold is what gives the write margin.
+   A single cell holding 1 at fast, in a transient with ideal sources, draws
+   19.6 nA from VDDA and 2.1 nA from a DL held at VDDA. With N1 shortened to
+   0.13 um the cell's own 19.6 nA falls to 4.0 nA, so most of the leakage is
+   the off current of the long N1, whose low threshold is what gives the
+   write margin.
 
 Fix
    None yet. The stretch row stays unmet and is listed as pending.
