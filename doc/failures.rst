@@ -65,6 +65,27 @@ Fix
    cell misses the plan's leakage target, and the array misses the stretch
    row on leakage (section 4).
 
+1.4 0->1 write lost at sf and fast
+----------------------------------
+
+Symptom
+   In the first whole CI run, macro_pattern read every word as 0000 at fast
+   and at sf (256 bit errors), while typical and fs read without error.
+   column_write at sf and fast printed write_state_errors = 1, with node A
+   still low after the 0->1 write.
+
+Cause
+   The write of 1 needs N4 to pull B below the switching point of inverter
+   A, which the long N1 puts low. P2 was 0.15/0.13, and with the fast PMOS
+   of these corners N4 (0.25/0.20) could not pull B that far. The cell's own
+   0->1 check in cell_write passed at these corners, and the difference
+   between the two benches is not found yet.
+
+Fix
+   P2 is 0.15/0.30. column_write then printed write_state_errors = 0 at sf
+   and fast, and cell_write gave 156 mV at slow and 198 mV at sf, against
+   152 and 202 mV before, all without mismatch.
+
 2 Sense amplifier and column
 ============================
 
