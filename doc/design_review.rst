@@ -51,7 +51,7 @@ figure would be wrong) or M (a budget or a margin would be off).
        driver is NAND4, inverter, NAND2 with enable, inverter. WSB is
        NAND2(select, WSEN) and two inverters
      - pattern_typical, node A after a write of 1 in cell_write
-     - pattern_typical on the whole macro; cell_write prints write1_failures = 0 at every corner (signoff sim)
+     - pattern_typical gives 0 bit errors at typical (CI run of commit 0fc627c, schematic)
    * - 3
      - The column and decoder benches are driven by bench sources, so the
        control-line energy (15 to 25% of the pattern) reaches no model
@@ -102,7 +102,7 @@ figure would be wrong) or M (a budget or a margin would be off).
        only the measured nodes, and the sparse solver is replaced by KLU
      - timed signoff sim of macro_pattern at typical and slow, wall time of
        CI
-     - macro_pattern took 64 min of CPU at slow and MACRO_TYPICAL_CPU at typical (signoff sim). CI wall time is in the README
+     - macro_pattern took 64 min of CPU at slow and 25 min at typical (signoff sim). CI wall time is in the README
    * - 9
      - The read-1 sense distance taken on DL (near 0 V) reports about 0.7 V
        where the latch node sees 0.1 to 0.2 V

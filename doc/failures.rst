@@ -292,10 +292,12 @@ Symptom
 Cause
    DOUT reached the controller image through adc_bridges, so d_cosim took
    inputs that switched between clock edges, at times that the analog step
-   does not land on. The run stalled at one such edge.
+   does not land on. This is the likely cause rather than a proven one: the
+   stall went away with the fix below.
 
 Fix
    DOUT no longer enters the controller image. The deck writes DOUT and the
    energy window to a file, and a post script (benches/bit_errors.py) counts
    the bits that miss the pattern, with a level between 30% and 70% of VDD
-   counted as an error.
+   counted as an error. The deck then ran to the end at every corner in the
+   CI run of commit 0fc627c.

@@ -62,7 +62,28 @@ The ports of the macro are given in the following table.
 
 ## 3 Results
 
-RESULTS_TABLE
+Every figure below comes from a schematic simulation (junction areas and estimated wire loads, no layout yet). Two runs made them: the whole `signoff run` of CI on commit 0fc627c, and `signoff sim` runs of one bench at one corner after the cell's P2 was lengthened to 0.30 um (commit 3d15514). The table names the run of each figure. Margins are given as the lowest mean over the corners, with the largest sigma, from 30 samples a corner for the cell and 20 for the column.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| 64-access pattern, typical | 0 bit errors | 0 | CI run; signoff sim after the P2 change | met |
+| 64-access pattern, every corner | 0 bit errors | 0 at typical, fast, sf (after the P2 change), 0 at fs and slow before it, 256 at fast and sf before it | CI run; signoff sim | pending |
+| Read access time (slow, 1.08 V, -40 C) | at most 7 ns | 5.79 ns at slow, 5.27 to 5.56 ns elsewhere | CI run | met on the schematic |
+| Read SNM, mean less 4 sigma | at least 80 mV | 149.2 mV mean (fs), 9.3 mV sigma (slow), 112 mV | CI run | met |
+| 1->0 write margin, mean less 4 sigma | at least 100 mV | 152.9 mV mean (slow), 19.3 mV sigma (fast), 75.7 mV | CI run, before the P2 change | unmet, pending |
+| Sense margin, mean less 4 sigma | at least 60 mV | 228.8 mV mean (slow), 18.2 mV sigma (fast), 156 mV, with 2 of 20 samples at fs not run to the end | CI run | pending (fs) |
+| Read-0 distance, mean less 4 sigma | at least 60 mV | 294.5 mV mean (slow), 19.8 mV sigma (typical), 215 mV | CI run | pending (fs) |
+| Read-1 distance, mean less 4 sigma | at least 60 mV | 230.4 mV mean (slow), 23.1 mV sigma (typical), 138 mV | CI run | pending (fs) |
+| All-0 read energy over all-1 read energy (typical) | at most 60% | 59.1% (0.711 pJ over 1.203 pJ) | CI run; signoff sim after the P2 change | met |
+| Average energy per access (model) | at most 1 pJ | model not built | none | pending |
+| Model against transistors, 64-access energy | within 10% | model not built; 77.1 pJ on the transistors at typical | signoff sim after the P2 change | pending |
+| 0->0 over 0->1 write energy (stretch) | at most 20% | 3.4% at typical | signoff sim | met |
+| Array leakage at fast (stretch) | at most 0.5 uA | 5.6 uA | CI run | unmet, pending |
+| Controller bench, reset test, flow, layout rules | as specified | not built | none | pending |
+
+The first CI run (commit 0fc627c) took WALL_TIME of wall time on 8 cores. One macro_pattern run took 25 min of CPU at typical and 64 min at slow.
+
+signoff/pending lists every row, part and fault of the specification that is not met or not built yet, with its reason.
 
 ## 4 Building and testing
 
