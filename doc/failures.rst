@@ -299,5 +299,5 @@ Fix
    DOUT no longer enters the controller image. The deck writes DOUT and the
    energy window to a file, and a post script (benches/bit_errors.py) counts
    the bits that miss the pattern, with a level between 30% and 70% of VDD
-   counted as an error. The deck then ran to the end at every corner in the
-   CI run of commit 0fc627c.
+   counted as an error. The deck then ran to the end at typical, fast, sf
+   and fs in the CI run of commit 0fc627c.

@@ -67,7 +67,7 @@ Every figure below comes from a schematic simulation (junction areas and estimat
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | 64-access pattern, typical | 0 bit errors | 0 | CI run; signoff sim after the P2 change | met |
-| 64-access pattern, every corner | 0 bit errors | 0 at typical, fast, sf (after the P2 change), 0 at fs and slow before it, 256 at fast and sf before it | CI run; signoff sim | pending |
+| 64-access pattern, every corner | 0 bit errors | 0 at typical, fast, sf and fs after the P2 change; before it 0 at typical and fs, 256 at fast and sf; slow not rerun after it | CI run; signoff sim | pending |
 | Read access time (slow, 1.08 V, -40 C) | at most 7 ns | 5.79 ns at slow, 5.27 to 5.56 ns elsewhere | CI run | met on the schematic |
 | Read SNM, mean less 4 sigma | at least 80 mV | 149.2 mV mean (fs), 9.3 mV sigma (slow), 112 mV | CI run | met |
 | 1->0 write margin, mean less 4 sigma | at least 100 mV | 152.9 mV mean (slow), 19.3 mV sigma (fast), 75.7 mV | CI run, before the P2 change | unmet, pending |
