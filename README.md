@@ -70,7 +70,7 @@ Every figure below comes from a schematic simulation (junction areas and estimat
 | 64-access pattern, every corner | 0 bit errors | 0 at typical, fast, sf and fs after the P2 change; before it 0 at typical and fs, 256 at fast and sf; slow not rerun after it | CI run; signoff sim | pending |
 | Read access time (slow, 1.08 V, -40 C) | at most 7 ns | 5.79 ns at slow, 5.27 to 5.56 ns elsewhere | CI run | met on the schematic |
 | Read SNM, mean less 4 sigma | at least 80 mV | 149.2 mV mean (fs), 9.3 mV sigma (slow), 112 mV | CI run | met |
-| 1->0 write margin, mean less 4 sigma | at least 100 mV | 152.9 mV mean (slow), 19.3 mV sigma (fast), 75.7 mV | CI run, before the P2 change | unmet, pending |
+| 1->0 write margin, mean less 4 sigma | at least 100 mV | 152.9 mV mean (slow), 19.3 mV sigma (fast), 75.8 mV | CI run, before the P2 change | unmet, pending |
 | Sense margin, mean less 4 sigma | at least 60 mV | 228.8 mV mean (slow), 18.2 mV sigma (fast), 156 mV, with 2 of 20 samples at fs not run to the end | CI run | pending (fs) |
 | Read-0 distance, mean less 4 sigma | at least 60 mV | 294.5 mV mean (slow), 19.8 mV sigma (typical), 215 mV | CI run | pending (fs) |
 | Read-1 distance, mean less 4 sigma | at least 60 mV | 230.4 mV mean (slow), 23.1 mV sigma (typical), 138 mV | CI run | pending (fs) |
@@ -81,7 +81,7 @@ Every figure below comes from a schematic simulation (junction areas and estimat
 | Array leakage at fast (stretch) | at most 0.5 uA | 5.6 uA | CI run | unmet, pending |
 | Controller bench, reset test, flow, layout rules | as specified | not built | none | pending |
 
-The first CI run (commit 0fc627c) took WALL_TIME of wall time on 8 cores. One macro_pattern run took 25 min of CPU at typical and 64 min at slow.
+The first CI run (commit 0fc627c) took 87 min of wall time on 8 cores and ended SIGNOFF FAIL, because its pending list did not yet name the rows that it showed unmet (the list now does). One macro_pattern run took 25 min of CPU at typical and 64 to 85 min at slow.
 
 signoff/pending lists every row, part and fault of the specification that is not met or not built yet, with its reason.
 
