@@ -72,29 +72,45 @@ module nosdl_ctrl (
 
     logic read_access;
     logic write_access;
+    logic wsen_rise;
+    logic wsen_hold;
 
     assign read_access  = next_active && !next_write;
     assign write_access = next_active &&  next_write;
 
     // Every enable is a flop with an asynchronous reset, so reset drops them
-    // at once and they never glitch.
+    // at once and they never glitch. Both kinds of access precharge in P3.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            PRE_N <= 1'b0;
-            RWLEN <= 1'b0;
-            SE    <= 1'b0;
-            WSEN  <= 1'b0;
-            WWLEN <= 1'b0;
-            WDEN  <= 1'b0;
+            PRE_N     <= 1'b0;
+            RWLEN     <= 1'b0;
+            SE        <= 1'b0;
+            wsen_hold <= 1'b0;
+            WWLEN     <= 1'b0;
+            WDEN      <= 1'b0;
         end else begin
-            PRE_N <= next_active && next_phase != 2'd0;
-            RWLEN <= read_access  && next_phase == 2'd1;
-            SE    <= read_access  && next_phase[1];
-            WSEN  <= write_access && next_phase != 2'd0;
-            WWLEN <= write_access && next_phase == 2'd2;
-            WDEN  <= write_access && (next_phase == 2'd1 || next_phase == 2'd2);
+            PRE_N     <= read_access  && (next_phase == 2'd1 || next_phase == 2'd2)
+                      || write_access && next_phase != 2'd3;
+            RWLEN     <= read_access  && next_phase == 2'd1;
+            SE        <= read_access  && next_phase == 2'd2;
+            wsen_hold <= write_access && next_phase != 2'd0;
+            WWLEN     <= write_access && (next_phase == 2'd1 || next_phase == 2'd2);
+            WDEN      <= write_access && next_phase != 2'd3;
         end
     end
+
+    // Write select rises on the falling edge in the middle of P0, after the
+    // decoder has settled on the new address, so the previous row's WSB
+    // does not pulse. The posedge flop holds it from P1 to the end of P3,
+    // and the two overlap from the start to the middle of P1.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            wsen_rise <= 1'b0;
+        else
+            wsen_rise <= active && write && phase == 2'd0;
+    end
+
+    assign WSEN = wsen_rise || wsen_hold;
 
     // ------------------------------------------------------------------------
     // Address and data registers
