@@ -1,6 +1,6 @@
-cell_write 1->0 write margin of nosdl_cell
+cell_write write margins of nosdl_cell
 * ============================================================================
-* cell_write.sp    write margin and write-1 check of the cell
+* cell_write.sp    1->0 and 0->1 write margins of the cell
 * ============================================================================
 
 .csparam vsupply = {vdd}
@@ -9,40 +9,50 @@ cell_write 1->0 write margin of nosdl_cell
 * Test conditions
 * ----------------------------------------------------------------------------
 * level   WWL high level under test
-* data    DL level driven in P1 and P2 (VDD writes 0)
+* datab   DINB of the write driver (high writes 0, DL follows DINB)
 * start_a initial level of node A
 .param level   = {vdd}
-.param data    = {vdd}
+.param datab   = {vdd}
 .param start_a = {vdd}
 .param start_b = {vdd - start_a}
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-VDDA  vdda  0 {vdd}
-VBNCH bench 0 {vdd}
+VVDD  vdd       0 {vdd}
+VVDDA vdda      0 {vdd}
+VBNCH bench     0 {vdd}
 VWWL  wwlsupply 0 {level}
 
 * ----------------------------------------------------------------------------
-* Phase stimuli, 5 ns phases
+* One write access in controller phases
 * ----------------------------------------------------------------------------
-* P0 0-5 ns, P1 WSB low, P2 WWL high, P3 WSB still low, tail back at 20 ns
-VINDL  indl  0 pwl(0 {vdd} 5n {vdd} 5.1n {data} 15n {data} 15.1n {vdd})
-VINWSB inwsb 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 20n 0 20.1n {vdd})
-VINWWL inwwl 0 pwl(0 0 10n 0 10.1n {level} 15n {level} 15.1n 0)
+* Idle precharge to 5 ns, then P0 5 ns, P1 10 ns, P2 15 ns, P3 20 ns. WSB is
+* low from the middle of P0 to the end of P3, WWL is high over P1 and P2, and
+* the cell is read at 29 ns, after the tail has returned.
+VINPRE  inpre  0 pwl(0 0 5n 0 5.1n {vdd} 20n {vdd} 20.1n 0)
+VINWDEN inwden 0 pwl(0 0 5n 0 5.1n {vdd} 20n {vdd} 20.1n 0)
+VINDINB indinb 0 pwl(0 {vdd} 4n {vdd} 4.1n {datab})
+VINWSB  inwsb  0 pwl(0 {vdd} 7.5n {vdd} 7.6n 0 25n 0 25.1n {vdd})
+VINWWL  inwwl  0 pwl(0 0 10n 0 10.1n {level} 20n {level} 20.1n 0)
 
 * ----------------------------------------------------------------------------
 * Drivers and line loads
 * ----------------------------------------------------------------------------
 * The WWL buffer runs from the level under test, as a row driver would.
-XDL  dl  indl  bench     0 sg13g2_buf_4
-XWSB wsb inwsb bench     0 sg13g2_buf_1
-XWWL wwl inwwl wwlsupply 0 sg13g2_buf_1
-XRWL rwl 0     bench     0 sg13g2_buf_1
+XPRE  pre_n inpre  bench     0 sg13g2_buf_4
+XWDEN wden  inwden bench     0 sg13g2_buf_2
+XDINB dinb  indinb bench     0 sg13g2_buf_1
+XWSB  wsb   inwsb  bench     0 sg13g2_buf_1
+XWWL  wwl   inwwl  wwlsupply 0 sg13g2_buf_1
+XRWL  rwl   0      bench     0 sg13g2_buf_1
 
-* DL of 16 cells and 40 um of Metal2 at 0.2 fF/um
+* DL as in the column, driven by its own write driver and precharge
+XDRV  dl dinb wden pre_n vdd 0 nosdl_wdrv
+XPCH  dl pre_n vdda nosdl_precharge
+
+* DL of 16 cells and 60 um of Metal2, RWL, WSB and WWL over 16 cells
 CDL  dl  0 30f
-* RWL, WSB and WWL over 16 cells, gates and 40 um of Metal1 each
 CRWL rwl 0 15f
 CWSB wsb 0 60f
 CWWL wwl 0 15f
@@ -53,7 +63,7 @@ X1 dl rwl wwl wsb vdda 0 nosdl_cell
 
 .control
 save v(x1.a)
-let stop = 25n
+let stop = 30n
 let half = vsupply / 2
 
 * Loop state lives in the const plot. Each transient's plot is destroyed
@@ -61,75 +71,70 @@ let half = vsupply / 2
 * no stale vector behind, and the run ends with an error instead.
 
 * ----------------------------------------------------------------------------
-* 0->1 write at nominal WWL
+* Bisection on the WWL level, 1->0 write then 0->1 write
 * ----------------------------------------------------------------------------
-alterparam start_a = 0
-alterparam data = 0
-alterparam level = $&vsupply
-reset
-tran 20p $&stop
-let last = length(time) - 1
-let reached = time[last]
-let final_a = v(x1.a)[last]
-set reached = "$&reached"
-set final_a = "$&final_a"
-setplot const
-destroy all
-if $reached < stop - 1p
-  echo "cell_write: transient stopped at $reached s"
-  quit 1
-end
-if $final_a > half
-  let write1_failures = 0
-else
-  let write1_failures = 1
-end
-echo "write1_failures = $&write1_failures"
-
-* ----------------------------------------------------------------------------
-* 1->0 write, bisection on the WWL level
-* ----------------------------------------------------------------------------
-* The first step tries the top of the range. A cell that fails there keeps
-* high at the top and prints a negative margin.
-alterparam start_a = $&vsupply
-alterparam data = $&vsupply
-let low = 0.2
-let high = 2.0
-let first = 1
-while first > 0 or high - low > 5m
-  if first > 0
-    let level = high
+* The first step of each search tries the top of the range. A cell that
+* cannot be written there prints a negative margin.
+let mode = 0
+while mode < 2
+  if mode = 0
+    alterparam start_a = $&vsupply
+    alterparam datab = $&vsupply
   else
-    let level = (low + high) / 2
+    alterparam start_a = 0
+    alterparam datab = 0
   end
-  alterparam level = $&level
-  reset
-  tran 20p $&stop
-  let last = length(time) - 1
-  let reached = time[last]
-  let final_a = v(x1.a)[last]
-  set reached = "$&reached"
-  set final_a = "$&final_a"
-  setplot const
-  destroy all
-  if $reached < stop - 1p
-    echo "cell_write: transient stopped at $reached s"
-    quit 1
-  end
-  if $final_a < half
-    let high = level
-  else
+  let low = 0.2
+  let high = 2.0
+  let first = 1
+  while first > 0 or high - low > 5m
     if first > 0
-      let low = high
+      let level = high
     else
-      let low = level
+      let level = (low + high) / 2
     end
+    alterparam level = $&level
+    reset
+    tran 100p $&stop
+    let last = length(time) - 1
+    let reached = time[last]
+    let final_a = v(x1.a)[last]
+    set reached = "$&reached"
+    set final_a = "$&final_a"
+    setplot const
+    destroy all
+    if $reached < stop - 1p
+      echo "cell_write: transient stopped at $reached s"
+      quit 1
+    end
+    let written = 0
+    if mode = 0 and $final_a < half
+      let written = 1
+    end
+    if mode = 1 and $final_a > half
+      let written = 1
+    end
+    if written > 0
+      let high = level
+    else
+      if first > 0
+        let low = high
+      else
+        let low = level
+      end
+    end
+    let first = 0
   end
-  let first = 0
+  let margin_mv = (vsupply - high) * 1000
+  if mode = 0
+    echo "write_margin_mv = $&margin_mv"
+    echo "write_level_v = $&high"
+  else
+    echo "write1_margin_mv = $&margin_mv"
+    echo "write1_level_v = $&high"
+  end
+  let mode = mode + 1
 end
-let margin_mv = (vsupply - high) * 1000
-echo "write_margin_mv = $&margin_mv"
-echo "write_level_v = $&high"
 .endc
 
 .end
