@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl sim test pytest signoff pending clean
+.PHONY: all netlists rtl sim crossings test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Build
@@ -26,6 +26,10 @@ include rtl/rtl.mk
 
 sim: all
 	$(SIGNOFF) sim signoff/nosdl.toml macro_pattern --corner typical --samples 0
+
+# Each block's shortest bench at the crossed corners, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
