@@ -78,13 +78,49 @@ Cause
    The write of 1 needs N4 to pull B below the switching point of inverter
    A, which the long N1 puts low. P2 was 0.15/0.13, and with the fast PMOS
    of these corners N4 (0.25/0.20) could not pull B that far. The cell's own
-   0->1 check in cell_write passed at these corners, and the difference
-   between the two benches is not found yet.
+   0->1 check in cell_write passed at these corners because its DL came from
+   a kit buffer, far stronger than the write driver's two-high NMOS stack
+   (section 1.5).
 
 Fix
    P2 is 0.15/0.30. column_write then printed write_state_errors = 0 at sf
    and fast, and cell_write gave 156 mV at slow and 198 mV at sf, against
    152 and 202 mV before, all without mismatch.
+
+1.5 Cell bench stronger than the column
+---------------------------------------
+
+Symptom
+   cell_write passed the 0->1 write at fast and sf while the macro lost it
+   at both corners.
+
+Cause
+   The bench drove DL from a kit buffer with no DL load, so the write of 1
+   saw a far lower source resistance than the write driver gives.
+
+Fix
+   cell_write drives DL through nosdl_wdrv with the column's DL load, under
+   the write sequence of the macro, and bisects the WWL level for the write
+   of 1 as well as for the write of 0. The 0->1 margin has its own mean,
+   sigma and four-sigma rows.
+
+1.6 1->0 write margin short of four sigma
+-----------------------------------------
+
+Symptom
+   The stage-1 CI run gave a 1->0 write margin of 152.9 mV mean at slow and
+   a largest sigma of 19.3 mV (fast), 75.8 mV at mean less 4 sigma against
+   100 mV. The sizings of N4 and N1 in sections 1.2 and 1.3 did not close it
+   without breaking the leakage or the read margin.
+
+Cause
+   N4 raises B in weak inversion near the end of the write, so the time that
+   WWL is high sets how far B gets. Asserting RWL with WWL added only 4 mV.
+
+Fix
+   WWL is high over two phases (P1 and P2) and write select spans P0 to P3.
+   With the write driven through nosdl_wdrv, 30 samples at slow gave
+   194.5 mV mean and 14.9 mV sigma (signoff sim, schematic).
 
 2 Sense amplifier and column
 ============================
@@ -301,3 +337,20 @@ Fix
    the bits that miss the pattern, with a level between 30% and 70% of VDD
    counted as an error. The deck then ran to the end at typical, fast, sf
    and fs in the CI run of commit 0fc627c.
+
+4.4 Factoring time on SPARSE
+----------------------------
+
+Symptom
+   macro_pattern took 89 min of its 90-minute limit at slow in CI, against
+   about 27 min at the other corners.
+
+Cause
+   Every run used the SPARSE 1.3 solver. Run side by side at slow, SPARSE and
+   KLU took the same 14,045 time points and the same 1,470 s of device
+   evaluation, but SPARSE spent 3,544 s factoring the matrix against 57 s on
+   KLU. Both gave 0 bit errors and 60.3356 pJ.
+
+Fix
+   Every run takes KLU through the configuration's ngspice options.
+
