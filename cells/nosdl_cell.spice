@@ -9,8 +9,8 @@
 * below about 0.4 V at ss and -40 C. N1 is long because sg13_lv has a strong
 * reverse short-channel effect (threshold 0.55 V at 0.13 um, about 0.35 V at
 * 0.7 um, ss and -40 C), which lowers the switching point without a wide gate.
-XP1 A  B   VDDA VDDA sg13_lv_pmos w=0.15u l=0.40u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ weak; longer adds B load and costs read margin
-XN1 A  B   VSS  VSS  sg13_lv_nmos w=1.40u l=0.70u ng=1 as=4.76e-13 ad=4.76e-13 ps=3.48u pd=3.48u  $ long for low threshold
+XP1 A  B   VDDA VDDA sg13_lv_pmos w=0.15u l=0.80u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ weak, so that N1 can stay narrow
+XN1 A  B   VSS  VSS  sg13_lv_nmos w=0.70u l=0.70u ng=1 as=2.38e-13 ad=2.38e-13 ps=2.08u pd=2.08u  $ long for low threshold; its off current is most of the cell's leakage
 
 * Inverter B with tail
 XP2 B  A   VDDA VDDA sg13_lv_pmos w=0.15u l=0.30u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ long, so that N4 overpowers it at sf and fast

@@ -122,6 +122,42 @@ Fix
    With the write driven through nosdl_wdrv, 30 samples at slow gave
    194.5 mV mean and 14.9 mV sigma (signoff sim, schematic).
 
+1.7 Leakage traded against the 1->0 write margin
+------------------------------------------------
+
+Symptom
+   With the two-phase WWL the 1->0 write margin at slow had about 30 mV above
+   its four-sigma goal, while the array leaked 5.6 uA at fast against the
+   0.5 uA stretch row.
+
+Cause
+   A cell holding 1 leaks mostly through the off N1 (1.40/0.70), whose long
+   low-threshold channel sets the low switching point of inverter A.
+
+Attempts
+   Each attempt was run with ``signoff sim`` on the schematic, array_leakage
+   at fast and cell_write at slow and sf without mismatch. The figures are
+   given in the following table, with the committed sizing first.
+
+   ============  ============  ==========  ==============  ==============
+   N1 (um)       P1 (um)       Leakage     1->0 at slow    Read SNM at fs
+   ============  ============  ==========  ==============  ==============
+   1.40/0.70     0.15/0.40     5.60 uA     190.9 mV        151 mV
+   1.00/0.70     0.15/0.40     4.16 uA     180.4 mV        167.0 mV
+   0.70/0.70     0.15/0.80     3.26 uA     176.9 mV        153.3 mV
+   0.50/0.70     0.15/1.20     2.73 uA     169.8 mV        149.5 mV
+   ============  ============  ==========  ==============  ==============
+
+   The leakage falls by about 3 uA for each um of N1 and would still be near
+   1.4 uA with no N1 at all, because N4, N5, P2 and the tails leak too. The
+   periphery adds 0.92 uA on VDD in every case.
+
+Fix
+   N1 is 0.70/0.70 and P1 0.15/0.80. With 30 samples at slow the 1->0
+   margin is 182.0 mV mean and 15.5 mV sigma, 120 mV at mean less 4 sigma,
+   and the 0->1 margin is unchanged. The stretch row stays unmet at 3.26 uA
+   and is listed as pending.
+
 2 Sense amplifier and column
 ============================
 
