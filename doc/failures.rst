@@ -149,7 +149,7 @@ Attempts
    ============  ============  ==========  ==============  ==============
 
    The leakage falls by about 3 uA for each um of N1 and would still be near
-   1.4 uA with no N1 at all, because N4, N5, P2 and the tails leak too. The
+   1.4 uA with no N1 at all, because N4, N5 and P2 leak too. The
    periphery adds 0.92 uA on VDD in every case.
 
 Fix
