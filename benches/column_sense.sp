@@ -15,12 +15,12 @@ vbench  vb    0 {vdd}
 * ----------------------------------------------------------------------------
 * Stimulus, one read
 * ----------------------------------------------------------------------------
-* P0 from 0 to 5 ns, RWL from 5 ns, SE from 10 ns.
-vpre   pre_in  0 pwl(0 0  5n 0  5.05n {vdd})
-vrwl0  rwl0_in 0 pulse(0 {vdd} 5n 50p 50p 4.95n 1)
-vrwl1  rwl1_in 0 pulse(0 0 5n 50p 50p 4.95n 1)
-vse    se_in   0 pwl(0 0  10n 0  10.05n {vdd})
-vdlo   dlo_in  0 pwl(0 {vdd}  5n {vdd}  5.05n 0)
+* P0 from 0 to 5 ns, RWL over P1 from 5 ns, SE at the start of P2 (10 ns).
+vpre   pre_in  0 pwl(0 0  5n 0  5.1n {vdd})
+vrwl0  rwl0_in 0 pulse(0 {vdd} 5n 100p 100p 4.9n 1)
+vrwl1  rwl1_in 0 pulse(0 0 5n 100p 100p 4.9n 1)
+vse    se_in   0 pwl(0 0  10n 0  10.1n {vdd})
+vdlo   dlo_in  0 pwl(0 {vdd}  5n {vdd}  5.1n 0)
 
 xbpre   pre_n pre_in  vb 0 sg13g2_buf_8
 xbrwl0  rwl0  rwl0_in vb 0 sg13g2_buf_2
@@ -28,6 +28,13 @@ xbrwl1  rwl1  rwl1_in vb 0 sg13g2_buf_2
 xbse    se    se_in   vb 0 sg13g2_buf_8
 xtielo  low   vb 0 sg13g2_tielo
 xtiehi  high  vb 0 sg13g2_tiehi
+
+* PRE_N and SE wires, 10 fF each as in the macro's strong buffer. Without
+* them the buf_8 output holding PRE_N low had almost no capacitance of its
+* own, and while the force drew current through the precharge device, SPARSE
+* let that node ring from step to step until 'Timestep too small'.
+cprewire pre_n 0 10f
+csewire  se    0 10f
 
 * ----------------------------------------------------------------------------
 * Column under test
@@ -123,11 +130,11 @@ while run lt $runs
     alter vforce dc = $&middle
   end
   if run eq 1
-    alter @vrwl0[pulse] = [ 0 0 5n 50p 50p 4.95n 1 ]
-    alter @vrwl1[pulse] = [ 0 $supply 5n 50p 50p 4.95n 1 ]
+    alter @vrwl0[pulse] = [ 0 0 5n 100p 100p 4.9n 1 ]
+    alter @vrwl1[pulse] = [ 0 $supply 5n 100p 100p 4.9n 1 ]
   else
-    alter @vrwl0[pulse] = [ 0 $supply 5n 50p 50p 4.95n 1 ]
-    alter @vrwl1[pulse] = [ 0 0 5n 50p 50p 4.95n 1 ]
+    alter @vrwl0[pulse] = [ 0 $supply 5n 100p 100p 4.9n 1 ]
+    alter @vrwl1[pulse] = [ 0 0 5n 100p 100p 4.9n 1 ]
   end
   set saved_run = "$&run"
 

@@ -101,6 +101,19 @@ let read_se_rise_ns = 1e9*(t_se_r - t_read)
 let read_se_fall_ns = 1e9*(t_se_f - t_read)
 let read_pre_n_fall_ns = 1e9*(t_pre_r_f - t_read)
 let address_bit0_rise_ns = 1e9*(t_a0_r - t_win)
+
+* Phase table, in the order printed below
+compose expected values 1280 2.5 0 5 15 15 20 0 15 5 5 10 10 15 15 20
+compose measured values $&window_ns
++ $&write_wsen_rise_ns $&write_wden_rise_ns $&write_wwlen_rise_ns
++ $&write_wwlen_fall_ns $&write_wden_fall_ns $&write_wsen_fall_ns
++ $&write_pre_n_rise_ns $&write_pre_n_fall_ns
++ $&read_pre_n_rise_ns $&read_rwlen_rise_ns $&read_rwlen_fall_ns
++ $&read_se_rise_ns $&read_se_fall_ns $&read_pre_n_fall_ns
++ $&address_bit0_rise_ns
+let off_table = abs(measured - expected) gt 0.1
+let phase_errors = length(off_table) * mean(off_table)
+
 print window_ns
 print write_wsen_rise_ns
 print write_wden_rise_ns
@@ -117,6 +130,7 @@ print read_se_rise_ns
 print read_se_fall_ns
 print read_pre_n_fall_ns
 print address_bit0_rise_ns
+print phase_errors
 .endc
 
 .end

@@ -1,13 +1,19 @@
 * nosdl decoder and control lines, settling, wordline edges and energy
 * ============================================================================
-* rowdrv.sp    decoder and control line testbench
+* rowdrv.sp    decoder and control lines run by the controller
 * ============================================================================
 
+* Every enable, address bit and data bit comes from the controller, so the
+* address, WSEN and the other enables move on the controller's own clock
+* edges. Accesses 0 to 16 write rows 0 to 15 and row 0 again, and accesses
+* 17 to 32 read rows 1 to 15 and row 0. Each energy window holds 16 accesses,
+* so the address walks through every row and every carry once.
 
-* The first run reads and the second writes. Access k fills 20k to 20k+20
-* ns at row k mod 16, and the energy window holds accesses 1 to 16, so the
-* address walks through every row and every carry once.
-.param read=1 write=0
+.csparam vsupply = {vdd}
+
+* XSPICE cuts the truncation tolerance to 1 wherever a d_cosim instance is
+* present, so the analog default of 7 is restored here.
+.option xtrtol=7
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -21,34 +27,74 @@ VSE    vse    0 {vdd}
 VDATA  vdata  0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Address and enables from kit buffers
+* Clock and reset
 * ----------------------------------------------------------------------------
 
-VA0    a0_src    0 pulse(0 {vdd}        20n 100p 100p  19.9n  40n)
-VA1    a1_src    0 pulse(0 {vdd}        40n 100p 100p  39.9n  80n)
-VA2    a2_src    0 pulse(0 {vdd}        80n 100p 100p  79.9n 160n)
-VA3    a3_src    0 pulse(0 {vdd}       160n 100p 100p 159.9n 320n)
-VRWLEN rwlen_src 0 pulse(0 {vdd*read}    5n 100p 100p   4.9n  20n)
-VSEN   se_src    0 pulse(0 {vdd*read}   10n 100p 100p   9.9n  20n)
-VPRE_N pre_src   0 pulse(0 {vdd}         5n 100p 100p  14.9n  20n)
-VWSEN  wsen_src  0 pulse(0 {vdd*write}   5n 100p 100p  14.9n  20n)
-VWWLEN wwlen_src 0 pulse(0 {vdd*write}  10n 100p 100p   4.9n  20n)
-VWDEN  wden_src  0 pulse(0 {vdd*write}   5n 100p 100p   9.9n  20n)
-VDINE  dine_src  0 pulse(0 {vdd*write}  20n 100p 100p  19.9n  40n)
-VDINO  dino_src  0 pulse({vdd*write} 0  20n 100p 100p  19.9n  40n)
+VCLK   clk_src 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
+VRST   rst_src 0 pwl(0 0 11n 0 11.1n {vdd})
+XCLK   clk_pin clk_src vbench 0 sg13g2_buf_1
+XRST   rst_pin rst_src vbench 0 sg13g2_buf_1
 
-XBA0   a0_pin    a0_src    vbench 0 sg13g2_buf_1
-XBA1   a1_pin    a1_src    vbench 0 sg13g2_buf_1
-XBA2   a2_pin    a2_src    vbench 0 sg13g2_buf_1
-XBA3   a3_pin    a3_src    vbench 0 sg13g2_buf_1
-XBRW   rwlen_pin rwlen_src vbench 0 sg13g2_buf_1
-XBSE   se_pin    se_src    vbench 0 sg13g2_buf_1
-XBPRE  pre_pin   pre_src   vbench 0 sg13g2_buf_1
-XBWS   wsen_pin  wsen_src  vbench 0 sg13g2_buf_1
-XBWW   wwlen_pin wwlen_src vbench 0 sg13g2_buf_1
-XBWD   wden_pin  wden_src  vbench 0 sg13g2_buf_1
-XBDE   din_even  dine_src  vbench 0 sg13g2_buf_1
-XBDO   din_odd   dino_src  vbench 0 sg13g2_buf_1
+* Clock and reset cross at one threshold, because a band would pass each
+* edge through an unknown state that Icarus counts as a second posedge.
+AEDGE [clk_pin rst_pin] [clk_d rst_d] edge_bridge
+.model edge_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
++ rise_delay=10p fall_delay=10p
+
+* ----------------------------------------------------------------------------
+* Controller and access list in d_cosim
+* ----------------------------------------------------------------------------
+
+ACTRL [rst_d clk_d]
++     [done_d window_d
++      din15_d din14_d din13_d din12_d din11_d din10_d din9_d din8_d
++      din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d
++      wden_d wwlen_d wsen_d se_d rwlen_d pre_n_d a3_d a2_d a1_d a0_d] ctrl_image
+
+* ngspice runs the deck in build/signoff/NAME/spec/BENCH/RUN and lowercases
+* the path, so the image is reached from there by a relative path.
+.model ctrl_image d_cosim simulation="ivlng"
++ sim_args=["../../../../../../build/rtl/nosdl_rows.vvp"]
+
+ABACK [window_d pre_n_d rwlen_d se_d wsen_d wwlen_d wden_d a3_d a2_d a1_d a0_d
++      din15_d din14_d din13_d din12_d din11_d din10_d din9_d din8_d
++      din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d]
++     [window_a pre_n_a rwlen_a se_a wsen_a wwlen_a wden_a a3_a a2_a a1_a a0_a
++      din15_a din14_a din13_a din12_a din11_a din10_a din9_a din8_a
++      din7_a din6_a din5_a din4_a din3_a din2_a din1_a din0_a] back_bridge
+.model back_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* ----------------------------------------------------------------------------
+* Kit gates between the bridges and the blocks
+* ----------------------------------------------------------------------------
+
+XBA0     a0_pin     a0_a      vbench 0 sg13g2_buf_1
+XBA1     a1_pin     a1_a      vbench 0 sg13g2_buf_1
+XBA2     a2_pin     a2_a      vbench 0 sg13g2_buf_1
+XBA3     a3_pin     a3_a      vbench 0 sg13g2_buf_1
+XBRWLEN  rwlen_pin  rwlen_a   vbench 0 sg13g2_buf_1
+XBSE     se_pin     se_a      vbench 0 sg13g2_buf_1
+XBPRE    pre_pin    pre_n_a   vbench 0 sg13g2_buf_1
+XBWSEN   wsen_pin   wsen_a    vbench 0 sg13g2_buf_1
+XBWWLEN  wwlen_pin  wwlen_a   vbench 0 sg13g2_buf_1
+XBWDEN   wden_pin   wden_a    vbench 0 sg13g2_buf_1
+XBDIN0   din0       din0_a    vbench 0 sg13g2_buf_1
+XBDIN1   din1       din1_a    vbench 0 sg13g2_buf_1
+XBDIN2   din2       din2_a    vbench 0 sg13g2_buf_1
+XBDIN3   din3       din3_a    vbench 0 sg13g2_buf_1
+XBDIN4   din4       din4_a    vbench 0 sg13g2_buf_1
+XBDIN5   din5       din5_a    vbench 0 sg13g2_buf_1
+XBDIN6   din6       din6_a    vbench 0 sg13g2_buf_1
+XBDIN7   din7       din7_a    vbench 0 sg13g2_buf_1
+XBDIN8   din8       din8_a    vbench 0 sg13g2_buf_1
+XBDIN9   din9       din9_a    vbench 0 sg13g2_buf_1
+XBDIN10  din10      din10_a   vbench 0 sg13g2_buf_1
+XBDIN11  din11      din11_a   vbench 0 sg13g2_buf_1
+XBDIN12  din12      din12_a   vbench 0 sg13g2_buf_1
+XBDIN13  din13      din13_a   vbench 0 sg13g2_buf_1
+XBDIN14  din14      din14_a   vbench 0 sg13g2_buf_1
+XBDIN15  din15      din15_a   vbench 0 sg13g2_buf_1
+XBWIN    window     window_a  vbench 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Decoder
@@ -148,37 +194,37 @@ CPRE  pre_n 0 62f
 CSE   se    0 48f
 CWDEN wden  0 16f
 
-XDIN0  din_even dinb0  vdata 0 nosdl_datainv
+XDIN0  din0  dinb0  vdata 0 nosdl_datainv
 CDIN0  dinb0  0 1.5f
-XDIN1  din_odd dinb1  vdata 0 nosdl_datainv
+XDIN1  din1  dinb1  vdata 0 nosdl_datainv
 CDIN1  dinb1  0 1.5f
-XDIN2  din_even dinb2  vdata 0 nosdl_datainv
+XDIN2  din2  dinb2  vdata 0 nosdl_datainv
 CDIN2  dinb2  0 1.5f
-XDIN3  din_odd dinb3  vdata 0 nosdl_datainv
+XDIN3  din3  dinb3  vdata 0 nosdl_datainv
 CDIN3  dinb3  0 1.5f
-XDIN4  din_even dinb4  vdata 0 nosdl_datainv
+XDIN4  din4  dinb4  vdata 0 nosdl_datainv
 CDIN4  dinb4  0 1.5f
-XDIN5  din_odd dinb5  vdata 0 nosdl_datainv
+XDIN5  din5  dinb5  vdata 0 nosdl_datainv
 CDIN5  dinb5  0 1.5f
-XDIN6  din_even dinb6  vdata 0 nosdl_datainv
+XDIN6  din6  dinb6  vdata 0 nosdl_datainv
 CDIN6  dinb6  0 1.5f
-XDIN7  din_odd dinb7  vdata 0 nosdl_datainv
+XDIN7  din7  dinb7  vdata 0 nosdl_datainv
 CDIN7  dinb7  0 1.5f
-XDIN8  din_even dinb8  vdata 0 nosdl_datainv
+XDIN8  din8  dinb8  vdata 0 nosdl_datainv
 CDIN8  dinb8  0 1.5f
-XDIN9  din_odd dinb9  vdata 0 nosdl_datainv
+XDIN9  din9  dinb9  vdata 0 nosdl_datainv
 CDIN9  dinb9  0 1.5f
-XDIN10 din_even dinb10 vdata 0 nosdl_datainv
+XDIN10 din10 dinb10 vdata 0 nosdl_datainv
 CDIN10 dinb10 0 1.5f
-XDIN11 din_odd dinb11 vdata 0 nosdl_datainv
+XDIN11 din11 dinb11 vdata 0 nosdl_datainv
 CDIN11 dinb11 0 1.5f
-XDIN12 din_even dinb12 vdata 0 nosdl_datainv
+XDIN12 din12 dinb12 vdata 0 nosdl_datainv
 CDIN12 dinb12 0 1.5f
-XDIN13 din_odd dinb13 vdata 0 nosdl_datainv
+XDIN13 din13 dinb13 vdata 0 nosdl_datainv
 CDIN13 dinb13 0 1.5f
-XDIN14 din_even dinb14 vdata 0 nosdl_datainv
+XDIN14 din14 dinb14 vdata 0 nosdl_datainv
 CDIN14 dinb14 0 1.5f
-XDIN15 din_odd dinb15 vdata 0 nosdl_datainv
+XDIN15 din15 dinb15 vdata 0 nosdl_datainv
 CDIN15 dinb15 0 1.5f
 
 * ----------------------------------------------------------------------------
@@ -186,22 +232,32 @@ CDIN15 dinb15 0 1.5f
 * ----------------------------------------------------------------------------
 
 .control
-save v(vbench) v(a0_pin) v(rwlen_pin) v(wsen_pin) v(wwlen_pin)
-+ v(rwl0) v(wwl0) v(wsb0)
+save v(window) v(a0_pin) v(rwlen_pin) v(wsen_pin) v(wwlen_pin)
++ v(rwl0) v(wwl0) v(wsb0) v(wsb1) v(wsb2) v(wsb3) v(wsb4) v(wsb5) v(wsb6)
++ v(wsb7) v(wsb8) v(wsb9) v(wsb10) v(wsb11) v(wsb12) v(wsb13) v(wsb14) v(wsb15)
 + v(xrow0.sel) v(xrow1.sel) v(xrow2.sel) v(xrow3.sel) v(xrow4.sel)
 + v(xrow5.sel) v(xrow6.sel) v(xrow7.sel) v(xrow8.sel) v(xrow9.sel)
 + v(xrow10.sel) v(xrow11.sel) v(xrow12.sel) v(xrow13.sel) v(xrow14.sel)
 + v(xrow15.sel)
 + i(vdec) i(ven) i(vpre) i(vse) i(vdata)
 
-* read run
-tran 0.2n 345n
+tran 0.2n 680n
+rusage totiter cputime
 
-let supply = v(vbench)[0]
+let supply = vsupply
 let half   = 0.5 * supply
 let low    = 0.1 * supply
 let high   = 0.9 * supply
 
+* Access k starts at start + 20 ns k
+meas tran start when v(window)=half rise=1
+let write_from = start + 20n
+let read_from  = start + 340n
+let read_to    = start + 660n
+
+* ----------------------------------------------------------------------------
+* Decoder settling, reads
+* ----------------------------------------------------------------------------
 * Settling counts every row. A skew between AT and AC can pull other rows
 * up for a moment, so the sum of the rows to be off is watched as well.
 let off_at_0 = v(xrow1.sel) + v(xrow2.sel) + v(xrow3.sel) + v(xrow4.sel)
@@ -213,31 +269,35 @@ let off_at_8 = v(xrow0.sel) + v(xrow1.sel) + v(xrow2.sel) + v(xrow3.sel)
 + + v(xrow10.sel) + v(xrow11.sel) + v(xrow12.sel) + v(xrow13.sel)
 + + v(xrow14.sel) + v(xrow15.sel)
 
-* address 15 to 0
-meas tran t_a_15  when v(a0_pin)=half fall=1 td=319n
-meas tran t_on_0  when v(xrow0.sel)=high rise=1 td=319n
+* address 15 to 0, access 32, and 7 to 8, access 24
+let change_0 = start + 639n
+let change_8 = start + 479n
+meas tran t_a_15  when v(a0_pin)=half fall=1 td=$&change_0
+meas tran t_on_0  when v(xrow0.sel)=high rise=1 td=$&change_0
 meas tran t_off_0 when off_at_0=low fall=last
-* address 7 to 8
-meas tran t_a_7   when v(a0_pin)=half fall=1 td=159n
-meas tran t_on_8  when v(xrow8.sel)=high rise=1 td=159n
-meas tran t_off_8 when off_at_8=low fall=1 td=159n
+meas tran t_a_7   when v(a0_pin)=half fall=1 td=$&change_8
+meas tran t_on_8  when v(xrow8.sel)=high rise=1 td=$&change_8
+meas tran t_off_8 when off_at_8=low fall=1 td=$&change_8
 
 let settle_0 = 1e9 * (t_on_0 - t_a_15 + abs(t_off_0 - t_on_0) + t_off_0 - t_on_0) / 2
 let settle_8 = 1e9 * (t_on_8 - t_a_7 + abs(t_off_8 - t_on_8) + t_off_8 - t_on_8) / 2
 let decoder_settle_ns = (settle_0 + settle_8 + abs(settle_0 - settle_8)) / 2
 
-* read wordline of access 16
-meas tran t_rwlen when v(rwlen_pin)=half rise=1 td=324n
-meas tran t_rwl   when v(rwl0)=half rise=1 td=324n
-meas tran t_rwl_l when v(rwl0)=low  rise=1 td=324n
-meas tran t_rwl_h when v(rwl0)=high rise=1 td=324n
+* ----------------------------------------------------------------------------
+* Read wordline of access 32 and read energy
+* ----------------------------------------------------------------------------
+let read_p1 = start + 644n
+meas tran t_rwlen when v(rwlen_pin)=half rise=1 td=$&read_p1
+meas tran t_rwl   when v(rwl0)=half rise=1 td=$&read_p1
+meas tran t_rwl_l when v(rwl0)=low  rise=1 td=$&read_p1
+meas tran t_rwl_h when v(rwl0)=high rise=1 td=$&read_p1
 let rwl_delay_ns = 1e9 * (t_rwl - t_rwlen)
 let rwl_rise_ns  = 1e9 * (t_rwl_h - t_rwl_l)
 
-meas tran q_dec_read integ i(vdec)  from=20n to=340n
-meas tran q_en_read  integ i(ven)   from=20n to=340n
-meas tran q_pre_read integ i(vpre)  from=20n to=340n
-meas tran q_se_read  integ i(vse)   from=20n to=340n
+meas tran q_dec_read integ i(vdec)  from=$&read_from to=$&read_to
+meas tran q_en_read  integ i(ven)   from=$&read_from to=$&read_to
+meas tran q_pre_read integ i(vpre)  from=$&read_from to=$&read_to
+meas tran q_se_read  integ i(vse)   from=$&read_from to=$&read_to
 let decoder_read_energy_pj = -1e12 * supply * q_dec_read / 16
 let enable_read_energy_pj  = -1e12 * supply * q_en_read / 16
 let pre_n_line_energy_pj   = -1e12 * supply * q_pre_read / 16
@@ -247,27 +307,21 @@ print decoder_settle_ns rwl_delay_ns rwl_rise_ns
 print decoder_read_energy_pj enable_read_energy_pj
 print pre_n_line_energy_pj se_line_energy_pj
 
-* write run
-alterparam read=0
-alterparam write=1
-reset
-tran 0.2n 345n
-
-let supply = v(vbench)[0]
-let half   = 0.5 * supply
-let low    = 0.1 * supply
-let high   = 0.9 * supply
-
-meas tran t_wsen  when v(wsen_pin)=half  rise=1 td=324n
-meas tran t_wsb   when v(wsb0)=half      fall=1 td=324n
-meas tran t_wsb_h when v(wsb0)=high      fall=1 td=324n
-meas tran t_wsb_l when v(wsb0)=low       fall=1 td=324n
-meas tran t_wwlen when v(wwlen_pin)=half rise=1 td=329n
-meas tran t_wwl   when v(wwl0)=half      rise=1 td=329n
-meas tran t_wwl_l when v(wwl0)=low       rise=1 td=329n
-meas tran t_wwl_h when v(wwl0)=high      rise=1 td=329n
-meas tran t_wwl_f when v(wwl0)=half      fall=1 td=329n
-meas tran t_wsb_r when v(wsb0)=half      rise=1 td=324n
+* ----------------------------------------------------------------------------
+* Write select and write wordline of access 16, write energy
+* ----------------------------------------------------------------------------
+let write_p0 = start + 320n
+let write_p1 = start + 324n
+meas tran t_wsen  when v(wsen_pin)=half  rise=1 td=$&write_p0
+meas tran t_wsb   when v(wsb0)=half      fall=1 td=$&write_p0
+meas tran t_wsb_h when v(wsb0)=high      fall=1 td=$&write_p0
+meas tran t_wsb_l when v(wsb0)=low       fall=1 td=$&write_p0
+meas tran t_wwlen when v(wwlen_pin)=half rise=1 td=$&write_p1
+meas tran t_wwl   when v(wwl0)=half      rise=1 td=$&write_p1
+meas tran t_wwl_l when v(wwl0)=low       rise=1 td=$&write_p1
+meas tran t_wwl_h when v(wwl0)=high      rise=1 td=$&write_p1
+meas tran t_wwl_f when v(wwl0)=half      fall=1 td=$&write_p1
+meas tran t_wsb_r when v(wsb0)=half      rise=1 td=$&write_p1
 let wsb_delay_ns = 1e9 * (t_wsb - t_wsen)
 let wsb_fall_ns  = 1e9 * (t_wsb_l - t_wsb_h)
 let wwl_delay_ns = 1e9 * (t_wwl - t_wwlen)
@@ -275,15 +329,71 @@ let wwl_rise_ns  = 1e9 * (t_wwl_h - t_wwl_l)
 let wsb_lead_ns  = 1e9 * (t_wwl - t_wsb)
 let wsb_lag_ns   = 1e9 * (t_wsb_r - t_wwl_f)
 
-meas tran q_dec_write  integ i(vdec)  from=20n to=340n
-meas tran q_en_write   integ i(ven)   from=20n to=340n
-meas tran q_wden_write integ i(vdata) from=20n to=340n
+meas tran q_dec_write  integ i(vdec)  from=$&write_from to=$&read_from
+meas tran q_en_write   integ i(ven)   from=$&write_from to=$&read_from
+meas tran q_wden_write integ i(vdata) from=$&write_from to=$&read_from
 let decoder_write_energy_pj = -1e12 * supply * q_dec_write / 16
 let enable_write_energy_pj  = -1e12 * supply * q_en_write / 16
 let wden_line_energy_pj     = -1e12 * supply * q_wden_write / 16
 
 print wsb_delay_ns wsb_fall_ns wwl_delay_ns wwl_rise_ns wsb_lead_ns wsb_lag_ns
 print decoder_write_energy_pj enable_write_energy_pj wden_line_energy_pj
+
+* ----------------------------------------------------------------------------
+* WSB of the rows not being written
+* ----------------------------------------------------------------------------
+* Row k is written in access k, row 0 in access 16 as well. At the end of
+* its P3 the address moves on with the WSEN fall, and WSEN rises 2.5 ns
+* later for the next row. The row left behind is watched from 2 ns after
+* its return to the end of the next P0, the next row from its address change
+* to its own WSEN rise, each against its level at the start of that window.
+* wsb_dip_mv is the lowest WSB of any row outside its own write, from the
+* end of access 0 to the end of the run.
+let dip_previous = 0
+let dip_next = 0
+let dip_any = 0
+let row = 0
+while row < 16
+  set name = "$&row"
+  let own = row
+  let from_before = start
+  if row = 0
+    let own = 16
+    let from_before = start + 22n
+  end
+  let own_start = start + 20n * own
+  let select_rise = own_start + 2.5n
+  let left_from = own_start + 22n
+  let left_to = own_start + 25n
+  let settled_from = own_start - 0.5n
+
+  meas tran before_min min v(wsb$name) from=$&from_before to=$&select_rise
+  meas tran after_min  min v(wsb$name) from=$&left_from to=$&read_to
+  meas tran left_level find v(wsb$name) at=$&left_from
+  meas tran left_min   min v(wsb$name) from=$&left_from to=$&left_to
+  meas tran next_level find v(wsb$name) at=$&settled_from
+  meas tran next_min   min v(wsb$name) from=$&settled_from to=$&select_rise
+
+  let dip = supply - before_min
+  if supply - after_min > dip
+    let dip = supply - after_min
+  end
+  if dip > dip_any
+    let dip_any = dip
+  end
+  if left_level - left_min > dip_previous
+    let dip_previous = left_level - left_min
+  end
+  if next_level - next_min > dip_next
+    let dip_next = next_level - next_min
+  end
+  let row = row + 1
+end
+
+let wsb_dip_previous_mv = 1000 * dip_previous
+let wsb_dip_next_mv     = 1000 * dip_next
+let wsb_dip_mv          = 1000 * dip_any
+print wsb_dip_previous_mv wsb_dip_next_mv wsb_dip_mv
 .endc
 
 .end
