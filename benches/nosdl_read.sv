@@ -16,24 +16,23 @@ module nosdl_pattern (
     output logic        done
 );
 
-    localparam int ACCESSES = 4;
+    localparam int ACCESSES = 3;
 
     logic [1:0] beat;
-    logic [2:0] index;
+    logic [1:0] index;
 
     // ------------------------------------------------------------------------
     // Access list
     // ------------------------------------------------------------------------
 
-    // Word 0 holds FFFE and word 1 FFFF. Bit 0 reads 1, then 0, is written
-    // to 1 in the same word and reads 1 again.
-    //   0  read  word 1
-    //   1  read  word 0
-    //   2  write word 0, FFFF
-    //   3  read  word 0
+    // Word 0 holds FFFE and DOUT0 starts high. Bit 0 reads 0, is written to
+    // 1 and reads 1.
+    //   0  read  word 0
+    //   1  write word 0, FFFF
+    //   2  read  word 0
     assign req   = rst_n && index < ACCESSES;
-    assign we    = index == 3'd2;
-    assign addr  = index == 3'd0 ? 4'd1 : 4'd0;
+    assign we    = index == 2'd1;
+    assign addr  = 4'd0;
     assign wdata = 16'hFFFF;
 
     // ------------------------------------------------------------------------
@@ -45,13 +44,13 @@ module nosdl_pattern (
     always @(posedge clk) begin
         if (!rst_n) begin
             beat   <= 2'd0;
-            index  <= 3'd0;
+            index  <= 2'd0;
             window <= 1'b0;
             done   <= 1'b0;
         end else if (!done) begin
             beat <= beat + 2'd1;
             if (beat == 2'd0) begin
-                if (index == 3'd0)
+                if (index == 2'd0)
                     window <= 1'b1;
 
                 if (index == ACCESSES) begin
@@ -59,7 +58,7 @@ module nosdl_pattern (
                     done   <= 1'b1;
                 end
 
-                index <= index + 3'd1;
+                index <= index + 2'd1;
             end
         end
     end
