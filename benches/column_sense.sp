@@ -22,19 +22,25 @@ vrwl1  rwl1_in 0 pulse(0 0 5n 100p 100p 4.9n 1)
 vse    se_in   0 pwl(0 0  10n 0  10.1n {vdd})
 vdlo   dlo_in  0 pwl(0 {vdd}  5n {vdd}  5.1n 0)
 
-xbpre   pre_n pre_in  vb 0 sg13g2_buf_8
-xbrwl0  rwl0  rwl0_in vb 0 sg13g2_buf_2
-xbrwl1  rwl1  rwl1_in vb 0 sg13g2_buf_2
-xbse    se    se_in   vb 0 sg13g2_buf_8
-xtielo  low   vb 0 sg13g2_tielo
-xtiehi  high  vb 0 sg13g2_tiehi
+xbpre   pre_drv pre_in  vb 0 sg13g2_buf_1
+xbrwl0  rwl0    rwl0_in vb 0 sg13g2_buf_2
+xbrwl1  rwl1    rwl1_in vb 0 sg13g2_buf_2
+xbse    se_drv  se_in   vb 0 sg13g2_buf_1
+xtielo  low     vb 0 sg13g2_tielo
+xtiehi  high    vb 0 sg13g2_tiehi
 
-* PRE_N and SE wires, 10 fF each as in the macro's strong buffer. Without
-* them the buf_8 output holding PRE_N low had almost no capacitance of its
-* own, and while the force drew current through the precharge device, SPARSE
-* let that node ring from step to step until 'Timestep too small'.
-cprewire pre_n 0 10f
-csewire  se    0 10f
+* PRE_N and SE come through the macro's own line buffers. The bench once
+* drove both lines straight from a buf_8, which pins a line of about 40 fF
+* with a time constant of a few ps. On the SPARSE solver that stiff node
+* picked up step-to-step noise while PRE_N held the precharge on, and some
+* mismatch samples stopped with 'Timestep too small' in the buf_8.
+xcpre   pre_drv pre_n vdd 0 nosdl_ctrlbuf_strong
+xcse    se_drv  se    vdd 0 nosdl_ctrlbuf_strong
+
+* Gates of the 15 other columns on PRE_N, 0.8 um DL precharge and 0.45 um
+* write driver enable each at 1.7 fF/um. Their HI precharges and sense
+* amplifiers are in the HI shares below.
+cpreload pre_n 0 32f
 
 * ----------------------------------------------------------------------------
 * Column under test

@@ -16,20 +16,36 @@ module nosdl_pattern (
     output logic        done
 );
 
-    localparam int ACCESSES = 33;
+    localparam int ACCESSES = 18;
 
     logic [1:0] beat;
-    logic [5:0] index;
+    logic [4:0] index;
 
     // ------------------------------------------------------------------------
     // Access list
     // ------------------------------------------------------------------------
 
-    // Accesses 0 to 16 write rows 0 to 15 and row 0 again, accesses 17 to
-    // 32 read rows 1 to 15 and row 0. Every DIN bit changes at each write.
+    // Rows 0 1 3 7 8 12 4 15, then row 0 again. Every address bit toggles in
+    // exactly half of these steps, as for random addresses, and the steps
+    // include 7 to 8 and 15 to 0, which switch all four bits.
+    function automatic logic [3:0] row_of(input logic [2:0] step);
+        case (step)
+            3'd0:    return 4'd0;
+            3'd1:    return 4'd1;
+            3'd2:    return 4'd3;
+            3'd3:    return 4'd7;
+            3'd4:    return 4'd8;
+            3'd5:    return 4'd12;
+            3'd6:    return 4'd4;
+            default: return 4'd15;
+        endcase
+    endfunction
+
+    // Accesses 0 to 8 write the list, 9 to 16 read it, and 17 writes row 15
+    // right after the read of row 0. Every DIN bit changes at each write.
     assign req   = rst_n && index < ACCESSES;
-    assign we    = index <= 6'd16;
-    assign addr  = index[3:0];
+    assign we    = index <= 5'd8 || index == 5'd17;
+    assign addr  = index == 5'd17 ? 4'd15 : row_of(index[2:0]);
     assign wdata = index[0] ? 16'h5555 : 16'hAAAA;
 
     // ------------------------------------------------------------------------
@@ -39,13 +55,13 @@ module nosdl_pattern (
     always @(posedge clk) begin
         if (!rst_n) begin
             beat   <= 2'd0;
-            index  <= 6'd0;
+            index  <= 5'd0;
             window <= 1'b0;
             done   <= 1'b0;
         end else if (!done) begin
             beat <= beat + 2'd1;
             if (beat == 2'd0) begin
-                if (index == 6'd0)
+                if (index == 5'd0)
                     window <= 1'b1;
 
                 if (index == ACCESSES) begin
@@ -53,7 +69,7 @@ module nosdl_pattern (
                     done   <= 1'b1;
                 end
 
-                index <= index + 6'd1;
+                index <= index + 5'd1;
             end
         end
     end

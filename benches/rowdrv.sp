@@ -5,9 +5,10 @@
 
 * Every enable, address bit and data bit comes from the controller, so the
 * address, WSEN and the other enables move on the controller's own clock
-* edges. Accesses 0 to 16 write rows 0 to 15 and row 0 again, and accesses
-* 17 to 32 read rows 1 to 15 and row 0. Each energy window holds 16 accesses,
-* so the address walks through every row and every carry once.
+* edges. Accesses 0 to 8 write rows 0 1 3 7 8 12 4 15 and row 0 again,
+* accesses 9 to 16 read the same rows from row 1, and access 17 writes row
+* 15 right after the read of row 0. Each energy window holds 8 accesses in
+* which every address bit toggles 4 times.
 
 .csparam vsupply = {vdd}
 
@@ -241,8 +242,8 @@ save v(window) v(a0_pin) v(rwlen_pin) v(wsen_pin) v(wwlen_pin)
 + v(xrow15.sel)
 + i(vdec) i(ven) i(vpre) i(vse) i(vdata)
 
-tran 0.2n 680n
-rusage totiter cputime
+tran 0.2n 365n
+rusage totiter
 
 let supply = vsupply
 let half   = 0.5 * supply
@@ -252,8 +253,9 @@ let high   = 0.9 * supply
 * Access k starts at start + 20 ns k
 meas tran start when v(window)=half rise=1
 let write_from = start + 20n
-let read_from  = start + 340n
-let read_to    = start + 660n
+let read_from  = start + 180n
+let read_to    = start + 340n
+let run_end    = start + 346n
 
 * ----------------------------------------------------------------------------
 * Decoder settling, reads
@@ -269,12 +271,12 @@ let off_at_8 = v(xrow0.sel) + v(xrow1.sel) + v(xrow2.sel) + v(xrow3.sel)
 + + v(xrow10.sel) + v(xrow11.sel) + v(xrow12.sel) + v(xrow13.sel)
 + + v(xrow14.sel) + v(xrow15.sel)
 
-* address 15 to 0, access 32, and 7 to 8, access 24
-let change_0 = start + 639n
-let change_8 = start + 479n
+* address 15 to 0, access 16, and 7 to 8, access 12
+let change_0 = start + 319n
+let change_8 = start + 239n
 meas tran t_a_15  when v(a0_pin)=half fall=1 td=$&change_0
 meas tran t_on_0  when v(xrow0.sel)=high rise=1 td=$&change_0
-meas tran t_off_0 when off_at_0=low fall=last
+meas tran t_off_0 when off_at_0=low fall=1 td=$&change_0
 meas tran t_a_7   when v(a0_pin)=half fall=1 td=$&change_8
 meas tran t_on_8  when v(xrow8.sel)=high rise=1 td=$&change_8
 meas tran t_off_8 when off_at_8=low fall=1 td=$&change_8
@@ -284,9 +286,9 @@ let settle_8 = 1e9 * (t_on_8 - t_a_7 + abs(t_off_8 - t_on_8) + t_off_8 - t_on_8)
 let decoder_settle_ns = (settle_0 + settle_8 + abs(settle_0 - settle_8)) / 2
 
 * ----------------------------------------------------------------------------
-* Read wordline of access 32 and read energy
+* Read wordline of access 16 and read energy
 * ----------------------------------------------------------------------------
-let read_p1 = start + 644n
+let read_p1 = start + 324n
 meas tran t_rwlen when v(rwlen_pin)=half rise=1 td=$&read_p1
 meas tran t_rwl   when v(rwl0)=half rise=1 td=$&read_p1
 meas tran t_rwl_l when v(rwl0)=low  rise=1 td=$&read_p1
@@ -298,20 +300,20 @@ meas tran q_dec_read integ i(vdec)  from=$&read_from to=$&read_to
 meas tran q_en_read  integ i(ven)   from=$&read_from to=$&read_to
 meas tran q_pre_read integ i(vpre)  from=$&read_from to=$&read_to
 meas tran q_se_read  integ i(vse)   from=$&read_from to=$&read_to
-let decoder_read_energy_pj = -1e12 * supply * q_dec_read / 16
-let enable_read_energy_pj  = -1e12 * supply * q_en_read / 16
-let pre_n_line_energy_pj   = -1e12 * supply * q_pre_read / 16
-let se_line_energy_pj      = -1e12 * supply * q_se_read / 16
+let decoder_read_energy_pj = -1e12 * supply * q_dec_read / 8
+let enable_read_energy_pj  = -1e12 * supply * q_en_read / 8
+let pre_n_line_energy_pj   = -1e12 * supply * q_pre_read / 8
+let se_line_energy_pj      = -1e12 * supply * q_se_read / 8
 
 print decoder_settle_ns rwl_delay_ns rwl_rise_ns
 print decoder_read_energy_pj enable_read_energy_pj
 print pre_n_line_energy_pj se_line_energy_pj
 
 * ----------------------------------------------------------------------------
-* Write select and write wordline of access 16, write energy
+* Write select and write wordline of access 8, write energy
 * ----------------------------------------------------------------------------
-let write_p0 = start + 320n
-let write_p1 = start + 324n
+let write_p0 = start + 160n
+let write_p1 = start + 164n
 meas tran t_wsen  when v(wsen_pin)=half  rise=1 td=$&write_p0
 meas tran t_wsb   when v(wsb0)=half      fall=1 td=$&write_p0
 meas tran t_wsb_h when v(wsb0)=high      fall=1 td=$&write_p0
@@ -332,68 +334,58 @@ let wsb_lag_ns   = 1e9 * (t_wsb_r - t_wwl_f)
 meas tran q_dec_write  integ i(vdec)  from=$&write_from to=$&read_from
 meas tran q_en_write   integ i(ven)   from=$&write_from to=$&read_from
 meas tran q_wden_write integ i(vdata) from=$&write_from to=$&read_from
-let decoder_write_energy_pj = -1e12 * supply * q_dec_write / 16
-let enable_write_energy_pj  = -1e12 * supply * q_en_write / 16
-let wden_line_energy_pj     = -1e12 * supply * q_wden_write / 16
+let decoder_write_energy_pj = -1e12 * supply * q_dec_write / 8
+let enable_write_energy_pj  = -1e12 * supply * q_en_write / 8
+let wden_line_energy_pj     = -1e12 * supply * q_wden_write / 8
 
 print wsb_delay_ns wsb_fall_ns wwl_delay_ns wwl_rise_ns wsb_lead_ns wsb_lag_ns
 print decoder_write_energy_pj enable_write_energy_pj wden_line_energy_pj
 
 * ----------------------------------------------------------------------------
-* WSB of the rows not being written
+* WSB of every row outside its own writes
 * ----------------------------------------------------------------------------
-* Row k is written in access k, row 0 in access 16 as well. At the end of
-* its P3 the address moves on with the WSEN fall, and WSEN rises 2.5 ns
-* later for the next row. The row left behind is watched from 2 ns after
-* its return to the end of the next P0, the next row from its address change
-* to its own WSEN rise, each against its level at the start of that window.
-* wsb_dip_mv is the lowest WSB of any row outside its own write, from the
-* end of access 0 to the end of the run.
-let dip_previous = 0
-let dip_next = 0
-let dip_any = 0
+* A row's own write is taken from just before WSEN rises in the middle of its
+* P0 to 2 ns after its P3, and 99 stands for no write. Everywhere else WSB
+* must stay at the supply, through the address changes of back-to-back
+* writes and of the read of row 0 followed by the write of row 15.
+compose first_write  values 0 1 99 2 6 99 99 3 4 99 99 99 5 99 99 7
+compose second_write values 8 99 99 99 99 99 99 99 99 99 99 99 99 99 99 17
+let dip_worst = 0
 let row = 0
 while row < 16
   set name = "$&row"
-  let own = row
-  let from_before = start
-  if row = 0
-    let own = 16
-    let from_before = start + 22n
-  end
-  let own_start = start + 20n * own
-  let select_rise = own_start + 2.5n
-  let left_from = own_start + 22n
-  let left_to = own_start + 25n
-  let settled_from = own_start - 0.5n
-
-  meas tran before_min min v(wsb$name) from=$&from_before to=$&select_rise
-  meas tran after_min  min v(wsb$name) from=$&left_from to=$&read_to
-  meas tran left_level find v(wsb$name) at=$&left_from
-  meas tran left_min   min v(wsb$name) from=$&left_from to=$&left_to
-  meas tran next_level find v(wsb$name) at=$&settled_from
-  meas tran next_min   min v(wsb$name) from=$&settled_from to=$&select_rise
-
-  let dip = supply - before_min
-  if supply - after_min > dip
-    let dip = supply - after_min
-  end
-  if dip > dip_any
-    let dip_any = dip
-  end
-  if left_level - left_min > dip_previous
-    let dip_previous = left_level - left_min
-  end
-  if next_level - next_min > dip_next
-    let dip_next = next_level - next_min
+  let cut1_from = start + 20n * first_write[row] + 2.4n
+  let cut1_to   = start + 20n * first_write[row] + 22n
+  let cut2_from = start + 20n * second_write[row] + 2.4n
+  let cut2_to   = start + 20n * second_write[row] + 22n
+  let piece = 0
+  while piece < 3
+    let from = start
+    let to = cut1_from
+    if piece = 1
+      let from = cut1_to
+      let to = cut2_from
+    end
+    if piece = 2
+      let from = cut2_to
+      let to = run_end
+    end
+    if to > run_end
+      let to = run_end
+    end
+    if to > from + 0.1n
+      meas tran wsb_min min v(wsb$name) from=$&from to=$&to
+      if supply - wsb_min > dip_worst
+        let dip_worst = supply - wsb_min
+      end
+    end
+    let piece = piece + 1
   end
   let row = row + 1
 end
 
-let wsb_dip_previous_mv = 1000 * dip_previous
-let wsb_dip_next_mv     = 1000 * dip_next
-let wsb_dip_mv          = 1000 * dip_any
-print wsb_dip_previous_mv wsb_dip_next_mv wsb_dip_mv
+let wsb_dip_mv = 1000 * dip_worst
+print wsb_dip_mv
 .endc
 
 .end
