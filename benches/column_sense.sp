@@ -15,19 +15,32 @@ vbench  vb    0 {vdd}
 * ----------------------------------------------------------------------------
 * Stimulus, one read
 * ----------------------------------------------------------------------------
-* P0 from 0 to 5 ns, RWL from 5 ns, SE from 10 ns.
-vpre   pre_in  0 pwl(0 0  5n 0  5.05n {vdd})
-vrwl0  rwl0_in 0 pulse(0 {vdd} 5n 50p 50p 4.95n 1)
-vrwl1  rwl1_in 0 pulse(0 0 5n 50p 50p 4.95n 1)
-vse    se_in   0 pwl(0 0  10n 0  10.05n {vdd})
-vdlo   dlo_in  0 pwl(0 {vdd}  5n {vdd}  5.05n 0)
+* P0 from 0 to 5 ns, RWL over P1 from 5 ns, SE at the start of P2 (10 ns).
+vpre   pre_in  0 pwl(0 0  5n 0  5.1n {vdd})
+vrwl0  rwl0_in 0 pulse(0 {vdd} 5n 100p 100p 4.9n 1)
+vrwl1  rwl1_in 0 pulse(0 0 5n 100p 100p 4.9n 1)
+vse    se_in   0 pwl(0 0  10n 0  10.1n {vdd})
+vdlo   dlo_in  0 pwl(0 {vdd}  5n {vdd}  5.1n 0)
 
-xbpre   pre_n pre_in  vb 0 sg13g2_buf_8
-xbrwl0  rwl0  rwl0_in vb 0 sg13g2_buf_2
-xbrwl1  rwl1  rwl1_in vb 0 sg13g2_buf_2
-xbse    se    se_in   vb 0 sg13g2_buf_8
-xtielo  low   vb 0 sg13g2_tielo
-xtiehi  high  vb 0 sg13g2_tiehi
+xbpre   pre_drv pre_in  vb 0 sg13g2_buf_1
+xbrwl0  rwl0    rwl0_in vb 0 sg13g2_buf_2
+xbrwl1  rwl1    rwl1_in vb 0 sg13g2_buf_2
+xbse    se_drv  se_in   vb 0 sg13g2_buf_1
+xtielo  low     vb 0 sg13g2_tielo
+xtiehi  high    vb 0 sg13g2_tiehi
+
+* PRE_N and SE come through the macro's own line buffers. The bench once
+* drove both lines straight from a buf_8, which pins a line of about 40 fF
+* with a time constant of a few ps. On the SPARSE solver that stiff node
+* picked up step-to-step noise while PRE_N held the precharge on, and some
+* mismatch samples stopped with 'Timestep too small' in the buf_8.
+xcpre   pre_drv pre_n vdd 0 nosdl_ctrlbuf_strong
+xcse    se_drv  se    vdd 0 nosdl_ctrlbuf_strong
+
+* Gates of the 15 other columns on PRE_N, 0.8 um DL precharge and 0.45 um
+* write driver enable each at 1.7 fF/um. Their HI precharges and sense
+* amplifiers are in the HI shares below.
+cpreload pre_n 0 32f
 
 * ----------------------------------------------------------------------------
 * Column under test
@@ -123,11 +136,11 @@ while run lt $runs
     alter vforce dc = $&middle
   end
   if run eq 1
-    alter @vrwl0[pulse] = [ 0 0 5n 50p 50p 4.95n 1 ]
-    alter @vrwl1[pulse] = [ 0 $supply 5n 50p 50p 4.95n 1 ]
+    alter @vrwl0[pulse] = [ 0 0 5n 100p 100p 4.9n 1 ]
+    alter @vrwl1[pulse] = [ 0 $supply 5n 100p 100p 4.9n 1 ]
   else
-    alter @vrwl0[pulse] = [ 0 $supply 5n 50p 50p 4.95n 1 ]
-    alter @vrwl1[pulse] = [ 0 0 5n 50p 50p 4.95n 1 ]
+    alter @vrwl0[pulse] = [ 0 $supply 5n 100p 100p 4.9n 1 ]
+    alter @vrwl1[pulse] = [ 0 0 5n 100p 100p 4.9n 1 ]
   end
   set saved_run = "$&run"
 

@@ -1,0 +1,66 @@
+// ============================================================================
+// nosdl_read.sv    access list of the column read bench
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+// Same ports as the checkerboard source, so the d_cosim wrapper serves both.
+module nosdl_pattern (
+    input  logic        clk,
+    input  logic        rst_n,
+    output logic        req,
+    output logic        we,
+    output logic [3:0]  addr,
+    output logic [15:0] wdata,
+    output logic        window,
+    output logic        done
+);
+
+    localparam int ACCESSES = 3;
+
+    logic [1:0] beat;
+    logic [1:0] index;
+
+    // ------------------------------------------------------------------------
+    // Access list
+    // ------------------------------------------------------------------------
+
+    // Word 0 holds FFFE and DOUT0 starts high. Bit 0 reads 0, is written to
+    // 1 and reads 1.
+    //   0  read  word 0
+    //   1  write word 0, FFFF
+    //   2  read  word 0
+    assign req   = rst_n && index < ACCESSES;
+    assign we    = index == 2'd1;
+    assign addr  = 4'd0;
+    assign wdata = 16'hFFFF;
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+
+    // The request is up from the first edge after reset, so the first access
+    // starts one clock earlier than in the pattern sources.
+    always @(posedge clk) begin
+        if (!rst_n) begin
+            beat   <= 2'd0;
+            index  <= 2'd0;
+            window <= 1'b0;
+            done   <= 1'b0;
+        end else if (!done) begin
+            beat <= beat + 2'd1;
+            if (beat == 2'd0) begin
+                if (index == 2'd0)
+                    window <= 1'b1;
+
+                if (index == ACCESSES) begin
+                    window <= 1'b0;
+                    done   <= 1'b1;
+                end
+
+                index <= index + 2'd1;
+            end
+        end
+    end
+
+endmodule
