@@ -9,10 +9,6 @@ import sys
 ROWS = 16
 OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "cells" / "nosdl_column.spice"
 
-# Wire load estimates
-DL_WIRE_FF = 12.0
-HI_WIRE_FF = 1.0
-
 # HI load, a MIM square that brings this column's share of HI to that of a DL
 HI_LOAD_SIDE_UM = 4.1
 
@@ -49,11 +45,6 @@ def netlist(rows=ROWS):
         "* Sense amplifier and write driver",
         "xsense   DL HI SE DOUT VDD VSS nosdl_sense",
         "xwdrv    DL DINB WDEN PRE_N VDD VSS nosdl_wdrv",
-        "",
-        "* DL wire, Metal2 along 16 cells and the periphery, about 60 um at 0.2 fF/um",
-        f"cdl      DL VSS {DL_WIRE_FF:g}f",
-        "* HI wire, Metal2 across one column pitch, about 5 um at 0.2 fF/um",
-        f"chi      HI VSS {HI_WIRE_FF:g}f",
         ".ends nosdl_column",
     ]
     return "\n".join(lines) + "\n"
