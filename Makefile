@@ -4,21 +4,30 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl sim crossings test pytest signoff pending clean
+.PHONY: all netlists rtl layout sim crossings test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists:
 	$(PYTHON) scripts/column.py
 	$(PYTHON) scripts/netlist.py
 
 include rtl/rtl.mk
+
+# The kit's PCells run one at a time in KLayout's batch mode
+layout: build/layout/nosdl_column.gds
+
+build/layout/nosdl_column.gds: layout/column.py cells/nosdl_cell.spice cells/nosdl_precharge.spice \
+		cells/nosdl_sense.spice cells/nosdl_wdrv.spice
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/column.py
 
 # ----------------------------------------------------------------------------
 # Design loop

@@ -2,6 +2,7 @@
 # column.py    nosdl_column layout from the kit's PCells
 # ============================================================================
 
+import os
 import pathlib
 import re
 
@@ -9,21 +10,27 @@ import pya
 
 ROOT = pathlib.Path.cwd()
 OUTPUT = ROOT / "build" / "layout" / "nosdl_column.gds"
+PICTURE = ROOT / "doc" / "nosdl_column.png"
 
 # ============================================================================
 # Floorplan
 # ============================================================================
-# Lengths in um. The pitch is set by the HI load, whose Metal5 plate is 5.3 um
-# wide and needs 0.24 um to the next column's plate.
+# Lengths in um. Every periphery row has a channel of Metal3 tracks above it
+# for its drains and sources and one below it for its gates, so no two Metal2
+# risers of different rows ever share a channel. Metal4 lanes join the
+# tracks of a net in several channels.
 
 ROWS = 16
 PITCH = 5.6
-CELL_HEIGHT = 4.3
+CELL_HEIGHT = 4.4
 TRACK = 0.42
 RISER = 0.2
 DEVICE_GAP = 0.21
-LANE_START = 0.6
+DEVICE_START = 0.85
+LANE_START = 0.3
+LANES = 13
 HI_LOAD = 4.1
+WELL_GAP = 1.85
 
 # Vertical Metal2 supply lanes (centre, width)
 VSS_LANE = (0.0, 0.24)
@@ -57,28 +64,31 @@ PERIPHERY = {**read_devices("nosdl_precharge", "pre", {"LINE": "DL"}),
 
 # Periphery rows from the array down: (supply rail, devices). A name ending in
 # /2 is one half of a split device, and "dummy" copies the row's first half.
-# The latch halves form a cross quad, each row with a dummy at both ends.
+# The latch halves form a cross quad, PMOS and NMOS each in two rows with a
+# dummy at both ends, so both halves see the same neighbours.
 PERIPHERY_ROWS = [
     ("VDDA", ["pre.XP1", "hipre.XP1"]),
-    ("VDD",  ["sense.XPD", "sense.XPH", "sense.XPW2", "sense.XPW4"]),
-    ("VDD",  ["sense.XPW1", "sense.XPW3", "sense.XPN1", "sense.XPN2"]),
+    ("VDD",  ["wdrv.XPE1", "wdrv.XPE2", "wdrv.XPE3", "wdrv.XPI"]),
+    ("VDD",  ["wdrv.XPT1", "wdrv.XPT2"]),
+    ("VSS",  ["wdrv.XNT2", "wdrv.XNT1"]),
+    ("VSS",  ["wdrv.XNI", "wdrv.XNE3", "wdrv.XNE1", "wdrv.XNE2"]),
+    ("VDD",  ["sense.XPD", "sense.XPH", "sense.XPA1", "sense.XPN1"]),
     ("VDD",  ["dummy", "sense.XPL/2", "sense.XPR/2", "dummy"]),
     ("VDD",  ["dummy", "sense.XPR/2", "sense.XPL/2", "dummy"]),
     ("VSS",  ["dummy", "sense.XNL/2", "sense.XNR/2", "dummy"]),
     ("VSS",  ["dummy", "sense.XNR/2", "sense.XNL/2", "dummy"]),
     ("VSS",  ["sense.XNF", "sense.XNE", "sense.XNI1", "sense.XNI2"]),
-    ("VSS",  ["sense.XNT", "sense.XNP", "sense.XNN1", "sense.XNN2"]),
-    ("VSS",  ["sense.XNA1", "sense.XNA2", "sense.XNA3", "sense.XNK1"]),
-    ("VSS",  ["sense.XNK2", "sense.XNO", "wdrv.XNE1", "wdrv.XNE2"]),
-    ("VSS",  ["wdrv.XNE3", "wdrv.XNI", "wdrv.XNT2", "wdrv.XNT1"]),
-    ("VDD",  ["sense.XPA1", "sense.XPA2", "sense.XPA3", "sense.XPT"]),
-    ("VDD",  ["sense.XPK1", "sense.XPK2", "sense.XPO", "wdrv.XPE1"]),
-    ("VDD",  ["wdrv.XPE2", "wdrv.XPE3", "wdrv.XPI", "wdrv.XPT1"]),
-    ("VDD",  ["wdrv.XPT2"]),
+    ("VDD",  ["sense.XPW1", "sense.XPW2", "sense.XPW3", "sense.XPW4"]),
+    ("VDD",  ["sense.XPK1", "sense.XPK2", "sense.XPO"]),
+    ("VSS",  ["sense.XNK1", "sense.XNK2", "sense.XNO"]),
+    ("VSS",  ["sense.XNA1", "sense.XNA2", "sense.XNA3", "sense.XNT"]),
+    ("VDD",  ["sense.XPA2", "sense.XPA3", "sense.XPT", "sense.XPN2"]),
+    ("VSS",  ["sense.XNP", "sense.XNN1", "sense.XNN2"]),
 ]
 
 # Nets that cross the whole pitch, so that 16 columns abut into one line
 ACROSS = {"HI", "PRE_N", "SE", "WDEN"}
+PORTS = ["HI", "PRE_N", "SE", "WDEN", "DINB", "DOUT"]
 
 # ============================================================================
 # Layers and drawing helpers
@@ -93,10 +103,15 @@ LAYER = {name: layout.layer(*number) for name, number in {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0)}.items()}
-TEXT = {"Metal1": layout.layer(8, 25), "Metal3": layout.layer(30, 25)}
+TEXT = {"Metal1": layout.layer(8, 25), "Metal2": layout.layer(10, 25), "Metal3": layout.layer(30, 25)}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
 def rect(cell, layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
     cell.shapes(LAYER[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
@@ -116,7 +131,7 @@ def poly_contact(cell, x, y, width=0.3):
 
 
 def via(cell, x, y, lower, upper, pads=()):
-    """Vias from Metal<lower> to Metal<upper>; pads names the metals that get an own pad."""
+    """Vias from Metal<lower> to Metal<upper>; pads names the metals that get a pad of their own."""
     for level in range(lower, upper):
         centred(cell, f"Via{level}", x, y, 0.19)
     for level in pads:
@@ -147,7 +162,7 @@ PCELLS = {}
 def pcell(kind, width, length):
     key = (kind, round(width, 3), round(length, 3))
     if key not in PCELLS:
-        master = layout.create_cell(kind, "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1})
+        master = layout.create_cell(kind, "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": "1"})
 
         def boxes(name):
             region = pya.Region(master.begin_shapes_rec(LAYER[name])).merged()
@@ -187,7 +202,7 @@ class Mos:
 def draw_bitcell():
     cell = layout.create_cell("nosdl_bitcell")
     device = BITCELL
-    bottom = 0.45
+    bottom = 0.5
 
     def mos(name, x, y, flip=False):
         return Mos(cell, device[name]["kind"], device[name]["w"], device[name]["l"], x, y, flip)
@@ -258,7 +273,8 @@ def draw_bitcell():
         rect(cell, "GatPoly", word_x - 0.15, y - 0.15, gate_device.gate.right, y + 0.15)
         rect(cell, "GatPoly", gate_device.gate.left, gate_device.gate.top - 0.05, gate_device.gate.right, y)
         poly_contact(cell, word_x, y)
-        via(cell, word_x, y, 1, 3, pads=(2,))
+        via(cell, word_x, y, 1, 3)
+        centred(cell, "Metal2", word_x, y, 0.6, 0.24)
     tail_y = n3.active.top + 0.38
     rect(cell, "GatPoly", n3.gate.left, n3.gate.top - 0.05, n3.gate.right, tail_y)
     poly_contact(cell, n3.gate.center().x, tail_y)
@@ -279,8 +295,9 @@ def draw_bitcell():
     # Supply lanes cross the cell, tied at the rails in the array
     for centre, width in (VSS_LANE, VDDA_LANE):
         rect(cell, "Metal2", centre - width / 2, 0, centre + width / 2, CELL_HEIGHT)
-    via(cell, VSS_LANE[0], 0, 1, 2)
-    via(cell, VDDA_LANE[0], CELL_HEIGHT, 1, 2)
+    for (centre, width), y in ((VSS_LANE, 0), (VDDA_LANE, CELL_HEIGHT)):
+        via(cell, centre, y, 1, 2)
+        centred(cell, "Metal2", centre, y, width, 0.4)
     return cell, word_lines, dl_lane
 
 
@@ -302,173 +319,209 @@ def row_devices(entries):
     return [device or {"kind": first["kind"], "w": first["w"], "l": first["l"], "dummy": True} for device in devices]
 
 
-def plan_rows():
-    """Device x positions and the nets that each row sends up (drains, sources) and down (gates)."""
-    plans = []
-    for index, (rail, entries) in enumerate(PERIPHERY_ROWS):
-        x = 1.75 if rail == "VDDA" else 0.9
-        placed = []
-        for device in row_devices(entries):
-            placed.append((device, x))
-            x += pcell(device["kind"], device["w"], device["l"])[1].width() + DEVICE_GAP
-        assert x - DEVICE_GAP <= PITCH - 0.3, f"row {index} is {x:.2f} um wide"
-        up = {device[end] for device, _ in placed if not device.get("dummy") for end in "sd"} - {rail}
-        down = {device["g"] for device, _ in placed if not device.get("dummy")} - {rail}
-        height = max(pcell(device["kind"], device["w"], device["l"])[1].height() for device, _ in placed)
-        plans.append({"rail": rail, "placed": placed, "up": up, "down": down, "height": height})
-    return plans
+def channel(nets, cursor):
+    return {net: cursor - 0.21 - TRACK * index for index, net in enumerate(nets)}, cursor - TRACK * len(nets)
 
 
-def order_tracks(up, down):
-    """Tracks from the top: nets from the row above, then shared, then nets from the row below."""
-    return sorted(down - up) + sorted(down & up) + sorted(up - down)
+def riser(top, x, y_from, y_to):
+    low, high = sorted((y_from, y_to))
+    rect(top, "Metal2", x - RISER / 2, low - 0.145, x + RISER / 2, high + 0.145)
+    centred(top, "Via2", x, y_to, 0.19)
 
 
 def draw_periphery(top, dl_lane):
-    plans = plan_rows()
-    channels = []
-    for index in range(len(plans) + 1):
-        up = set(plans[index]["up"]) if index < len(plans) else set()
-        down = set(plans[index - 1]["down"]) if index else {"DL"}
-        channels.append({"nets": order_tracks(up, down), "risers": []})
-
-    # Rows from the array down
-    cursor = -0.35
+    tracks = []
     rails = []
-    for index, plan in enumerate(plans):
-        channel = channels[index]
-        channel["y"] = {net: cursor - 0.21 - TRACK * at for at, net in enumerate(channel["nets"])}
-        cursor -= TRACK * len(channel["nets"])
-        if index and plans[index - 1]["rail"] != plan["rail"] and "VDDA" in (plan["rail"], plans[index - 1]["rail"]):
-            cursor -= 1.2
-        rail_y = cursor - 0.35
-        pmos = plan["rail"] != "VSS"
-        row_y = rail_y - 0.15 - (0.55 if pmos else 0.4) - plan["height"]
-        plan["y"], plan["rail_y"] = row_y, rail_y
-        rails.append((plan["rail"], rail_y))
-        cursor = row_y - 0.75
+    wells = []
+    dl_x = (dl_lane[0] + dl_lane[1]) / 2
+    cursor = -0.35
+    previous = None
+    for index, (rail, entries) in enumerate(PERIPHERY_ROWS):
+        devices = row_devices(entries)
+        live = [device for device in devices if not device.get("dummy")]
+        pmos = rail != "VSS"
 
+        # Drain and source channel, DL first under the array
+        up = []
+        for device in live:
+            for end in "sd":
+                if device[end] != rail and device[end] not in up:
+                    up.append(device[end])
+        if index == 0:
+            up.sort(key=lambda net: net != "DL")
+        up_y, cursor = channel(up, cursor)
+        if index == 0:
+            riser(top, dl_x, 0, up_y["DL"])
+            rect(top, "Metal2", dl_lane[0], up_y["DL"] - 0.145, dl_lane[1], 0)
+            tracks.append(("DL", up_y["DL"], dl_x))
+
+        # Rail, with room for the well rules at a change of well
+        rail_y = cursor - 0.3
+        if previous and previous != rail:
+            if pmos and wells:
+                rail_y = min(rail_y, wells[-1][1] - WELL_GAP - 0.39)
+            else:
+                rail_y -= 0.6
+        rails.append((rail, rail_y))
         rect(top, "Metal1", -0.2, rail_y - 0.15, PITCH + 0.2, rail_y + 0.15)
         taps(top, "n" if pmos else "p", rail_y, 0.3, PITCH - 0.3)
-        if pmos:
-            rect(top, "NWell", 0, row_y - 0.31, PITCH, rail_y + 0.39)
-        lane = {"VSS": VSS_LANE, "VDD": VDD_LANE, "VDDA": VDDA_LANE}[plan["rail"]][0]
-        via(top, lane, rail_y, 1, 2)
+        lane = {"VSS": VSS_LANE, "VDD": VDD_LANE, "VDDA": VDDA_LANE}[rail][0]
+        centred(top, "Via1", lane, rail_y, 0.19)
 
-        for device, x in plan["placed"]:
-            mos = Mos(top, device["kind"], device["w"], device["l"], x, row_y)
-            gate_x, gate_y = mos.gate.center().x, row_y - 0.39
+        # Devices, active tops in line under the rail
+        row_top = rail_y - (0.65 if pmos else 0.55)
+        x = 1.75 if rail == "VDDA" else DEVICE_START
+        placed = []
+        for device in devices:
+            active = pcell(device["kind"], device["w"], device["l"])[1]
+            placed.append((device, Mos(top, device["kind"], device["w"], device["l"], x, row_top - active.height())))
+            x += active.width() + DEVICE_GAP
+        assert x - DEVICE_GAP <= PITCH - 0.28, f"row {index} is {x - DEVICE_GAP:.2f} um wide"
+        row_bottom = min(mos.active.bottom for _, mos in placed)
+        gate_y = row_bottom - 0.42
+
+        # Well over the row and its tap
+        if pmos:
+            if wells and previous == rail:
+                wells[-1][1] = row_bottom - 0.31
+            else:
+                wells.append([rail_y + 0.39, row_bottom - 0.31, rail])
+
+        # Gate channel
+        down = []
+        for device in live:
+            if device["g"] not in down:
+                down.append(device["g"])
+        down_y, cursor = channel(down, gate_y - 0.25)
+        cursor -= 0.1
+
+        for device, mos in placed:
+            gate_x = mos.gate.center().x
             rect(top, "GatPoly", mos.gate.left, gate_y, mos.gate.right, mos.gate.bottom + 0.05)
             poly_contact(top, gate_x, gate_y, mos.length)
+
+            # Dummy, every terminal on the rail
             if device.get("dummy"):
-                rect(top, "Metal1", mos.left.left, gate_y - 0.08, gate_x, gate_y + 0.08)
+                rect(top, "Metal1", mos.left.left, gate_y - 0.18, gate_x, gate_y + 0.18)
                 rect(top, "Metal1", mos.left.left, gate_y, mos.left.right, mos.left.bottom + 0.1)
                 for strip in (mos.left, mos.right):
                     rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, rail_y)
                 continue
+
             for strip, net in ((mos.left, device["s"]), (mos.right, device["d"])):
-                if net == plan["rail"]:
+                if net == rail:
                     rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, rail_y)
-                else:
-                    x_pin, y_pin = strip.center().x, row_y + 0.18
-                    via(top, x_pin, y_pin, 1, 2, pads=(1,))
-                    channel["risers"].append((net, x_pin, y_pin))
-            via(top, gate_x, gate_y, 1, 2)
-            channels[index + 1]["risers"].append((device["g"], gate_x, gate_y))
-    last = channels[-1]
-    last["y"] = {net: cursor - 0.21 - TRACK * at for at, net in enumerate(last["nets"])}
-    bottom = cursor - TRACK * len(last["nets"]) - 0.2
+                    continue
+                pin_x = strip.center().x
+                pin_y = strip.top - 0.145 if strip.height() >= 0.29 else strip.center().y
+                centred(top, "Metal1", pin_x, pin_y, 0.26, 0.36)
+                centred(top, "Via1", pin_x, pin_y, 0.19)
+                riser(top, pin_x, pin_y, up_y[net])
+                tracks.append((net, up_y[net], pin_x))
+            centred(top, "Via1", gate_x, gate_y, 0.19)
+            riser(top, gate_x, gate_y, down_y[device["g"]])
+            tracks.append((device["g"], down_y[device["g"]], gate_x))
+        previous = rail
 
-    # The array's DL comes down into the first channel
-    dl_x = (dl_lane[0] + dl_lane[1]) / 2
-    rect(top, "Metal2", dl_lane[0], channels[0]["y"]["DL"], dl_lane[1], 0)
-    channels[0]["risers"].append(("DL", dl_x, None))
-
-    # Risers and tracks
-    segments = []
-    for number, channel in enumerate(channels):
-        for net, x, y in channel["risers"]:
-            track_y = channel["y"][net]
-            if y is not None:
-                y1, y2 = sorted((y, track_y))
-                rect(top, "Metal2", x - RISER / 2, y1 - 0.145, x + RISER / 2, y2 + 0.145)
-                segments.append((number, net, x, y1, y2))
-            via(top, x, track_y, 2, 3)
-    for first in segments:
-        for second in segments:
-            if first < second and first[0] == second[0] and first[1] != second[1] and abs(first[2] - second[2]) < RISER + 0.21 \
-                    and first[3] < second[4] + 0.5 and second[3] < first[4] + 0.5:
-                print(f"warning: Metal2 risers of {first[1]} and {second[1]} meet in channel {first[0]} at x {first[2]:.2f}")
-    return channels, rails, bottom
+    for top_y, bottom_y, _ in wells:
+        rect(top, "NWell", 0, bottom_y, PITCH, top_y)
+    return tracks, rails, cursor
 
 
-def draw_lanes(top, channels, hi_lane):
-    """Metal4 lanes join the tracks of a net in several channels."""
-    spans = {}
-    for channel in channels:
-        for net, y in channel["y"].items():
-            low, high = spans.get(net, (y, y))
-            spans[net] = (min(low, y), max(high, y))
-    shared = {net: span for net, span in spans.items() if sum(net in channel["y"] for channel in channels) > 1}
-    lanes = {}
-    busy = []
-    for net in sorted(shared, key=lambda net: (net != "HI", -shared[net][1])):
-        low, high = shared[net]
-        for index in ([hi_lane] if net == "HI" else range(12)):
-            if index == hi_lane and net != "HI":
-                continue
-            if all(other != index or high < used_low - 0.3 or low > used_high + 0.3 for other, used_low, used_high in busy):
+# ============================================================================
+# Tracks and lanes
+# ============================================================================
+# A net on tracks in several channels gets a Metal4 lane. HI keeps its lane
+# down to the load, whose top plate is reached at the lane's foot.
+
+def draw_lanes(top, tracks, hi_foot):
+    rows = {}
+    for net, y, x in tracks:
+        rows.setdefault(net, {}).setdefault(y, []).append(x)
+    spans = {net: (min(ys), max(ys)) for net, ys in rows.items() if len(ys) > 1 or net == "HI"}
+    spans["HI"] = (hi_foot, spans["HI"][1])
+
+    lanes = {"HI": 4}
+    busy = [(4, *spans["HI"])]
+    for net in sorted(spans, key=lambda net: spans[net][0] - spans[net][1]):
+        if net in lanes:
+            continue
+        low, high = spans[net]
+        for index in range(LANES):
+            if all(other != index or high < used_low - 0.5 or low > used_high + 0.5 for other, used_low, used_high in busy):
                 lanes[net] = index
                 busy.append((index, low, high))
                 break
         else:
             raise RuntimeError(f"no Metal4 lane left for {net}")
 
-    # Tracks
-    for channel in channels:
-        for net, y in channel["y"].items():
-            xs = [x for name, x, _ in channel["risers"] if name == net]
+    labelled = set()
+    for net, ys in rows.items():
+        for y, xs in sorted(ys.items(), reverse=True):
+            xs = list(xs)
             if net in lanes:
-                xs.append(LANE_START + TRACK * lanes[net])
-                via(top, xs[-1], y, 3, 4)
-            x1, x2 = (0, PITCH) if net in ACROSS else (min(xs) - 0.145, max(xs) + 0.145)
+                lane_x = LANE_START + TRACK * lanes[net]
+                xs.append(lane_x)
+                centred(top, "Via3", lane_x, y, 0.19)
+            x1, x2 = min(xs) - 0.145, max(xs) + 0.145
+            if x2 - x1 < 0.75:
+                x1, x2 = (x1 + x2) / 2 - 0.375, (x1 + x2) / 2 + 0.375
+            if net in ACROSS and net not in labelled:
+                x1, x2 = 0, PITCH
             rect(top, "Metal3", x1, y - 0.1, x2, y + 0.1)
+            if net in PORTS and net not in labelled:
+                label(top, "Metal3", net, xs[0], y)
+                labelled.add(net)
     for net, index in lanes.items():
-        low, high = shared[net]
+        low, high = spans[net]
         x = LANE_START + TRACK * index
         rect(top, "Metal4", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
-    return lanes, spans
+    return lanes
 
 
 # ============================================================================
 # HI load
 # ============================================================================
-# The MIM sits over the periphery below the HI tracks. Its top plate leaves on
-# TopMetal1 to a TopVia1 landing on the HI lane, and its Metal5 plate reaches
-# the VSS lane through a via stack at a rail.
+# The MIM sits under the periphery. HI reaches its top plate from the foot of
+# its lane through TopMetal1, and its Metal5 plate reaches the VSS lane by a
+# via stack on a tab, clear of the MIM itself.
 
-def draw_load(top, channels, rails, lanes):
-    hi_x = LANE_START + TRACK * lanes["HI"]
-    hi_y = min(channel["y"]["HI"] for channel in channels if "HI" in channel["y"])
-    plate_top = hi_y - 0.31 - 0.3
-    origin_y = plate_top - 4.7
+def draw_load(top, cursor, hi_index):
+    hi_x = LANE_START + TRACK * hi_index
+    foot = cursor - 0.6
+    centred(top, "Via4", hi_x, foot, 0.19)
+    centred(top, "Metal5", hi_x, foot, 0.62)
+    centred(top, "TopVia1", hi_x, foot, 0.42)
+
+    origin_x, origin_y = 0.3, foot - 0.31 - 0.6 - 4.7
     mim = layout.create_cell("cmim", "SG13_dev", {"w": f"{HI_LOAD:g}u", "l": f"{HI_LOAD:g}u"})
-    origin_x = (PITCH - HI_LOAD) / 2
     top.insert(pya.DCellInstArray(mim.cell_index(), pya.DTrans(origin_x, origin_y)))
+    rect(top, "TopMetal1", hi_x - 0.82, origin_y + 3.0, hi_x + 0.82, foot + 0.82)
 
-    via(top, hi_x, hi_y, 4, 5, pads=(5,))
-    centred(top, "Metal5", hi_x, hi_y, 0.62)
-    centred(top, "TopVia1", hi_x, hi_y, 0.42)
-    rect(top, "TopMetal1", hi_x - 0.82, origin_y + 3.94 - 1.0, hi_x + 0.82, hi_y + 0.63)
+    tab_y = origin_y - 1.2
+    rect(top, "Metal5", -0.3, tab_y - 0.4, 1.0, origin_y - 0.5)
+    via(top, VSS_LANE[0], tab_y, 2, 5, pads=(3, 4))
+    return tab_y - 0.4
 
-    rail_y = next(y for _, y in rails if origin_y + 0.5 < y < plate_top - 0.5)
-    via(top, VSS_LANE[0], rail_y, 2, 5, pads=(3, 4, 5))
-    return origin_y - 0.6
+
+def hi_foot(cursor):
+    return cursor - 0.6
 
 
 # ============================================================================
 # Column
 # ============================================================================
+
+def picture(top):
+    view = pya.LayoutView()
+    index = view.show_layout(layout, False)
+    view.active_cellview_index = index
+    view.select_cell(top.cell_index(), index)
+    view.max_hier()
+    view.add_missing_layers()
+    view.zoom_fit()
+    view.save_image(str(PICTURE), 220, 1400)
+
 
 def main():
     bitcell, word_lines, dl_lane = draw_bitcell()
@@ -482,30 +535,28 @@ def main():
         for name, y in word_lines.items():
             label(top, "Metal3", f"{name}{row}", PITCH / 2, trans.trans(pya.DPoint(PITCH / 2, y)).y)
 
-    channels, rails, bottom = draw_periphery(top, dl_lane)
-    lanes, spans = draw_lanes(top, channels, hi_lane=4)
-    draw_load(top, channels, rails, lanes)
+    tracks, rails, cursor = draw_periphery(top, dl_lane)
+    lanes = draw_lanes(top, tracks, hi_foot(cursor))
+    bottom = draw_load(top, cursor, lanes["HI"])
 
     # Supply lanes through the periphery
-    first_vdd = max(y for net, y in rails if net == "VDD")
+    vdd = [y for net, y in rails if net == "VDD"]
     rect(top, "Metal2", VSS_LANE[0] - VSS_LANE[1] / 2, bottom, VSS_LANE[0] + VSS_LANE[1] / 2, 0)
-    rect(top, "Metal2", VDD_LANE[0] - VDD_LANE[1] / 2, bottom, VDD_LANE[0] + VDD_LANE[1] / 2, first_vdd + 0.15)
-    vdda_rail = next(y for net, y in rails if net == "VDDA")
-    rect(top, "Metal2", VDDA_LANE[0] - VDDA_LANE[1] / 2, vdda_rail - 0.15, VDDA_LANE[0] + VDDA_LANE[1] / 2, 0)
+    rect(top, "Metal2", VDD_LANE[0] - VDD_LANE[1] / 2, min(vdd) - 0.15, VDD_LANE[0] + VDD_LANE[1] / 2, max(vdd) + 0.15)
+    vdda = next(y for net, y in rails if net == "VDDA")
+    rect(top, "Metal2", VDDA_LANE[0] - VDDA_LANE[1] / 2, vdda - 0.15, VDDA_LANE[0] + VDDA_LANE[1] / 2, 0)
 
-    # Port labels
+    # Supply labels
     label(top, "Metal1", "VSS", PITCH / 2, 0)
     label(top, "Metal1", "VDDA", PITCH / 2, CELL_HEIGHT)
-    label(top, "Metal1", "VDD", PITCH / 2, first_vdd)
-    for net in ("HI", "PRE_N", "SE", "WDEN", "DINB", "DOUT"):
-        channel = next(channel for channel in channels if net in channel["y"])
-        xs = [x for name, x, _ in channel["risers"] if name == net] or [PITCH / 2]
-        label(top, "Metal3", net, xs[0], channel["y"][net])
+    label(top, "Metal1", "VDD", PITCH / 2, max(vdd))
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
     box = top.dbbox()
     print(f"nosdl_column {box.width():.2f} x {box.height():.2f} um, {len(lanes)} Metal4 lanes")
+    if os.environ.get("COLUMN_PICTURE", "1") != "0":
+        picture(top)
 
 
 main()
