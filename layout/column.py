@@ -29,6 +29,7 @@ DEVICE_GAP = 0.21
 DEVICE_START = 0.85
 LANE_START = 0.3
 LANES = 13
+HI_LANE = 4
 HI_LOAD = 4.1
 WELL_GAP = 1.85
 
@@ -72,7 +73,7 @@ PERIPHERY_ROWS = [
     ("VDD",  ["wdrv.XPT1", "wdrv.XPT2"]),
     ("VSS",  ["wdrv.XNT2", "wdrv.XNT1"]),
     ("VSS",  ["wdrv.XNI", "wdrv.XNE3", "wdrv.XNE1", "wdrv.XNE2"]),
-    ("VDD",  ["sense.XPD", "sense.XPH", "sense.XPA1", "sense.XPN1"]),
+    ("VDD",  ["sense.XPD", "sense.XPH"]),
     ("VDD",  ["dummy", "sense.XPL/2", "sense.XPR/2", "dummy"]),
     ("VDD",  ["dummy", "sense.XPR/2", "sense.XPL/2", "dummy"]),
     ("VSS",  ["dummy", "sense.XNL/2", "sense.XNR/2", "dummy"]),
@@ -81,9 +82,10 @@ PERIPHERY_ROWS = [
     ("VDD",  ["sense.XPW1", "sense.XPW2", "sense.XPW3", "sense.XPW4"]),
     ("VDD",  ["sense.XPK1", "sense.XPK2", "sense.XPO"]),
     ("VSS",  ["sense.XNK1", "sense.XNK2", "sense.XNO"]),
-    ("VSS",  ["sense.XNA1", "sense.XNA2", "sense.XNA3", "sense.XNT"]),
-    ("VDD",  ["sense.XPA2", "sense.XPA3", "sense.XPT", "sense.XPN2"]),
-    ("VSS",  ["sense.XNP", "sense.XNN1", "sense.XNN2"]),
+    ("VSS",  ["sense.XNN1", "sense.XNN2", "sense.XNP", "sense.XNT"]),
+    ("VDD",  ["sense.XPN1", "sense.XPN2", "sense.XPT", "sense.XPA3"]),
+    ("VDD",  ["sense.XPA1", "sense.XPA2"]),
+    ("VSS",  ["sense.XNA1", "sense.XNA2", "sense.XNA3"]),
 ]
 
 # Nets that cross the whole pitch, so that 16 columns abut into one line
@@ -302,8 +304,12 @@ def draw_bitcell():
 
 
 # ============================================================================
-# Periphery rows
+# Periphery plan
 # ============================================================================
+# Device x positions do not depend on the heights of the rows, so every pin's
+# x is known first. Channel 2r holds the drains and sources of row r and
+# channel 2r + 1 its gates. Lanes are given by channel index, and each
+# channel's tracks are then packed left to right before anything is drawn.
 
 def row_devices(entries):
     devices = []
@@ -319,9 +325,89 @@ def row_devices(entries):
     return [device or {"kind": first["kind"], "w": first["w"], "l": first["l"], "dummy": True} for device in devices]
 
 
-def channel(nets, cursor):
-    return {net: cursor - 0.21 - TRACK * index for index, net in enumerate(nets)}, cursor - TRACK * len(nets)
+def plan_rows(dl_x):
+    rows, channels = [], []
+    for index, (rail, entries) in enumerate(PERIPHERY_ROWS):
+        x = 1.75 if rail == "VDDA" else DEVICE_START
+        placed, up, down = [], {}, {}
+        if index == 0:
+            up["DL"] = [dl_x]
+        for device in row_devices(entries):
+            _, active, gate, strips = pcell(device["kind"], device["w"], device["l"])
+            shift = x - active.left
+            placed.append((device, x))
+            if not device.get("dummy"):
+                for strip, end in zip(strips, "sd"):
+                    if device[end] != rail:
+                        up.setdefault(device[end], []).append(strip.center().x + shift)
+                down.setdefault(device["g"], []).append(gate.center().x + shift)
+            x += active.width() + DEVICE_GAP
+        assert x - DEVICE_GAP <= PITCH - 0.28, f"row {index} is {x - DEVICE_GAP:.2f} um wide"
+        rows.append({"rail": rail, "placed": placed})
+        channels += [up, down]
+    return rows, channels
 
+
+def lane_x(slot):
+    return LANE_START + TRACK * slot
+
+
+def plan_lanes(channels):
+    seen = {}
+    for index, nets in enumerate(channels):
+        for net in nets:
+            first, last = seen.get(net, (index, index))
+            seen[net] = (min(first, index), max(last, index))
+    spans = {net: span for net, span in seen.items() if span[0] != span[1]}
+    spans["HI"] = (seen["HI"][0], len(channels))
+
+    # Free slots are taken where the neighbouring lanes run beside this one
+    # for the fewest channels, which keeps the latch nodes apart.
+    def overlap(net, other):
+        return max(0, min(spans[net][1], spans[other][1]) - max(spans[net][0], spans[other][0]) + 2)
+
+    lanes = {"HI": HI_LANE}
+    for net in sorted(spans, key=lambda net: spans[net][0] - spans[net][1]):
+        if net in lanes:
+            continue
+        free = [slot for slot in range(LANES)
+                if all(lanes[other] != slot or not overlap(net, other) for other in lanes)]
+        if not free:
+            raise RuntimeError(f"no Metal4 lane left for {net}")
+        lanes[net] = min(free, key=lambda slot: sum(overlap(net, other) for other in lanes
+                                                    if abs(lanes[other] - slot) == 1))
+    return lanes, {net: span[0] for net, span in seen.items()}
+
+
+def pack(nets, lanes, index, first_channel):
+    """Tracks of one channel by the left-edge rule: {net: (track, x1, x2)}."""
+    intervals = []
+    for net, xs in nets.items():
+        xs = list(xs) + ([lane_x(lanes[net])] if net in lanes else [])
+        x1, x2 = min(xs) - 0.145, max(xs) + 0.145
+        if x2 - x1 < 0.75:
+            x1, x2 = (x1 + x2) / 2 - 0.375, (x1 + x2) / 2 + 0.375
+        if net in ACROSS and first_channel[net] == index:
+            x1, x2 = 0, PITCH
+        intervals.append((x1, x2, net))
+
+    # DL comes down from the array, so it alone may reach the top track from above
+    ends, placed = [], {}
+    for x1, x2, net in sorted(intervals, key=lambda item: (item[2] != "DL", item[0])):
+        for number, end in enumerate(ends):
+            if end + 0.25 <= x1:
+                ends[number] = x2
+                break
+        else:
+            number = len(ends)
+            ends.append(x2)
+        placed[net] = (number, x1, x2)
+    return placed, len(ends)
+
+
+# ============================================================================
+# Periphery rows
+# ============================================================================
 
 def riser(top, x, y_from, y_to):
     low, high = sorted((y_from, y_to))
@@ -329,37 +415,41 @@ def riser(top, x, y_from, y_to):
     centred(top, "Via2", x, y_to, 0.19)
 
 
-def draw_periphery(top, dl_lane):
-    tracks = []
-    rails = []
-    wells = []
+def draw_channel(top, nets, lanes, index, first_channel, cursor, tracks):
+    placed, count = pack(nets, lanes, index, first_channel)
+    ys = {}
+    for net, (number, x1, x2) in placed.items():
+        y = cursor - 0.21 - TRACK * number
+        ys[net] = y
+        rect(top, "Metal3", x1, y - 0.1, x2, y + 0.1)
+        if net in lanes:
+            centred(top, "Via3", lane_x(lanes[net]), y, 0.19)
+        if net in PORTS and first_channel[net] == index:
+            label(top, "Metal3", net, nets[net][0], y)
+        tracks.setdefault(net, []).append(y)
+    return ys, cursor - TRACK * count
+
+
+def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel):
+    tracks, rails, wells = {}, [], []
     dl_x = (dl_lane[0] + dl_lane[1]) / 2
     cursor = -0.35
     previous = None
-    for index, (rail, entries) in enumerate(PERIPHERY_ROWS):
-        devices = row_devices(entries)
-        live = [device for device in devices if not device.get("dummy")]
+    for index, row in enumerate(rows):
+        rail = row["rail"]
         pmos = rail != "VSS"
 
-        # Drain and source channel, DL first under the array
-        up = []
-        for device in live:
-            for end in "sd":
-                if device[end] != rail and device[end] not in up:
-                    up.append(device[end])
-        if index == 0:
-            up.sort(key=lambda net: net != "DL")
-        up_y, cursor = channel(up, cursor)
+        # Drain and source channel
+        up_y, cursor = draw_channel(top, channels[2 * index], lanes, 2 * index, first_channel, cursor, tracks)
         if index == 0:
             riser(top, dl_x, 0, up_y["DL"])
             rect(top, "Metal2", dl_lane[0], up_y["DL"] - 0.145, dl_lane[1], 0)
-            tracks.append(("DL", up_y["DL"], dl_x))
 
         # Rail, with room for the well rules at a change of well
         rail_y = cursor - 0.3
         if previous and previous != rail:
             if pmos and wells:
-                rail_y = min(rail_y, wells[-1][1] - WELL_GAP - 0.39)
+                rail_y = min(rail_y - 0.6, wells[-1][1] - (WELL_GAP if wells[-1][2] != rail else 0.7) - 0.39)
             else:
                 rail_y -= 0.6
         rails.append((rail, rail_y))
@@ -370,13 +460,10 @@ def draw_periphery(top, dl_lane):
 
         # Devices, active tops in line under the rail
         row_top = rail_y - (0.65 if pmos else 0.55)
-        x = 1.75 if rail == "VDDA" else DEVICE_START
         placed = []
-        for device in devices:
+        for device, x in row["placed"]:
             active = pcell(device["kind"], device["w"], device["l"])[1]
             placed.append((device, Mos(top, device["kind"], device["w"], device["l"], x, row_top - active.height())))
-            x += active.width() + DEVICE_GAP
-        assert x - DEVICE_GAP <= PITCH - 0.28, f"row {index} is {x - DEVICE_GAP:.2f} um wide"
         row_bottom = min(mos.active.bottom for _, mos in placed)
         gate_y = row_bottom - 0.42
 
@@ -388,11 +475,8 @@ def draw_periphery(top, dl_lane):
                 wells.append([rail_y + 0.39, row_bottom - 0.31, rail])
 
         # Gate channel
-        down = []
-        for device in live:
-            if device["g"] not in down:
-                down.append(device["g"])
-        down_y, cursor = channel(down, gate_y - 0.25)
+        down_y, cursor = draw_channel(top, channels[2 * index + 1], lanes, 2 * index + 1, first_channel,
+                                      gate_y - 0.25, tracks)
         cursor -= 0.1
 
         for device, mos in placed:
@@ -417,10 +501,8 @@ def draw_periphery(top, dl_lane):
                 centred(top, "Metal1", pin_x, pin_y, 0.26, 0.36)
                 centred(top, "Via1", pin_x, pin_y, 0.19)
                 riser(top, pin_x, pin_y, up_y[net])
-                tracks.append((net, up_y[net], pin_x))
             centred(top, "Via1", gate_x, gate_y, 0.19)
             riser(top, gate_x, gate_y, down_y[device["g"]])
-            tracks.append((device["g"], down_y[device["g"]], gate_x))
         previous = rail
 
     for top_y, bottom_y, _ in wells:
@@ -428,55 +510,10 @@ def draw_periphery(top, dl_lane):
     return tracks, rails, cursor
 
 
-# ============================================================================
-# Tracks and lanes
-# ============================================================================
-# A net on tracks in several channels gets a Metal4 lane. HI keeps its lane
-# down to the load, whose top plate is reached at the lane's foot.
-
-def draw_lanes(top, tracks, hi_foot):
-    rows = {}
-    for net, y, x in tracks:
-        rows.setdefault(net, {}).setdefault(y, []).append(x)
-    spans = {net: (min(ys), max(ys)) for net, ys in rows.items() if len(ys) > 1 or net == "HI"}
-    spans["HI"] = (hi_foot, spans["HI"][1])
-
-    lanes = {"HI": 4}
-    busy = [(4, *spans["HI"])]
-    for net in sorted(spans, key=lambda net: spans[net][0] - spans[net][1]):
-        if net in lanes:
-            continue
-        low, high = spans[net]
-        for index in range(LANES):
-            if all(other != index or high < used_low - 0.5 or low > used_high + 0.5 for other, used_low, used_high in busy):
-                lanes[net] = index
-                busy.append((index, low, high))
-                break
-        else:
-            raise RuntimeError(f"no Metal4 lane left for {net}")
-
-    labelled = set()
-    for net, ys in rows.items():
-        for y, xs in sorted(ys.items(), reverse=True):
-            xs = list(xs)
-            if net in lanes:
-                lane_x = LANE_START + TRACK * lanes[net]
-                xs.append(lane_x)
-                centred(top, "Via3", lane_x, y, 0.19)
-            x1, x2 = min(xs) - 0.145, max(xs) + 0.145
-            if x2 - x1 < 0.75:
-                x1, x2 = (x1 + x2) / 2 - 0.375, (x1 + x2) / 2 + 0.375
-            if net in ACROSS and net not in labelled:
-                x1, x2 = 0, PITCH
-            rect(top, "Metal3", x1, y - 0.1, x2, y + 0.1)
-            if net in PORTS and net not in labelled:
-                label(top, "Metal3", net, xs[0], y)
-                labelled.add(net)
-    for net, index in lanes.items():
-        low, high = spans[net]
-        x = LANE_START + TRACK * index
-        rect(top, "Metal4", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
-    return lanes
+def draw_lanes(top, tracks, lanes, foot):
+    for net, slot in lanes.items():
+        ys = tracks[net] + ([foot] if net == "HI" else [])
+        rect(top, "Metal4", lane_x(slot) - 0.1, min(ys) - 0.145, lane_x(slot) + 0.1, max(ys) + 0.145)
 
 
 # ============================================================================
@@ -502,10 +539,6 @@ def draw_load(top, cursor, hi_index):
     rect(top, "Metal5", -0.3, tab_y - 0.4, 1.0, origin_y - 0.5)
     via(top, VSS_LANE[0], tab_y, 2, 5, pads=(3, 4))
     return tab_y - 0.4
-
-
-def hi_foot(cursor):
-    return cursor - 0.6
 
 
 # ============================================================================
@@ -535,8 +568,10 @@ def main():
         for name, y in word_lines.items():
             label(top, "Metal3", f"{name}{row}", PITCH / 2, trans.trans(pya.DPoint(PITCH / 2, y)).y)
 
-    tracks, rails, cursor = draw_periphery(top, dl_lane)
-    lanes = draw_lanes(top, tracks, hi_foot(cursor))
+    rows, channels = plan_rows((dl_lane[0] + dl_lane[1]) / 2)
+    lanes, first_channel = plan_lanes(channels)
+    tracks, rails, cursor = draw_periphery(top, dl_lane, rows, channels, lanes, first_channel)
+    draw_lanes(top, tracks, lanes, cursor - 0.6)
     bottom = draw_load(top, cursor, lanes["HI"])
 
     # Supply lanes through the periphery
