@@ -301,3 +301,81 @@ Fix
    the bits that miss the pattern, with a level between 30% and 70% of VDD
    counted as an error. The deck then ran to the end at typical, fast, sf
    and fs in the CI run of commit 0fc627c.
+
+5 Column layout
+===============
+
+The figures in this section come from the extracted column, signed off with
+``signoff run signoff/column.toml`` and simulated with ``signoff sim
+signoff/column.toml column_dl``.
+
+5.1 Latch-pair ends too close to their gate contacts
+----------------------------------------------------
+
+Symptom
+   The first DRC run of the drawn column gave 8 M1.b errors (0.075 um
+   against 0.18 um), each at a dummy transistor of the latch rows.
+
+Cause
+   A dummy's gate was tied to its rail-side strip by a Metal1 bar 0.16 um
+   high, narrower than the 0.36 um gate contact pad, so the bar left a notch
+   between the pad and the strip.
+
+Fix
+   The bar is as high as the pad.
+
+5.2 Riser ends of neighbouring channels
+---------------------------------------
+
+Symptom
+   21 M2.b errors (0.13 um against 0.21 um), 16 in the array and 5 in the
+   periphery.
+
+Cause
+   In the periphery, a gate riser ending on the lowest track of one row's
+   gate channel met a drain riser ending on the top track of the next row's
+   channel, 0.42 um lower, because both end caps reach 0.145 um past their
+   vias. In the cell, the square Metal2 pad of the WWL contact came within
+   0.16 um of the Metal2 strap of node B.
+
+Fix
+   Every gate channel is followed by 0.1 um of space, and the RWL and WWL
+   pads are 0.6 um by 0.24 um, lying along the word lines.
+
+5.3 Substrate tie implant near the cell's NMOS gates
+----------------------------------------------------
+
+Symptom
+   48 pSD.j errors (pSD 0.27 um from an NFET gate against 0.30 um), three in
+   every cell.
+
+Cause
+   The cell's NMOS stood 0.45 um above the VSS rail, and the tie's pSD
+   reaches 0.18 um above the rail centre.
+
+Fix
+   The NMOS stand 0.5 um above the rail and the cell is 4.4 um high.
+
+5.4 Output delay on the extracted column
+----------------------------------------
+
+Symptom
+   The first periphery, with each row's channels in row order and the lanes
+   taken first come first served, gave a DOUT delay from RWL of 7.17 ns at
+   typical and 9.38 ns at slow, against 5.37 ns and 5.69 ns on the
+   schematic. The DL fall to half VDD was 0.43 ns at typical.
+
+Cause
+   The delay line, the enable inverter and the output latch were spread
+   over 40 um of rows, so their nodes ran on long Metal4 lanes. Adjacent
+   lanes coupled ndl to nhi by 11.4 fF and the SE delay taps by up to
+   11.6 fF. The output latch's qb falls through its keeper NMOS alone
+   (0.15/0.40 um), which is slow on any added load.
+
+Fix
+   The rows were reordered by stage, each channel's tracks packed, and each
+   lane placed beside the lanes that run along it for the fewest channels.
+   Coupling from ndl to nhi fell to 1.6 fF, the column's wiring to 219 fF
+   from 274 fF, and the DOUT delay to 6.46 ns at typical and 8.06 ns at
+   slow. The remaining 2.4 ns at slow is still open (section 5.5).
+

@@ -550,6 +550,8 @@ def picture(top):
     index = view.show_layout(layout, False)
     view.active_cellview_index = index
     view.select_cell(top.cell_index(), index)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.add_missing_layers()
     view.zoom_fit()
