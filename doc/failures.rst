@@ -379,3 +379,24 @@ Fix
    from 274 fF, and the DOUT delay to 6.46 ns at typical and 8.06 ns at
    slow. The remaining 2.4 ns at slow is still open (section 5.5).
 
+5.5 Access time through the macro with the drawn column
+-------------------------------------------------------
+
+Symptom
+   With the column's layout key in the macro configuration, column_read at
+   slow stopped at its first .ic with "syntax error". The same deck, with
+   the cell names typed in the extracted netlist's flat form, gave an
+   access time of 9.30 ns at slow (read 0 8.65 ns, read 1 9.30 ns) against
+   the specification's 7 ns and the schematic's 5.79 ns.
+
+Cause
+   The extracted column is one flat subcircuit, so xcell0/a becomes
+   xcell0_a. signoff translates such names under a listed cell placed in
+   the deck itself (xcol.xcell0.a in column_dl and column_sense), but not
+   under the macro, which is not listed. The delay is the sense amplifier's
+   wiring (section 5.4), together with the 16 extracted HI shares.
+
+Fix
+   None yet. The sense amplifier's rows need a denser floorplan, or the
+   output latch and enable chain sizes need room for real wiring. The rows
+   stand in signoff/pending.
