@@ -1,0 +1,599 @@
+# ============================================================================
+# column.py    nosdl_column layout from the kit's PCells
+# ============================================================================
+
+import os
+import pathlib
+import re
+
+import pya
+
+ROOT = pathlib.Path.cwd()
+OUTPUT = ROOT / "build" / "layout" / "nosdl_column.gds"
+PICTURE = ROOT / "doc" / "nosdl_column.png"
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+# Lengths in um. Every periphery row has a channel of Metal3 tracks above it
+# for its drains and sources and one below it for its gates, so no two Metal2
+# risers of different rows ever share a channel. Metal4 lanes join the
+# tracks of a net in several channels.
+
+ROWS = 16
+PITCH = 5.6
+CELL_HEIGHT = 4.4
+TRACK = 0.42
+RISER = 0.2
+DEVICE_GAP = 0.21
+DEVICE_START = 0.85
+LANE_START = 0.3
+LANES = 13
+HI_LANE = 4
+HI_LOAD = 4.1
+WELL_GAP = 1.85
+
+# Vertical Metal2 supply lanes (centre, width)
+VSS_LANE = (0.0, 0.24)
+VDD_LANE = (0.57, 0.24)
+VDDA_LANE = (1.24, 0.24)
+
+# ============================================================================
+# Devices, read from the schematics
+# ============================================================================
+
+DEVICE = re.compile(r"^X(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_(nmos|pmos)\s+"
+                    r"w=([\d.]+)u\s+l=([\d.]+)u\s+ng=1\b", re.M)
+
+
+def read_devices(block, prefix, nets=None):
+    nets = nets or {}
+    found = {}
+    for match in DEVICE.finditer((ROOT / "cells" / f"{block}.spice").read_text()):
+        name, drain, gate, source, _, kind, width, length = match.groups()
+        found[f"{prefix}.X{name}"] = {"kind": kind, "w": float(width), "l": float(length),
+                                      "d": nets.get(drain, drain), "g": nets.get(gate, gate),
+                                      "s": nets.get(source, source)}
+    return found
+
+
+BITCELL = read_devices("nosdl_cell", "cell")
+PERIPHERY = {**read_devices("nosdl_precharge", "pre", {"LINE": "DL"}),
+             **read_devices("nosdl_precharge", "hipre", {"LINE": "HI"}),
+             **read_devices("nosdl_sense", "sense"),
+             **read_devices("nosdl_wdrv", "wdrv")}
+
+# Periphery rows from the array down: (supply rail, devices). A name ending in
+# /2 is one half of a split device, and "dummy" copies the row's first half.
+# The latch halves form a cross quad, PMOS and NMOS each in two rows with a
+# dummy at both ends, so both halves see the same neighbours.
+PERIPHERY_ROWS = [
+    ("VDDA", ["pre.XP1", "hipre.XP1"]),
+    ("VDD",  ["wdrv.XPE1", "wdrv.XPE2", "wdrv.XPE3", "wdrv.XPI"]),
+    ("VDD",  ["wdrv.XPT1", "wdrv.XPT2"]),
+    ("VSS",  ["wdrv.XNT2", "wdrv.XNT1"]),
+    ("VSS",  ["wdrv.XNI", "wdrv.XNE3", "wdrv.XNE1", "wdrv.XNE2"]),
+    ("VDD",  ["sense.XPD", "sense.XPH"]),
+    ("VDD",  ["dummy", "sense.XPL/2", "sense.XPR/2", "dummy"]),
+    ("VDD",  ["dummy", "sense.XPR/2", "sense.XPL/2", "dummy"]),
+    ("VSS",  ["dummy", "sense.XNL/2", "sense.XNR/2", "dummy"]),
+    ("VSS",  ["dummy", "sense.XNR/2", "sense.XNL/2", "dummy"]),
+    ("VSS",  ["sense.XNF", "sense.XNE", "sense.XNI1", "sense.XNI2"]),
+    ("VDD",  ["sense.XPW1", "sense.XPW2", "sense.XPW3", "sense.XPW4"]),
+    ("VDD",  ["sense.XPK1", "sense.XPK2", "sense.XPO"]),
+    ("VSS",  ["sense.XNK1", "sense.XNK2", "sense.XNO"]),
+    ("VSS",  ["sense.XNN1", "sense.XNN2", "sense.XNP", "sense.XNT"]),
+    ("VDD",  ["sense.XPN1", "sense.XPN2", "sense.XPT", "sense.XPA3"]),
+    ("VDD",  ["sense.XPA1", "sense.XPA2"]),
+    ("VSS",  ["sense.XNA1", "sense.XNA2", "sense.XNA3"]),
+]
+
+# Nets that cross the whole pitch, so that 16 columns abut into one line
+ACROSS = {"HI", "PRE_N", "SE", "WDEN"}
+PORTS = ["HI", "PRE_N", "SE", "WDEN", "DINB", "DOUT"]
+
+# ============================================================================
+# Layers and drawing helpers
+# ============================================================================
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+
+LAYER = {name: layout.layer(*number) for name, number in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0)}.items()}
+TEXT = {"Metal1": layout.layer(8, 25), "Metal2": layout.layer(10, 25), "Metal3": layout.layer(30, 25)}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
+    cell.shapes(LAYER[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def centred(cell, layer, x, y, width, height=None):
+    height = width if height is None else height
+    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(TEXT[layer]).insert(pya.DText(text, x, y))
+
+
+def poly_contact(cell, x, y, width=0.3):
+    centred(cell, "GatPoly", x, y, max(width, 0.3), 0.3)
+    centred(cell, "Cont", x, y, 0.16)
+    centred(cell, "Metal1", x, y, 0.26, 0.36)
+
+
+def via(cell, x, y, lower, upper, pads=()):
+    """Vias from Metal<lower> to Metal<upper>; pads names the metals that get a pad of their own."""
+    for level in range(lower, upper):
+        centred(cell, f"Via{level}", x, y, 0.19)
+    for level in pads:
+        if level == 1:
+            centred(cell, "Metal1", x, y, 0.26, 0.36)
+        else:
+            centred(cell, f"Metal{level}", x, y, 0.38)
+
+
+def taps(cell, kind, y, x1, x2):
+    """A tap strip under a rail: Activ, contacts every 0.6 um and pSD for a substrate tie."""
+    rect(cell, "Activ", x1, y - 0.15, x2, y + 0.15)
+    count = int((x2 - x1 - 0.3) / 0.6) + 1
+    start = (x1 + x2) / 2 - (count - 1) * 0.3
+    for index in range(count):
+        centred(cell, "Cont", start + index * 0.6, y, 0.16)
+    if kind == "p":
+        rect(cell, "pSD", x1 - 0.3, y - 0.18, x2 + 0.3, y + 0.18)
+
+
+# ============================================================================
+# Kit transistors
+# ============================================================================
+
+PCELLS = {}
+
+
+def pcell(kind, width, length):
+    key = (kind, round(width, 3), round(length, 3))
+    if key not in PCELLS:
+        master = layout.create_cell(kind, "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": "1"})
+
+        def boxes(name):
+            region = pya.Region(master.begin_shapes_rec(LAYER[name])).merged()
+            return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
+
+        active = pya.DBox()
+        for box in boxes("Activ"):
+            active += box
+        PCELLS[key] = (master, active, boxes("GatPoly")[0], sorted(boxes("Metal1"), key=lambda box: box.left))
+    return PCELLS[key]
+
+
+class Mos:
+    """One kit transistor with its Activ's lower left corner at (x, y); flip puts the source on the right."""
+
+    def __init__(self, cell, kind, width, length, x, y, flip=False):
+        master, active, gate, strips = pcell(kind, width, length)
+        if flip:
+            trans = pya.DTrans(pya.DTrans.M90, x + active.right, y - active.bottom)
+        else:
+            trans = pya.DTrans(x - active.left, y - active.bottom)
+        cell.insert(pya.DCellInstArray(master.cell_index(), trans))
+        self.active = active.transformed(trans)
+        self.gate = gate.transformed(trans)
+        self.left, self.right = sorted((strip.transformed(trans) for strip in strips), key=lambda box: box.left)
+        self.length = length
+
+
+# ============================================================================
+# Bit cell
+# ============================================================================
+# Inverter pairs N1/P1 and N2/P2 share vertical gates. The cross-coupling runs
+# A in Metal1 and B in Metal2. N3 is the tail under N2, and the read and write
+# access devices N5 and N4 sit on DL at the right. Odd rows are mirrored so
+# that two rows share each VSS and VDDA rail.
+
+def draw_bitcell():
+    cell = layout.create_cell("nosdl_bitcell")
+    device = BITCELL
+    bottom = 0.5
+
+    def mos(name, x, y, flip=False):
+        return Mos(cell, device[name]["kind"], device[name]["w"], device[name]["l"], x, y, flip)
+
+    n3 = mos("cell.XN3", 0.25, bottom)
+    n2 = mos("cell.XN2", n3.active.right + 0.25, bottom)
+    n1 = mos("cell.XN1", n2.active.right + 0.25, bottom)
+    access = n1.active.right + 0.62
+    n5 = mos("cell.XN5", access, bottom)
+    read_y = n5.active.top + 0.22
+    n4_poly_below = pcell("nmos", device["cell.XN4"]["w"], device["cell.XN4"]["l"])[2].bottom
+    n4 = mos("cell.XN4", access, read_y + 0.15 + 0.18 - n4_poly_below)
+    write_y = n4.active.top + 0.22
+
+    # PMOS above the NMOS, gates in line
+    nwell = n3.active.top + 0.31
+    top = nwell + 0.34
+    p1_gate = pcell("pmos", device["cell.XP1"]["w"], device["cell.XP1"]["l"])[2]
+    p2_gate = pcell("pmos", device["cell.XP2"]["w"], device["cell.XP2"]["l"])[2]
+    p1 = mos("cell.XP1", n1.gate.center().x - p1_gate.center().x, top)
+    p2 = mos("cell.XP2", n2.gate.center().x - p2_gate.center().x, top)
+    assert p1.active.left - p2.active.right >= DEVICE_GAP
+    rect(cell, "NWell", 0, nwell, PITCH, CELL_HEIGHT)
+
+    # Rails and ties
+    rect(cell, "Metal1", -0.2, -0.15, PITCH + 0.2, 0.15)
+    rect(cell, "Metal1", -0.2, CELL_HEIGHT - 0.15, PITCH + 0.2, CELL_HEIGHT + 0.15)
+    taps(cell, "p", 0, 0.3, PITCH - 0.3)
+    taps(cell, "n", CELL_HEIGHT, access - 0.2, PITCH - 0.3)
+    rect(cell, "Metal1", n3.left.left, 0, n3.left.right, n3.left.bottom + 0.1)
+    rect(cell, "Metal1", n1.right.left, 0, n1.right.right, n1.right.bottom + 0.1)
+    rect(cell, "Metal1", p2.left.left, p2.left.top - 0.1, p2.left.right, CELL_HEIGHT)
+    rect(cell, "Metal1", p1.right.left, p1.right.top - 0.1, p1.right.right, CELL_HEIGHT)
+
+    # T, between N3 and N2
+    rect(cell, "Metal1", n3.right.left, n2.left.bottom, n2.left.right, n2.left.top)
+
+    # Gate columns A (N2, P2) and B (N1, P1), contacts at the crossing level
+    cross_y = (n1.active.top + p1.active.bottom) / 2 - 0.3
+    for lower, upper in ((n2, p2), (n1, p1)):
+        rect(cell, "GatPoly", upper.gate.left, lower.gate.top - 0.05, upper.gate.right, upper.gate.bottom + 0.05)
+        rect(cell, "GatPoly", lower.gate.left, lower.gate.top - 0.05, lower.gate.right, cross_y)
+        poly_contact(cell, lower.gate.center().x, cross_y)
+
+    # A: drains of N1 and P1 to the N2/P2 gate
+    a_left, a_right = n1.left, p1.left
+    rect(cell, "Metal1", a_left.left, a_left.top - 0.1, a_left.right, cross_y + 0.1)
+    rect(cell, "Metal1", a_right.left, cross_y - 0.1, a_right.right, a_right.bottom + 0.1)
+    rect(cell, "Metal1", n2.gate.center().x, cross_y - 0.1, max(a_left.right, a_right.right), cross_y + 0.1)
+
+    # B: drains of N2 and P2, the N1/P1 gate and the access devices, in Metal2
+    b_lower = (n2.right.center().x, n2.right.bottom + 0.25)
+    b_upper = (p2.right.center().x, p2.right.center().y)
+    via(cell, *b_lower, 1, 2, pads=(1,))
+    via(cell, *b_upper, 1, 2, pads=(1,))
+    b_x1 = min(b_lower[0], b_upper[0]) - 0.13
+    b_x2 = max(b_lower[0], b_upper[0]) + 0.13
+    rect(cell, "Metal2", b_x1, b_lower[1] - 0.15, b_x2, b_upper[1] + 0.15)
+    via(cell, n1.gate.center().x, cross_y, 1, 2)
+    access_b = n5.left.center().x
+    rect(cell, "Metal1", n5.left.left, n5.left.bottom, n5.left.right, cross_y + 0.1)
+    via(cell, access_b, cross_y, 1, 2, pads=(1,))
+    rect(cell, "Metal2", b_x1, cross_y - 0.1, access_b + 0.15, cross_y + 0.1)
+
+    # Word line gates, contacts left of the access devices
+    word_x = access - 0.37
+    for gate_device, y in ((n5, read_y), (n4, write_y)):
+        rect(cell, "GatPoly", word_x - 0.15, y - 0.15, gate_device.gate.right, y + 0.15)
+        rect(cell, "GatPoly", gate_device.gate.left, gate_device.gate.top - 0.05, gate_device.gate.right, y)
+        poly_contact(cell, word_x, y)
+        via(cell, word_x, y, 1, 3)
+        centred(cell, "Metal2", word_x, y, 0.6, 0.24)
+    tail_y = n3.active.top + 0.38
+    rect(cell, "GatPoly", n3.gate.left, n3.gate.top - 0.05, n3.gate.right, tail_y)
+    poly_contact(cell, n3.gate.center().x, tail_y)
+    via(cell, n3.gate.center().x, tail_y, 1, 3, pads=(2,))
+    word_lines = {"RWL": read_y, "WWL": write_y, "WSB": tail_y}
+    for y in word_lines.values():
+        rect(cell, "Metal3", 0, y - 0.1, PITCH, y + 0.1)
+
+    # DL, Metal2 over the access drains
+    dl = []
+    for access_device in (n5, n4):
+        x, y = access_device.right.center().x, access_device.active.bottom + 0.15
+        via(cell, x, y, 1, 2, pads=(1,))
+        dl.append(x)
+    dl_lane = (min(dl) - 0.105, max(dl) + 0.105)
+    rect(cell, "Metal2", dl_lane[0], 0, dl_lane[1], CELL_HEIGHT)
+
+    # Supply lanes cross the cell, tied at the rails in the array
+    for centre, width in (VSS_LANE, VDDA_LANE):
+        rect(cell, "Metal2", centre - width / 2, 0, centre + width / 2, CELL_HEIGHT)
+    for (centre, width), y in ((VSS_LANE, 0), (VDDA_LANE, CELL_HEIGHT)):
+        via(cell, centre, y, 1, 2)
+        centred(cell, "Metal2", centre, y, width, 0.4)
+    return cell, word_lines, dl_lane
+
+
+# ============================================================================
+# Periphery plan
+# ============================================================================
+# Device x positions do not depend on the heights of the rows, so every pin's
+# x is known first. Channel 2r holds the drains and sources of row r and
+# channel 2r + 1 its gates. Lanes are given by channel index, and each
+# channel's tracks are then packed left to right before anything is drawn.
+
+def row_devices(entries):
+    devices = []
+    for entry in entries:
+        if entry == "dummy":
+            devices.append(None)
+            continue
+        name, half = entry.removesuffix("/2"), entry.endswith("/2")
+        device = dict(PERIPHERY[name])
+        device["w"] = round(device["w"] / 2, 3) if half else device["w"]
+        devices.append(device)
+    first = next(device for device in devices if device)
+    return [device or {"kind": first["kind"], "w": first["w"], "l": first["l"], "dummy": True} for device in devices]
+
+
+def plan_rows(dl_x):
+    rows, channels = [], []
+    for index, (rail, entries) in enumerate(PERIPHERY_ROWS):
+        x = 1.75 if rail == "VDDA" else DEVICE_START
+        placed, up, down = [], {}, {}
+        if index == 0:
+            up["DL"] = [dl_x]
+        for device in row_devices(entries):
+            _, active, gate, strips = pcell(device["kind"], device["w"], device["l"])
+            shift = x - active.left
+            placed.append((device, x))
+            if not device.get("dummy"):
+                for strip, end in zip(strips, "sd"):
+                    if device[end] != rail:
+                        up.setdefault(device[end], []).append(strip.center().x + shift)
+                down.setdefault(device["g"], []).append(gate.center().x + shift)
+            x += active.width() + DEVICE_GAP
+        assert x - DEVICE_GAP <= PITCH - 0.28, f"row {index} is {x - DEVICE_GAP:.2f} um wide"
+        rows.append({"rail": rail, "placed": placed})
+        channels += [up, down]
+    return rows, channels
+
+
+def lane_x(slot):
+    return LANE_START + TRACK * slot
+
+
+def plan_lanes(channels):
+    seen = {}
+    for index, nets in enumerate(channels):
+        for net in nets:
+            first, last = seen.get(net, (index, index))
+            seen[net] = (min(first, index), max(last, index))
+    spans = {net: span for net, span in seen.items() if span[0] != span[1]}
+    spans["HI"] = (seen["HI"][0], len(channels))
+
+    # Free slots are taken where the neighbouring lanes run beside this one
+    # for the fewest channels, which keeps the latch nodes apart.
+    def overlap(net, other):
+        return max(0, min(spans[net][1], spans[other][1]) - max(spans[net][0], spans[other][0]) + 2)
+
+    lanes = {"HI": HI_LANE}
+    for net in sorted(spans, key=lambda net: spans[net][0] - spans[net][1]):
+        if net in lanes:
+            continue
+        free = [slot for slot in range(LANES)
+                if all(lanes[other] != slot or not overlap(net, other) for other in lanes)]
+        if not free:
+            raise RuntimeError(f"no Metal4 lane left for {net}")
+        lanes[net] = min(free, key=lambda slot: sum(overlap(net, other) for other in lanes
+                                                    if abs(lanes[other] - slot) == 1))
+    return lanes, {net: span[0] for net, span in seen.items()}
+
+
+def pack(nets, lanes, index, first_channel):
+    """Tracks of one channel by the left-edge rule: {net: (track, x1, x2)}."""
+    intervals = []
+    for net, xs in nets.items():
+        xs = list(xs) + ([lane_x(lanes[net])] if net in lanes else [])
+        x1, x2 = min(xs) - 0.145, max(xs) + 0.145
+        if x2 - x1 < 0.75:
+            x1, x2 = (x1 + x2) / 2 - 0.375, (x1 + x2) / 2 + 0.375
+        if net in ACROSS and first_channel[net] == index:
+            x1, x2 = 0, PITCH
+        intervals.append((x1, x2, net))
+
+    # DL comes down from the array, so it alone may reach the top track from above
+    ends, placed = [], {}
+    for x1, x2, net in sorted(intervals, key=lambda item: (item[2] != "DL", item[0])):
+        for number, end in enumerate(ends):
+            if end + 0.25 <= x1:
+                ends[number] = x2
+                break
+        else:
+            number = len(ends)
+            ends.append(x2)
+        placed[net] = (number, x1, x2)
+    return placed, len(ends)
+
+
+# ============================================================================
+# Periphery rows
+# ============================================================================
+
+def riser(top, x, y_from, y_to):
+    low, high = sorted((y_from, y_to))
+    rect(top, "Metal2", x - RISER / 2, low - 0.145, x + RISER / 2, high + 0.145)
+    centred(top, "Via2", x, y_to, 0.19)
+
+
+def draw_channel(top, nets, lanes, index, first_channel, cursor, tracks):
+    placed, count = pack(nets, lanes, index, first_channel)
+    ys = {}
+    for net, (number, x1, x2) in placed.items():
+        y = cursor - 0.21 - TRACK * number
+        ys[net] = y
+        rect(top, "Metal3", x1, y - 0.1, x2, y + 0.1)
+        if net in lanes:
+            centred(top, "Via3", lane_x(lanes[net]), y, 0.19)
+        if net in PORTS and first_channel[net] == index:
+            label(top, "Metal3", net, nets[net][0], y)
+        tracks.setdefault(net, []).append(y)
+    return ys, cursor - TRACK * count
+
+
+def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel):
+    tracks, rails, wells = {}, [], []
+    dl_x = (dl_lane[0] + dl_lane[1]) / 2
+    cursor = -0.35
+    previous = None
+    for index, row in enumerate(rows):
+        rail = row["rail"]
+        pmos = rail != "VSS"
+
+        # Drain and source channel
+        up_y, cursor = draw_channel(top, channels[2 * index], lanes, 2 * index, first_channel, cursor, tracks)
+        if index == 0:
+            riser(top, dl_x, 0, up_y["DL"])
+            rect(top, "Metal2", dl_lane[0], up_y["DL"] - 0.145, dl_lane[1], 0)
+
+        # Rail, with room for the well rules at a change of well
+        rail_y = cursor - 0.3
+        if previous and previous != rail:
+            if pmos and wells:
+                rail_y = min(rail_y - 0.6, wells[-1][1] - (WELL_GAP if wells[-1][2] != rail else 0.7) - 0.39)
+            else:
+                rail_y -= 0.6
+        rails.append((rail, rail_y))
+        rect(top, "Metal1", -0.2, rail_y - 0.15, PITCH + 0.2, rail_y + 0.15)
+        taps(top, "n" if pmos else "p", rail_y, 0.3, PITCH - 0.3)
+        lane = {"VSS": VSS_LANE, "VDD": VDD_LANE, "VDDA": VDDA_LANE}[rail][0]
+        centred(top, "Via1", lane, rail_y, 0.19)
+
+        # Devices, active tops in line under the rail
+        row_top = rail_y - (0.65 if pmos else 0.55)
+        placed = []
+        for device, x in row["placed"]:
+            active = pcell(device["kind"], device["w"], device["l"])[1]
+            placed.append((device, Mos(top, device["kind"], device["w"], device["l"], x, row_top - active.height())))
+        row_bottom = min(mos.active.bottom for _, mos in placed)
+        gate_y = row_bottom - 0.42
+
+        # Well over the row and its tap
+        if pmos:
+            if wells and previous == rail:
+                wells[-1][1] = row_bottom - 0.31
+            else:
+                wells.append([rail_y + 0.39, row_bottom - 0.31, rail])
+
+        # Gate channel
+        down_y, cursor = draw_channel(top, channels[2 * index + 1], lanes, 2 * index + 1, first_channel,
+                                      gate_y - 0.25, tracks)
+        cursor -= 0.1
+
+        for device, mos in placed:
+            gate_x = mos.gate.center().x
+            rect(top, "GatPoly", mos.gate.left, gate_y, mos.gate.right, mos.gate.bottom + 0.05)
+            poly_contact(top, gate_x, gate_y, mos.length)
+
+            # Dummy, every terminal on the rail
+            if device.get("dummy"):
+                rect(top, "Metal1", mos.left.left, gate_y - 0.18, gate_x, gate_y + 0.18)
+                rect(top, "Metal1", mos.left.left, gate_y, mos.left.right, mos.left.bottom + 0.1)
+                for strip in (mos.left, mos.right):
+                    rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, rail_y)
+                continue
+
+            for strip, net in ((mos.left, device["s"]), (mos.right, device["d"])):
+                if net == rail:
+                    rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, rail_y)
+                    continue
+                pin_x = strip.center().x
+                pin_y = strip.top - 0.145 if strip.height() >= 0.29 else strip.center().y
+                centred(top, "Metal1", pin_x, pin_y, 0.26, 0.36)
+                centred(top, "Via1", pin_x, pin_y, 0.19)
+                riser(top, pin_x, pin_y, up_y[net])
+            centred(top, "Via1", gate_x, gate_y, 0.19)
+            riser(top, gate_x, gate_y, down_y[device["g"]])
+        previous = rail
+
+    for top_y, bottom_y, _ in wells:
+        rect(top, "NWell", 0, bottom_y, PITCH, top_y)
+    return tracks, rails, cursor
+
+
+def draw_lanes(top, tracks, lanes, foot):
+    for net, slot in lanes.items():
+        ys = tracks[net] + ([foot] if net == "HI" else [])
+        rect(top, "Metal4", lane_x(slot) - 0.1, min(ys) - 0.145, lane_x(slot) + 0.1, max(ys) + 0.145)
+
+
+# ============================================================================
+# HI load
+# ============================================================================
+# The MIM sits under the periphery. HI reaches its top plate from the foot of
+# its lane through TopMetal1, and its Metal5 plate reaches the VSS lane by a
+# via stack on a tab, clear of the MIM itself.
+
+def draw_load(top, cursor, hi_index):
+    hi_x = LANE_START + TRACK * hi_index
+    foot = cursor - 0.6
+    centred(top, "Via4", hi_x, foot, 0.19)
+    centred(top, "Metal5", hi_x, foot, 0.62)
+    centred(top, "TopVia1", hi_x, foot, 0.42)
+
+    origin_x, origin_y = 0.3, foot - 0.31 - 0.6 - 4.7
+    mim = layout.create_cell("cmim", "SG13_dev", {"w": f"{HI_LOAD:g}u", "l": f"{HI_LOAD:g}u"})
+    top.insert(pya.DCellInstArray(mim.cell_index(), pya.DTrans(origin_x, origin_y)))
+    rect(top, "TopMetal1", hi_x - 0.82, origin_y + 3.0, hi_x + 0.82, foot + 0.82)
+
+    tab_y = origin_y - 1.2
+    rect(top, "Metal5", -0.3, tab_y - 0.4, 1.0, origin_y - 0.5)
+    via(top, VSS_LANE[0], tab_y, 2, 5, pads=(3, 4))
+    return tab_y - 0.4
+
+
+# ============================================================================
+# Column
+# ============================================================================
+
+def picture(top):
+    view = pya.LayoutView()
+    index = view.show_layout(layout, False)
+    view.active_cellview_index = index
+    view.select_cell(top.cell_index(), index)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.add_missing_layers()
+    view.zoom_fit()
+    view.save_image(str(PICTURE), 220, 1400)
+
+
+def main():
+    bitcell, word_lines, dl_lane = draw_bitcell()
+    top = layout.create_cell("nosdl_column")
+    for row in range(ROWS):
+        if row % 2:
+            trans = pya.DTrans(pya.DTrans.M0, 0, (row + 1) * CELL_HEIGHT)
+        else:
+            trans = pya.DTrans(0, row * CELL_HEIGHT)
+        top.insert(pya.DCellInstArray(bitcell.cell_index(), trans))
+        for name, y in word_lines.items():
+            label(top, "Metal3", f"{name}{row}", PITCH / 2, trans.trans(pya.DPoint(PITCH / 2, y)).y)
+
+    rows, channels = plan_rows((dl_lane[0] + dl_lane[1]) / 2)
+    lanes, first_channel = plan_lanes(channels)
+    tracks, rails, cursor = draw_periphery(top, dl_lane, rows, channels, lanes, first_channel)
+    draw_lanes(top, tracks, lanes, cursor - 0.6)
+    bottom = draw_load(top, cursor, lanes["HI"])
+
+    # Supply lanes through the periphery
+    vdd = [y for net, y in rails if net == "VDD"]
+    rect(top, "Metal2", VSS_LANE[0] - VSS_LANE[1] / 2, bottom, VSS_LANE[0] + VSS_LANE[1] / 2, 0)
+    rect(top, "Metal2", VDD_LANE[0] - VDD_LANE[1] / 2, min(vdd) - 0.15, VDD_LANE[0] + VDD_LANE[1] / 2, max(vdd) + 0.15)
+    vdda = next(y for net, y in rails if net == "VDDA")
+    rect(top, "Metal2", VDDA_LANE[0] - VDDA_LANE[1] / 2, vdda - 0.15, VDDA_LANE[0] + VDDA_LANE[1] / 2, 0)
+
+    # Supply labels
+    label(top, "Metal1", "VSS", PITCH / 2, 0)
+    label(top, "Metal1", "VDDA", PITCH / 2, CELL_HEIGHT)
+    label(top, "Metal1", "VDD", PITCH / 2, max(vdd))
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+    box = top.dbbox()
+    print(f"nosdl_column {box.width():.2f} x {box.height():.2f} um, {len(lanes)} Metal4 lanes")
+    if os.environ.get("COLUMN_PICTURE", "1") != "0":
+        picture(top)
+
+
+main()
