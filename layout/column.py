@@ -2,6 +2,7 @@
 # column.py    nosdl_column layout from the kit's PCells
 # ============================================================================
 
+import math
 import os
 import pathlib
 import re
@@ -211,7 +212,16 @@ def draw_bitcell():
 
     n3 = mos("cell.XN3", 0.25, bottom)
     n2 = mos("cell.XN2", n3.active.right + 0.25, bottom)
-    n1 = mos("cell.XN1", n2.active.right + 0.25, bottom)
+    # N1 sits right of N2, or further where P1, whose gate lines up with N1's,
+    # is longer than N1 and would otherwise reach P2
+    _, n1_active, n1_gate, _ = pcell("nmos", device["cell.XN1"]["w"], device["cell.XN1"]["l"])
+    _, _, p1_gate, _ = pcell("pmos", device["cell.XP1"]["w"], device["cell.XP1"]["l"])
+    _, p2_active, p2_gate, _ = pcell("pmos", device["cell.XP2"]["w"], device["cell.XP2"]["l"])
+    p2_right = n2.gate.center().x - p2_gate.center().x + p2_active.right
+    n1_x = n2.active.right + 0.25
+    p1_left = n1_x - n1_active.left + n1_gate.center().x - p1_gate.center().x
+    n1_x += math.ceil(max(0.0, p2_right + DEVICE_GAP - p1_left) / 0.005 - 1e-6) * 0.005
+    n1 = mos("cell.XN1", n1_x, bottom)
     access = n1.active.right + 0.62
     n5 = mos("cell.XN5", access, bottom)
     read_y = n5.active.top + 0.22
@@ -226,7 +236,7 @@ def draw_bitcell():
     p2_gate = pcell("pmos", device["cell.XP2"]["w"], device["cell.XP2"]["l"])[2]
     p1 = mos("cell.XP1", n1.gate.center().x - p1_gate.center().x, top)
     p2 = mos("cell.XP2", n2.gate.center().x - p2_gate.center().x, top)
-    assert p1.active.left - p2.active.right >= DEVICE_GAP
+    assert p1.active.left - p2.active.right >= DEVICE_GAP - 1e-6
     rect(cell, "NWell", 0, nwell, PITCH, CELL_HEIGHT)
 
     # Rails and ties
@@ -243,7 +253,7 @@ def draw_bitcell():
     rect(cell, "Metal1", n3.right.left, n2.left.bottom, n2.left.right, n2.left.top)
 
     # Gate columns A (N2, P2) and B (N1, P1), contacts at the crossing level
-    cross_y = (n1.active.top + p1.active.bottom) / 2 - 0.3
+    cross_y = (max(n1.active.top, n2.active.top) + p1.active.bottom) / 2 - 0.3
     for lower, upper in ((n2, p2), (n1, p1)):
         rect(cell, "GatPoly", upper.gate.left, lower.gate.top - 0.05, upper.gate.right, upper.gate.bottom + 0.05)
         rect(cell, "GatPoly", lower.gate.left, lower.gate.top - 0.05, lower.gate.right, cross_y)
