@@ -54,11 +54,11 @@ XQ15 q15 dout15 vbench 0 sg13g2_inv_1
 * start-up charge of the initial state has settled, and never taken from
 * an operating point.
 .control
-save vvdda#branch vvdd#branch v(xmacro.xc0.xcell5.a)
+save vvdda#branch vvdd#branch v(xmacro.xc0.xcell5_a)
 tran 1n 200n
 meas tran i_vdda avg vvdda#branch from=100n to=200n
 meas tran i_vdd  avg vvdd#branch  from=100n to=200n
-meas tran a_end  find v(xmacro.xc0.xcell5.a) at=200n
+meas tran a_end  find v(xmacro.xc0.xcell5_a) at=200n
 let leakage_ua = -1e6 * i_vdda
 let periphery_leakage_ua = -1e6 * i_vdd
 let cell_a_end_v = a_end

@@ -21,7 +21,7 @@
 + sim_args=["../../../../../../build/rtl/nosdl_read.vvp"]
 
 * DOUT0 starts high, so that the read of 0 moves it
-.ic v(xmacro.xc0.xsense.q)={vdd} v(xmacro.xc0.xsense.qb)=0
+.ic v(xmacro.xc0.xsense_q)={vdd} v(xmacro.xc0.xsense_qb)=0
 
 * ----------------------------------------------------------------------------
 * Access time and DOUT through the write

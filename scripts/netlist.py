@@ -79,15 +79,20 @@ def macro():
 # Initial array state for the macro benches
 # ----------------------------------------------------------------------------
 
+# The column is drawn, and every bench simulates its extracted netlist, which
+# is flat: the cell instance's node xcell0/a is the net xcell0_a there. The
+# sign-off tool renames such probes only under a listed cell that the deck
+# instantiates itself, not through the macro, so the names are written flat.
 def initial_state(name, description, words, instance="xmacro"):
     lines = banner(name, description)
-    lines += generated_note() + [""]
+    lines += generated_note()
+    lines += ["* Names follow the extracted column: xcN.xcellR_a is cell R's node A.", ""]
     for bit in range(BITS):
         nodes = []
         for row in range(WORDS):
-            cell = f"{instance}.xc{bit}.xcell{row}"
+            cell = f"{instance}.xc{bit}.xcell{row}_"
             a, b = ("{vdd}", "0") if words[row] >> bit & 1 else ("0", "{vdd}")
-            nodes += [f"v({cell}.a)={a}", f"v({cell}.b)={b}"]
+            nodes += [f"v({cell}a)={a}", f"v({cell}b)={b}"]
         for start in range(0, len(nodes), 4):
             lines.append(".ic " + " ".join(nodes[start:start + 4]))
     return lines
