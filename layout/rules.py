@@ -177,17 +177,59 @@ def measure(path, name=None, report=None):
             "wide_space_violations": len(gaps)}
 
 
+# ----------------------------------------------------------------------------
+# Ports against the extracted netlist
+# ----------------------------------------------------------------------------
+
+# The counts must come from the layout that was extracted, so every port of
+# the top cell's subcircuit in that netlist must be labelled in the top cell.
+def subckt_ports(netlist, name):
+    try:
+        text = open(netlist).read()
+    except OSError as error:
+        raise RulesError(f"cannot read {netlist}: {error}")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise RulesError(f"{netlist} holds no subcircuit {name}")
+
+
+def unlabelled_ports(layout, cell, ports):
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            labels.add(shape.text.string.upper())
+    return [port for port in ports if port.upper() not in labels]
+
+
 def where(layout, polygon):
     center = polygon.bbox().center()
     return f"({center.x * layout.dbu:.3f}, {center.y * layout.dbu:.3f}) um"
 
 
 def main(arguments):
-    if len(arguments) not in (1, 2):
-        sys.exit("usage: rules.py GDS [TOPCELL]")
+    netlist = None
+    if len(arguments) > 2 and arguments[-2] == "--netlist":
+        netlist = arguments[-1]
+        arguments = arguments[:-2]
+    if len(arguments) not in (1, 2) or (netlist and len(arguments) != 2):
+        sys.exit("usage: rules.py GDS [TOPCELL] [--netlist EXTRACTED]")
     try:
         figures = measure(*arguments,
                           report=lambda line: print(line, file=sys.stderr))
+        if netlist:
+            layout, cell = load(*arguments)
+            missing = unlabelled_ports(layout, cell, subckt_ports(netlist, cell.name))
+            if missing:
+                raise RulesError(f"ports of {cell.name} in {netlist} with no label "
+                                 f"in the layout: {', '.join(missing)}")
     except RulesError as error:
         sys.exit(f"rules.py: {error}")
     for name, value in figures.items():

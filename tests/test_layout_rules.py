@@ -288,3 +288,45 @@ def test_bad_input_fails(tmp_path, make, top):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "rules.py" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Ports against the extracted netlist
+# ----------------------------------------------------------------------------
+
+def labelled(path, labels):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(TOP)
+    metal = layout.layer(*METAL2)
+    cell.shapes(metal).insert(db.DBox(0, 0, 10, 10))
+    for index, label in enumerate(labels):
+        cell.shapes(metal).insert(db.DText(label, db.DTrans(db.DVector(index, 1))))
+    layout.write(str(path))
+    return str(path)
+
+
+def netlist(path, ports):
+    path.write_text(f"* extracted\n.subckt {TOP} {ports[0]}\n+ {' '.join(ports[1:])}\n"
+                    "m1 a b c d sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    return str(path)
+
+
+def test_netlist_ports_labelled(tmp_path):
+    gds = labelled(tmp_path / "case.gds", ["DL", "VSS", "VDD"])
+    result = run_script(gds, TOP, "--netlist", netlist(tmp_path / "x.spice", ["DL", "vdd", "VSS"]))
+    assert result.returncode == 0, result.stderr
+    assert "lu_b_violations = 0" in result.stdout
+
+
+@pytest.mark.parametrize("case", ["unlabelled_port", "other_subckt", "missing_netlist"])
+def test_netlist_mismatch_fails(tmp_path, case):
+    gds = labelled(tmp_path / "case.gds", ["DL", "VSS"])
+    path = tmp_path / "x.spice"
+    if case == "unlabelled_port":
+        netlist(path, ["DL", "VDD", "VSS"])
+    elif case == "other_subckt":
+        path.write_text(".subckt nokit_column DL VSS\n.ends\n")
+    result = run_script(gds, TOP, "--netlist", path)
+    assert result.returncode != 0
+    assert "rules.py:" in result.stderr
