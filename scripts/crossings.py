@@ -85,7 +85,15 @@ def cell_text(bench, names, figures, errors):
     return ", ".join(shown)
 
 
-def write_report(results, started):
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"],
+                          capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    return f"{head or 'unknown'}{' with uncommitted changes' if dirty else ''}"
+
+
+def write_report(results, started, source):
     lines = [
         ".. " + "=" * 75,
         ".. crossings.rst    benches at the crossed corners, by make crossings",
@@ -100,9 +108,11 @@ def write_report(results, started):
         "1 Runs",
         "======",
         "",
-        f"Each block's shortest bench was run once on the schematic by"
-        f" ``make crossings`` (``signoff sim`` without mismatch), started"
-        f" {started} UTC. The crossed corners are given in the following table.",
+        f"Each block's shortest bench was run once by ``make crossings``"
+        f" (``signoff sim`` without mismatch) on commit {source}, started"
+        f" {started} UTC. The column is simulated as extracted from its"
+        f" layout and the other blocks as schematics. The crossed corners"
+        f" are given in the following table.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -164,6 +174,7 @@ def main():
     arguments = parser.parse_args()
 
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+    source = commit()
     results = {}
     failed = False
     for corner, _ in CROSSINGS:
@@ -173,7 +184,7 @@ def main():
             if bench in errors or bench not in figures:
                 failed = True
                 print(f"{corner} {bench}: {cell_text(bench, [], figures, errors)}")
-    write_report(results, started)
+    write_report(results, started, source)
     print(f"wrote {OUTPUT}")
     return 1 if failed else 0
 
