@@ -390,6 +390,28 @@ Cause
 Fix
    Every run takes KLU through the configuration's ngspice options.
 
+4.5 Cell names through the macro on the extracted column
+---------------------------------------------------------
+
+Symptom
+   With the drawn column's layout key, every macro bench stopped at its
+   first .ic with "syntax error", and the layout rules bench was refused
+   because its command never read the extracted netlist.
+
+Cause
+   The extracted column is one flat subcircuit, so the cell node xcell0/a
+   is the net xcell0_a there. signoff renames such probes under a listed
+   cell placed in the deck itself, but not through the macro, which is not
+   listed. The rules script read only the GDS.
+
+Fix
+   scripts/netlist.py writes the initial states under the flat names
+   (xmacro.xc0.xcell0_a), and column_read and array_leakage probe the sense
+   latch and cell nodes the same way. The rules script takes the extracted
+   netlist and fails unless every port of the column's subcircuit there is
+   labelled in the measured layout. Every macro bench then ran on the
+   extracted column (column_read at slow in build/signoff/x_column_read).
+
 5 Column layout
 ===============
 
@@ -488,3 +510,22 @@ Fix
    None yet. The sense amplifier's rows need a denser floorplan, or the
    output latch and enable chain sizes need room for real wiring. The rows
    stand in signoff/pending.
+
+5.6 Cell devices after the leakage trade
+----------------------------------------
+
+Symptom
+   After N1 became 0.70/0.70 um and P1 0.15/0.80 um (section 1.7), the
+   layout script stopped at its own check that P1 clears P2, and once past
+   it DRC gave Gat.f, Cnt.b, Cnt.e, Cnt.f and M1.b errors in every cell.
+
+Cause
+   P1's gate lines up with N1's, and the longer P1 reached P2. The gate
+   crossing level was set from N1's top alone, so with the narrower N1 the
+   poly contact of the inverter B gates fell within 0.14 um of N2's Activ.
+
+Fix
+   N1 is moved right until P1 clears P2 by the device gap, and the crossing
+   level is set from the taller of N1 and N2. ``signoff run
+   signoff/column.toml`` then ended SIGNOFF PASS with the column unchanged
+   at 6.10 x 157.32 um.
