@@ -27,7 +27,7 @@ save v(window) vvdd#branch vvdda#branch
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
 tran 0.5n 1320n
-rusage totiter
+rusage totiter traniter tranpoints accept rejected trantime lutime
 
 let half = 0.5 * vsupply
 meas tran t_start when v(window)=half rise=1
