@@ -42,8 +42,10 @@ ROW_LINE = re.compile(r"^row (\w+), (.*)$")
 def run_crossing(corner, cores):
     """Figures by bench, signoff's row lines and the run's own errors."""
     command = ["signoff", "sim", CONFIG] + [bench for _, bench, _ in BENCHES]
+    # The decks reach the controller images six folders up from their run
+    # folder, so each corner gets a folder at the depth of a sign-off run.
     command += ["--corner", corner, "--samples", "0", "-j", str(cores),
-                "--out", f"build/signoff/crossings/{corner}"]
+                "--out", f"build/signoff/crossings_{corner}"]
     result = subprocess.run(command, capture_output=True, text=True)
 
     figures = {}
