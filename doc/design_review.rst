@@ -188,3 +188,83 @@ figure would be wrong) or M (a budget or a margin would be off).
        loads
      - column_read at every corner
      - column_read at typical: SE reaches the buffered line 4.9 ns after RWL and the access time is 5.35 ns, before the sense enable was reworked (signoff sim, schematic)
+
+3 Review of the write sequence
+==============================
+
+After the first whole-macro runs, the access sequence was changed so that a
+write drives DL from P0 with no precharge there, WWL spans P1 and P2, write
+select runs from the middle of P0 to the end of P3, SE is high in P2 only and
+both kinds of access precharge in P3. The changed plan and the built circuits
+were read again in the same way. The findings are given in the following
+table, numbered on from section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 4 28 18 18
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+     - Result
+   * - 20
+     - With WWL in one phase, the 1->0 write at slow gave 155 mV mean and
+       18 mV sigma over 30 samples, 82 mV at mean less 4 sigma, because B
+       rises in weak inversion near the end of the write
+     - S
+     - WWL over P1 and P2, write select from the middle of P0 to the end of
+       P3, the write driver from P0 with no precharge there
+     - cell_write with 30 samples at every corner, pattern_corners
+     - cell_write after the leakage trade of inverter A: lowest mean 182.0 mV (slow), largest sigma 15.9 mV (fast), 118.4 mV at mean less 4 sigma (signoff sim in build/signoff/cw_new, schematic cell)
+   * - 21
+     - A write with no precharge left DL low after a written 1, so the
+       energy of an access depended on the one before it (7 to 11 pJ of DL
+       restores in the 64-access pattern)
+     - S
+     - Both kinds of access precharge in P3, so every access starts and
+       ends with DL and HI high
+     - model_error_pct at typical, a second pattern of alternating reads
+       and writes
+     - pending, because the model and the second pattern come with the model
+   * - 22
+     - The 0->0 write energy after a write of 1 paid for raising DL, and
+       the 0->1 write after a read paid nothing for it
+     - M
+     - The P3 precharge above, and column_write takes each write over its
+       own 20 ns, P3 included
+     - column_write at every corner
+     - column_write at typical: 66.9 fJ for 0->1 and 7.76 fJ for 0->0, 11.6%, with write_state_errors = 0 (signoff sim in build/signoff/t_column_write, schematic column)
+   * - 23
+     - SE fell in the write's P0 while the driver pulled DL and the
+       DL-side latch node low, so DOUT could flip when a write followed a
+       read
+     - S
+     - SE is high in P2 only, so a whole phase separates its fall from any
+       falling DL
+     - dout_hold_write, a read of 0 followed by a write of 1 with DOUT
+       probed through the write in column_read, and bit_errors
+     - DOUT rose by 1.19 mV at typical (signoff sim in build/signoff/t_column_read, schematic column) and 0.62 mV at slow (build/signoff/x_column_read, extracted column), against 100 mV
+   * - 24
+     - WSEN rose about 70 ps before the old row's select fell, so that
+       row's WSB dipped for about 80 ps, about 60 fJ a write
+     - M
+     - WSEN rises from the falling clock edge in the middle of P0, after
+       the decoder has settled
+     - wsb_dip, rowdrv with the address and WSEN from the controller's
+       own edges over eight rows, phase_table in ctrl_cosim
+     - WSB dipped by 0.026 mV at most outside a row's own writes at typical (signoff sim in build/signoff/t_rowdrv, schematic), and every controller edge lay within 0.1 ns of the phase table (build/signoff/t_ctrl_cosim)
+   * - 25
+     - cell_write passed the 0->1 write where the macro lost it, because
+       its DL came from a kit buffer far stronger than the write driver
+     - S
+     - cell_write drives DL through nosdl_wdrv with the column's DL load
+       and prints a 0->1 write margin, with mean, sigma and goal rows
+     - write1_margin rows at every corner with 30 samples, column_write
+     - lowest mean 252.6 mV (sf), largest sigma 16.2 mV (fast), 187.7 mV at mean less 4 sigma (signoff sim in build/signoff/cw_new, schematic cell)
+
+A reset in write P1 or P2 turns the precharge on while WWL is still
+falling, so the word being written is left undefined. This is accepted. The
+controller bench that asserts reset in every phase and checks the other
+words is not built yet and stays pending.
