@@ -33,6 +33,7 @@ BENCHES = [
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (.*)$")
+LOG_FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)$")
 
 
 # ----------------------------------------------------------------------------
@@ -65,6 +66,25 @@ def run_crossing(corner, cores):
             figures[bench] = {name: value for name, value in pairs}
         else:
             errors[bench] = text
+
+    # signoff shortens a long line of figures, so each bench's own log is read
+    for _, bench, _ in BENCHES:
+        if bench not in figures:
+            continue
+        log = pathlib.Path(f"build/signoff/crossings_{corner}/spec/{bench}/{corner}/run.log")
+        if not log.exists():
+            errors[bench] = f"no log at {log}"
+            continue
+        for line in log.read_text(errors="replace").splitlines():
+            printed = LOG_FIGURE.match(line)
+            if printed:
+                try:
+                    value = f"{float(printed.group(2)):.5g}"
+                except ValueError:
+                    value = printed.group(2)
+                figures[bench].setdefault(printed.group(1), value)
+            elif line.startswith(f"{bench}: "):
+                errors[bench] = line[len(bench) + 2:]
 
     if result.returncode not in (0, 1):
         errors["signoff"] = (result.stderr.strip() or "exit code %d" % result.returncode)
