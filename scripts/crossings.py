@@ -33,7 +33,7 @@ BENCHES = [
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (.*)$")
-LOG_FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)$")
+LOG_FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 
 # ----------------------------------------------------------------------------
