@@ -80,13 +80,13 @@ PERIPHERY_ROWS = [
     ("VSS",  ["dummy", "sense.XNL/2", "sense.XNR/2", "dummy"]),
     ("VSS",  ["dummy", "sense.XNR/2", "sense.XNL/2", "dummy"]),
     ("VSS",  ["sense.XNF", "sense.XNE", "sense.XNI1", "sense.XNI2"]),
+    ("VSS",  ["sense.XNS1", "sense.XNK1", "sense.XNK2", "sense.XNS2"]),
     ("VDD",  ["sense.XPW1", "sense.XPW2", "sense.XPW3", "sense.XPW4"]),
-    ("VDD",  ["sense.XPK1", "sense.XPK2", "sense.XPO"]),
-    ("VSS",  ["sense.XNK1", "sense.XNK2", "sense.XNO"]),
-    ("VSS",  ["sense.XNN1", "sense.XNN2", "sense.XNP", "sense.XNT"]),
-    ("VDD",  ["sense.XPN1", "sense.XPN2", "sense.XPT", "sense.XPA3"]),
-    ("VDD",  ["sense.XPA1", "sense.XPA2"]),
-    ("VSS",  ["sense.XNA1", "sense.XNA2", "sense.XNA3"]),
+    ("VDD",  ["sense.XPK1", "sense.XPK2", "sense.XPO", "sense.XPT"]),
+    ("VDD",  ["sense.XPA1", "sense.XPA2", "sense.XPN1", "sense.XPN2"]),
+    ("VSS",  ["sense.XNH1", "sense.XNH2", "sense.XNO", "sense.XNP"]),
+    ("VSS",  ["sense.XNT", "sense.XNN1", "sense.XNN2", "sense.XNA1"]),
+    ("VSS",  ["sense.XNA2"]),
 ]
 
 # Nets that cross the whole pitch, so that 16 columns abut into one line
