@@ -10,9 +10,9 @@ XPH   nhi    SE     HI     VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad
 
 * Latch, NMOS at 0.2 um length for matching and PMOS at minimum to load the nodes lightly
 XPL   ndl    nhi    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u
-XNL   ndl    nhi    foot   VSS  sg13_lv_nmos w=0.50u l=0.20u ng=1 as=1.70e-13 ad=1.70e-13 ps=1.68u pd=1.68u
+XNL   ndl    nhi    foot   VSS  sg13_lv_nmos w=1.00u l=0.20u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
 XPR   nhi    ndl    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u
-XNR   nhi    ndl    foot   VSS  sg13_lv_nmos w=0.50u l=0.20u ng=1 as=1.70e-13 ad=1.70e-13 ps=1.68u pd=1.68u
+XNR   nhi    ndl    foot   VSS  sg13_lv_nmos w=1.00u l=0.20u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
 
 * Latch foot, twice a latch NMOS so that it does not slow the resolution
 XNF   foot   sel    VSS    VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.80e-13 ad=6.80e-13 ps=4.68u pd=4.68u
@@ -20,45 +20,44 @@ XNF   foot   sel    VSS    VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.80e-13 ad
 * HI-side pull-down, enable on top so that its inner nodes stay discharged
 * and cannot kick ndl at strobe. Its width sets the trip point near 0.75 VDD,
 * and a wider device lowers the trip.
-XNE   nhi    sel    s1     VSS  sg13_lv_nmos w=0.65u l=0.13u ng=1 as=2.21e-13 ad=2.21e-13 ps=1.98u pd=1.98u
-XNI1  s1     ndl    s2     VSS  sg13_lv_nmos w=0.65u l=0.13u ng=1 as=2.21e-13 ad=2.21e-13 ps=1.98u pd=1.98u
-XNI2  s2     ndl    VSS    VSS  sg13_lv_nmos w=0.65u l=0.13u ng=1 as=2.21e-13 ad=2.21e-13 ps=1.98u pd=1.98u
+XNE   nhi    sel    s1     VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
+XNI1  s1     ndl    s2     VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
+XNI2  s2     ndl    VSS    VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
 
 * Delayed copy of SE
-XPA1  sed1   SE     VDD    VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ SE fall only
-XNA1  sed1   SE     VSS    VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
+XPA1  sed1   SE     VDD    VDD  sg13_lv_pmos w=0.15u l=0.30u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ SE fall only
+XNA1  sed1   SE     VSS    VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.80e-13 ad=6.80e-13 ps=4.68u pd=4.68u
 XPA2  sed    sed1   VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u
 XNA2  sed    sed1   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ SE fall only, keeps XNT on while sel falls
 
-* Inverted enable, SE and its delayed copy
-XPN1  selb   SE     VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u  $ closes the output latch on the SE fall
-XPN2  selb   sed    VDD    VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u
-XNN1  selb   SE     n1     VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
-XNN2  n1     sed    VSS    VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
+* Pull-up gate of the local enable, SE and its delayed copy
+XPN1  seln   SE     VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u  $ cuts the enable pull-up before the passes open
+XPN2  seln   sed    VDD    VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u
+XNN1  seln   SE     n1     VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.10e-13 ad=5.10e-13 ps=3.68u pd=3.68u
+XNN2  n1     sed    VSS    VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.10e-13 ad=5.10e-13 ps=3.68u pd=3.68u
 
 * Local enable. It rises from VDD through XPT and falls with SE itself through
 * XNT, so the latch is off before the passes reconnect it to DL and HI. Taking
 * the rise from SE loaded the line with every enable at once.
-XPT   sel    selb   VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u
+XPT   sel    seln   VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u
 XNT   sel    sed    SE     VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u
-XNP   sel    selb   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ holds sel low while SE is low
+XNP   sel    seln   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ holds sel low while SE is low
 
-* Output latch, a NAND pair set low-active by the latch nodes. A node's set
-* stack opens only with the enable, so a read 1 clamp on ndl draws no static
-* current. The same node cuts the pull-down under the set, so nothing fights
-* it, and selb keeps that pull-down closed while the latch holds.
-XPW1  w1     selb   VDD    VDD  sg13_lv_pmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
-XPW2  q      ndl    w1     VDD  sg13_lv_pmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
+* Output latch, a NAND pair set low-active by the latch nodes. The set stacks
+* open only with the enable, so a read 1 clamp on ndl draws no static current.
+* The node that sets one side cuts the pull-down under it, so nothing fights
+* the set, and seln closes that pull-down again while the latch holds.
+XPW1  w      seln   VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u  $ one side sets at a time
+XPW2  q      ndl    w      VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u
 XPK1  q      qb     VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u
 XNK1  q      qb     k1     VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28u pd=2.28u
 XNS1  k1     ndl    VSS    VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28u pd=2.28u
-XNH1  k1     selb   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ holding only
-XPW3  w2     selb   VDD    VDD  sg13_lv_pmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
-XPW4  qb     nhi    w2     VDD  sg13_lv_pmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
+XNH1  k1     seln   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ holding only
+XPW3  qb     nhi    w      VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u
 XPK2  qb     q      VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u
 XNK2  qb     q      k2     VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28u pd=2.28u
 XNS2  k2     nhi    VSS    VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28u pd=2.28u
-XNH2  k2     selb   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ holding only
+XNH2  k2     seln   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ holding only
 
 * Output driver for one gate and the DOUT wire
 XPO   DOUT   qb     VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u
