@@ -28,20 +28,19 @@ XNI2  s2     ndl    VSS    VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad
 XPA1  sed1   SE     VDD    VDD  sg13_lv_pmos w=0.15u l=0.30u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ SE fall only
 XNA1  sed1   SE     VSS    VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.80e-13 ad=6.80e-13 ps=4.68u pd=4.68u
 XPA2  sed    sed1   VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u
-XNA2  sed    sed1   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ SE fall only, keeps XNT on while sel falls
+XNA2  sed    sed1   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ SE fall only
 
-* Pull-up gate of the local enable, SE and its delayed copy
-XPN1  seln   SE     VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u  $ cuts the enable pull-up before the passes open
+* Inverted local enable, SE and its delayed copy. SE reaches it directly, so
+* the enable falls with SE.
+XPN1  seln   SE     VDD    VDD  sg13_lv_pmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u  $ cuts the enable pull-up before the passes open
 XPN2  seln   sed    VDD    VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u
 XNN1  seln   SE     n1     VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.10e-13 ad=5.10e-13 ps=3.68u pd=3.68u
 XNN2  n1     sed    VSS    VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.10e-13 ad=5.10e-13 ps=3.68u pd=3.68u
 
-* Local enable. It rises from VDD through XPT and falls with SE itself through
-* XNT, so the latch is off before the passes reconnect it to DL and HI. Taking
-* the rise from SE loaded the line with every enable at once.
+* Local enable, from VDD. A pass gate from SE, as drawn before, charged all
+* sixteen enables from the SE line at once and stalled its edge.
 XPT   sel    seln   VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u
-XNT   sel    sed    SE     VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u
-XNP   sel    seln   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ holds sel low while SE is low
+XNP   sel    seln   VSS    VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u  $ turns the latch off as the passes open
 
 * Output latch, a NAND pair set low-active by the latch nodes. The set stacks
 * open only with the enable, so a read 1 clamp on ndl draws no static current.

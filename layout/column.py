@@ -85,8 +85,7 @@ PERIPHERY_ROWS = [
     ("VDD",  ["sense.XPK2", "sense.XPO", "sense.XPT", "sense.XPN1"]),
     ("VDD",  ["sense.XPA1", "sense.XPA2", "sense.XPN2"]),
     ("VSS",  ["sense.XNH1", "sense.XNH2", "sense.XNO", "sense.XNP"]),
-    ("VSS",  ["sense.XNT", "sense.XNN1", "sense.XNN2", "sense.XNA1"]),
-    ("VSS",  ["sense.XNA2"]),
+    ("VSS",  ["sense.XNN1", "sense.XNN2", "sense.XNA1", "sense.XNA2"]),
 ]
 
 # Nets that cross the whole pitch, so that 16 columns abut into one line
