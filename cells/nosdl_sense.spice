@@ -14,49 +14,43 @@ XNL   ndl    nhi    foot   VSS  sg13_lv_nmos w=1.00u l=0.20u ng=1 as=3.40e-13 ad
 XPR   nhi    ndl    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u
 XNR   nhi    ndl    foot   VSS  sg13_lv_nmos w=1.00u l=0.20u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
 
-* Latch foot, twice a latch NMOS so that it does not slow the resolution
-XNF   foot   sel    VSS    VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.80e-13 ad=6.80e-13 ps=4.68u pd=4.68u
+* Latch foot. SE at the bottom cuts the latch and the HI-side pull-down as SE
+* falls, before the passes reconnect the latch to DL and HI.
+XNF   foot   sel    ft     VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.80e-13 ad=6.80e-13 ps=4.68u pd=4.68u
+XNF0  ft     SE     VSS    VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.80e-13 ad=6.80e-13 ps=4.68u pd=4.68u
 
 * HI-side pull-down, enable on top so that its inner nodes stay discharged
 * and cannot kick ndl at strobe. Its width sets the trip point near 0.75 VDD,
 * and a wider device lowers the trip.
 XNE   nhi    sel    s1     VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
 XNI1  s1     ndl    s2     VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
-XNI2  s2     ndl    VSS    VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
+XNI2  s2     ndl    ft     VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
 
-* Delayed copy of SE
+* Local enable, SE delayed by an inverter pair and skewed for its rise
 XPA1  sed1   SE     VDD    VDD  sg13_lv_pmos w=0.15u l=0.30u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ SE fall only
 XNA1  sed1   SE     VSS    VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.80e-13 ad=6.80e-13 ps=4.68u pd=4.68u
-XPA2  sed    sed1   VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u
-XNA2  sed    sed1   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ SE fall only
+XPA2  sel    sed1   VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u
+XNA2  sel    sed1   VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u
 
-* Inverted local enable, SE and its delayed copy. SE reaches it directly, so
-* the enable falls with SE.
-XPN1  seln   SE     VDD    VDD  sg13_lv_pmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u  $ cuts the enable pull-up before the passes open
-XPN2  seln   sed    VDD    VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u
-XNN1  seln   SE     n1     VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.10e-13 ad=5.10e-13 ps=3.68u pd=3.68u
-XNN2  n1     sed    VSS    VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.10e-13 ad=5.10e-13 ps=3.68u pd=3.68u
-
-* Local enable, from VDD. A pass gate from SE, as drawn before, charged all
-* sixteen enables from the SE line at once and stalled its edge.
-XPT   sel    seln   VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u
-XNP   sel    seln   VSS    VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u  $ turns the latch off as the passes open
+* Inverted enable for the output latch
+XPB   selb   sel    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u
+XNB   selb   sel    VSS    VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u
 
 * Output latch, a NAND pair set low-active by the latch nodes. The set stacks
 * open only with the enable, so a read 1 clamp on ndl draws no static current.
 * The node that sets one side cuts the pull-down under it, so nothing fights
-* the set, and seln closes that pull-down again while the latch holds.
-XPW1  w      seln   VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u  $ one side sets at a time
+* the set, and selb closes that pull-down again while the latch holds.
+XPW1  w      selb   VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u  $ one side sets at a time
 XPW2  q      ndl    w      VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u
 XPK1  q      qb     VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u
 XNK1  q      qb     k1     VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28u pd=2.28u
 XNS1  k1     ndl    VSS    VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28u pd=2.28u
-XNH1  k1     seln   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ holding only
+XNH1  k1     selb   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ holding only
 XPW3  qb     nhi    w      VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u
 XPK2  qb     q      VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u
 XNK2  qb     q      k2     VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28u pd=2.28u
 XNS2  k2     nhi    VSS    VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28u pd=2.28u
-XNH2  k2     seln   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ holding only
+XNH2  k2     selb   VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ holding only
 
 * Output driver for one gate and the DOUT wire
 XPO   DOUT   qb     VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u
