@@ -29,12 +29,16 @@ XNI2  s2     ndl    ft     VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad
 * Local enable, SE delayed by an inverter pair and skewed for its rise
 XPA1  sed1   SE     VDD    VDD  sg13_lv_pmos w=0.15u l=0.30u ng=1 as=5.10e-14 ad=5.10e-14 ps=0.98u pd=0.98u  $ SE fall only
 XNA1  sed1   SE     VSS    VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 as=6.80e-13 ad=6.80e-13 ps=4.68u pd=4.68u
-XPA2  sel    sed1   VDD    VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08u pd=3.08u
+XPA2  sel    sed1   VDD    VDD  sg13_lv_pmos w=1.50u l=0.13u ng=1 as=5.10e-13 ad=5.10e-13 ps=3.68u pd=3.68u
 XNA2  sel    sed1   VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u
 
-* Inverted enable for the output latch
-XPB   selb   sel    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u
-XNB   selb   sel    VSS    VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u
+* Inverted enable for the output latch. SE reaches it directly, so the output
+* latch closes as SE falls, before the passes reconnect the latch nodes to
+* lines that the other columns' read 0 may have pulled down.
+XPB1  selb   SE     VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u
+XPB2  selb   sel    VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u
+XNB1  selb   sel    nb     VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.10e-13 ad=5.10e-13 ps=3.68u pd=3.68u
+XNB2  nb     SE     VSS    VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.10e-13 ad=5.10e-13 ps=3.68u pd=3.68u
 
 * Output latch, a NAND pair set low-active by the latch nodes. The set stacks
 * open only with the enable, so a read 1 clamp on ndl draws no static current.
