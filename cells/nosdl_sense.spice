@@ -37,10 +37,10 @@ XNA2  sel    sed1   VSS    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad
 * Inverted enable for the output latch. SE reaches it directly, so the output
 * latch closes as SE falls, before the passes reconnect the latch nodes to
 * lines that the other columns' read 0 may have pulled down.
-XPB1  selb   SE     VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u  $ closes the output latch in one gate delay
-XPB2  selb   sel    VDD    VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u
-XNB1  selb   sel    nb     VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.10e-13 ad=5.10e-13 ps=3.68u pd=3.68u  $ opens the output latch before the latch resolves
-XNB2  nb     SE     VSS    VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 as=5.10e-13 ad=5.10e-13 ps=3.68u pd=3.68u
+XPB1  selb   SE     VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u  $ closes the output latch in one gate delay
+XPB2  selb   sel    VDD    VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u
+XNB1  selb   sel    nb     VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u  $ opens the output latch before the latch resolves
+XNB2  nb     SE     VSS    VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 as=3.40e-13 ad=3.40e-13 ps=2.68u pd=2.68u
 
 * Output latch, a NAND pair set low-active by the latch nodes. The set stacks
 * open only with the enable, so a read 1 clamp on ndl draws no static current.

@@ -81,9 +81,9 @@ PERIPHERY_ROWS = [
     ("VSS",  ["dummy", "sense.XNR/2", "sense.XNL/2", "dummy"]),
     ("VSS",  ["sense.XNF", "sense.XNE", "sense.XNI1", "sense.XNI2"]),
     ("VSS",  ["sense.XNF0", "sense.XNA1", "sense.XNA2", "sense.XNB2"]),
-    ("VSS",  ["sense.XNS1", "sense.XNK1", "sense.XNK2", "sense.XNS2"]),
+    ("VDD",  ["sense.XPB1", "sense.XPB2", "sense.XPO", "sense.XPK2"]),
     ("VDD",  ["sense.XPK1", "sense.XPW2", "sense.XPW1", "sense.XPW3"]),
-    ("VDD",  ["sense.XPK2", "sense.XPO", "sense.XPB2", "sense.XPB1"]),
+    ("VSS",  ["sense.XNS1", "sense.XNK1", "sense.XNK2", "sense.XNS2"]),
     ("VSS",  ["sense.XNH1", "sense.XNH2", "sense.XNO", "sense.XNB1"]),
 ]
 
