@@ -485,6 +485,78 @@ Cause
    wiring (section 5.4), together with the 16 extracted HI shares.
 
 Fix
-   None yet. The sense amplifier's rows need a denser floorplan, or the
-   output latch and enable chain sizes need room for real wiring. The rows
-   stand in signoff/pending.
+   The names in column_read are typed in the flat form. The delay was
+   removed by reworking the sense amplifier (section 5.6).
+
+5.6 Sense amplifier too slow for its wiring
+-------------------------------------------
+
+Symptom
+   With the names fixed, column_read at slow gave 9.32 ns (read 0 8.68 ns,
+   read 1 9.32 ns) with SE at the columns 5.29 ns after RWL
+   (build/signoff/cr_slow_0, extracted column). SE to DOUT took 4.0 ns
+   against a budget of 1.0 ns.
+
+Cause
+   The same deck with the sense amplifier's nodes saved
+   (build/signoff/probe_m0) showed two effects. When the delayed copy of SE
+   opened the sixteen transmission gates, every local enable was charged
+   from the SE line at once, so SE fell back from 1.02 V to 0.82 V and the
+   enables reached half VDD 1.4 ns after SE. The output latch then took
+   1.3 ns, because q is set through two PMOS against the keeper and qb falls
+   through the keeper's 0.15/0.40 NMOS alone. column_dl at slow with the
+   nodes saved (build/signoff/dl_slow_0/probe) shows the same chain with a
+   sharp SE: the enable at 0.78 ns, ndl at 1.00 ns, q at 1.89 ns, qb at
+   2.76 ns and DOUT at 3.06 ns after SE. Most of each node's 7 to 14 fF is
+   coupling between neighbouring Metal4 lanes.
+
+Attempts
+   Three designs were tried, each extracted and run with ``signoff sim`` at
+   slow. Their figures are given in the following table.
+
+   ====  ======================================  ======================  =========================
+   No.   Change                                  Result                  Run
+   ====  ======================================  ======================  =========================
+   1     Output latch as a NAND pair set by the  6.09 ns from RWL to     build/signoff/mp6
+         latch nodes, wider enable chain,        DOUT in column_dl
+         enable still passed from SE
+   2     Enable taken from VDD through a NAND    7.06 ns access time     build/signoff/cr_slow_2
+         of SE and the delayed copy and an
+         inverter
+   3     Enable is the inverter pair's output,   6.87 ns access time     build/signoff/cr_slow_5
+         SE-gated NMOS under the latch foot
+         and the HI-side pull-down
+   ====  ======================================  ======================  =========================
+
+   column_dl drives SE from a buf_8 and hides the loaded SE line of
+   attempt 1. The same column with the macro's SE buffer and fifteen loaded
+   sense amplifiers on the line (build/signoff/mpF1/probe, pass gate
+   restored) gave 2.1 ns from SE to DOUT. In attempt 2 the NAND's SE input
+   held the enable up until SE was well below the passes' threshold, so the
+   latch drew on HI for about 0.7 ns after SE fell
+   (build/signoff/mp8/probe). An NMOS from the enable to SE, as in the pass
+   gate, added a path from SE through the enable's holding NMOS to ground
+   while SE rose, and column_sense at typical stopped with the latch
+   unresolved (build/signoff/cs_typ_q1).
+
+Fix
+   Attempt 3 is kept. The delayed copy of SE is the enable itself, and an
+   NMOS gated by SE under the foot turns the latch and the HI-side pull-down
+   off as SE falls, at the level at which the pass gate turned them off
+   before. The output latch is a NAND pair set low-active by the latch
+   nodes, so nothing fights a set and qb falls through 1 um NMOS. A NAND of
+   SE and the enable closes the output latch as SE falls. Its SE inputs cost
+   0.18 ns of SE edge against closing the latch with the enable alone
+   (6.69 ns, build/signoff/cr_slow_3), which left the set stacks open on
+   lines that the other columns' reads of 0 pull down. The rows are
+   regrouped so that the enable chain, the foot and the output latch sit
+   next to each other. The column's own row dout_delay (column_strobe, SE
+   from a buf_8) keeps the budget of 1.0 ns from SE to DOUT at slow. The
+   figures of the final design are given in the following table, all on the
+   extracted column.
+
+   ======================================  ===================  ===========================
+   Figure                                  Value                Run
+   ======================================  ===================  ===========================
+   ACCESS_TABLE
+   ======================================  ===================  ===========================
