@@ -102,6 +102,18 @@ xshare15 hi dlo pre_n se vb vdd vdda 0 hi_share
 + v(xcol.xcell15.a)={vdd} v(xcol.xcell15.b)=0
 + v(xcol.xsense.q)=0 v(xcol.xsense.qb)={vdd}
 
+* The other columns' output latches start at 0 too. Left to the operating
+* point they sit at mid-rail, and their late resolution in a trip-search run
+* stopped a mismatch sample at typical with 'Timestep too small'.
+.ic v(xshare1.xsense.q)=0 v(xshare1.xsense.qb)={vdd} v(xshare2.xsense.q)=0 v(xshare2.xsense.qb)={vdd}
++ v(xshare3.xsense.q)=0 v(xshare3.xsense.qb)={vdd} v(xshare4.xsense.q)=0 v(xshare4.xsense.qb)={vdd}
++ v(xshare5.xsense.q)=0 v(xshare5.xsense.qb)={vdd} v(xshare6.xsense.q)=0 v(xshare6.xsense.qb)={vdd}
++ v(xshare7.xsense.q)=0 v(xshare7.xsense.qb)={vdd} v(xshare8.xsense.q)=0 v(xshare8.xsense.qb)={vdd}
++ v(xshare9.xsense.q)=0 v(xshare9.xsense.qb)={vdd} v(xshare10.xsense.q)=0 v(xshare10.xsense.qb)={vdd}
++ v(xshare11.xsense.q)=0 v(xshare11.xsense.qb)={vdd} v(xshare12.xsense.q)=0 v(xshare12.xsense.qb)={vdd}
++ v(xshare13.xsense.q)=0 v(xshare13.xsense.qb)={vdd} v(xshare14.xsense.q)=0 v(xshare14.xsense.qb)={vdd}
++ v(xshare15.xsense.q)=0 v(xshare15.xsense.qb)={vdd}
+
 * ----------------------------------------------------------------------------
 * Trip point by bisection, then the two reads
 * ----------------------------------------------------------------------------

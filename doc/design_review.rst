@@ -163,10 +163,13 @@ figure would be wrong) or M (a budget or a margin would be off).
        transparent after the passes reconnect the latch to the precharging
        lines
      - S
-     - The local enable is SE itself, passed by a transmission gate that a
-       delayed copy of SE opens, so it rises late and falls with SE
+     - A NAND of SE and the local enable closes the output latch as SE
+       falls, and an NMOS gated by SE under the latch foot turns the latch
+       off before the passes reconnect it
      - column_read with DOUT held through P0, bit_errors
-     - column_read at typical and slow (signoff sim, schematic)
+     - column_read at slow on the extracted column: DOUT moves 6.5 mV from
+       the SE fall of a read of 0 to the next strobe (signoff sim,
+       build/signoff/cr_slow_5)
    * - 18
      - Taking the smaller sense distance in each sample folds the trip
        point's spread into a narrow distribution. With both distances at
