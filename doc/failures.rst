@@ -553,10 +553,27 @@ Fix
    next to each other. The column's own row dout_delay (column_strobe, SE
    from a buf_8) keeps the budget of 1.0 ns from SE to DOUT at slow. The
    figures of the final design are given in the following table, all on the
-   extracted column.
+   extracted column. The distances are the mean and sigma of 20 mismatch
+   samples. column_sense now gives the fifteen other sense amplifiers'
+   output latches an initial state, because the operating point left the
+   new latch pair at mid-rail and two samples at typical stopped with
+   'Timestep too small' as those latches resolved
+   (build/signoff/cs_typ_6).
 
    ======================================  ===================  ===========================
    Figure                                  Value                Run
    ======================================  ===================  ===========================
-   ACCESS_TABLE
+   Access time at slow                     6.87 ns              build/signoff/cr_slow_5
+   Access time at typical                  6.07 ns              build/signoff/cr_typ_5
+   Access time at fast                     5.67 ns              build/signoff/cr_fast_5
+   SE to DOUT at slow (dout_delay)         0.83 ns              build/signoff/column
+   Read-0 distance at typical              256.8 mV, 8.7 mV     build/signoff/cs_typ_7
+   Read-1 distance at typical              356.6 mV, 9.8 mV     build/signoff/cs_typ_7
+   Read-0 distance at slow                 144.6 mV, 7.6 mV     build/signoff/cs_slow_7
+   Read-1 distance at slow                 271.3 mV, 8.1 mV     build/signoff/cs_slow_7
    ======================================  ===================  ===========================
+
+   At slow the trip point rose to 881 mV, so the read-0 distance is the
+   smaller one, 114 mV at mean less 4 sigma. The access time keeps SE at the
+   columns 5.34 ns after RWL at slow, against 5.29 ns before, so the wider
+   gates on SE cost little of what the pass gates' charge saved.
