@@ -507,11 +507,100 @@ Cause
    wiring (section 5.4), together with the 16 extracted HI shares.
 
 Fix
-   None yet. The sense amplifier's rows need a denser floorplan, or the
-   output latch and enable chain sizes need room for real wiring. The rows
-   stand in signoff/pending.
+   The macro benches take the flat names (section 4.5). The delay was
+   removed by reworking the sense amplifier (section 5.6).
 
-5.6 Cell devices after the leakage trade
+5.6 Sense amplifier too slow for its wiring
+-------------------------------------------
+
+Symptom
+   With the names fixed, column_read at slow gave 9.32 ns (read 0 8.68 ns,
+   read 1 9.32 ns) with SE at the columns 5.29 ns after RWL
+   (build/signoff/cr_slow_0, extracted column). SE to DOUT took 4.0 ns
+   against a budget of 1.0 ns.
+
+Cause
+   The same deck with the sense amplifier's nodes saved
+   (build/signoff/probe_m0) showed two effects. When the delayed copy of SE
+   opened the sixteen transmission gates, every local enable was charged
+   from the SE line at once, so SE fell back from 1.02 V to 0.82 V and the
+   enables reached half VDD 1.4 ns after SE. The output latch then took
+   1.3 ns, because q is set through two PMOS against the keeper and qb falls
+   through the keeper's 0.15/0.40 NMOS alone. column_dl at slow with the
+   nodes saved (build/signoff/dl_slow_0/probe) shows the same chain with a
+   sharp SE: the enable at 0.78 ns, ndl at 1.00 ns, q at 1.89 ns, qb at
+   2.76 ns and DOUT at 3.06 ns after SE. Most of each node's 7 to 14 fF is
+   coupling between neighbouring Metal4 lanes.
+
+Attempts
+   Three designs were tried, each extracted and run with ``signoff sim`` at
+   slow. Their figures are given in the following table.
+
+   ====  ======================================  ======================  =========================
+   No.   Change                                  Result                  Run
+   ====  ======================================  ======================  =========================
+   1     Output latch as a NAND pair set by the  6.09 ns from RWL to     build/signoff/mp6
+         latch nodes, wider enable chain,        DOUT in column_dl
+         enable still passed from SE
+   2     Enable taken from VDD through a NAND    7.06 ns access time     build/signoff/cr_slow_2
+         of SE and the delayed copy and an
+         inverter
+   3     Enable is the inverter pair's output,   6.87 ns access time     build/signoff/cr_slow_5
+         SE-gated NMOS under the latch foot
+         and the HI-side pull-down
+   ====  ======================================  ======================  =========================
+
+   column_dl drives SE from a buf_8 and hides the loaded SE line of
+   attempt 1. The same column with the macro's SE buffer and fifteen loaded
+   sense amplifiers on the line (build/signoff/mpF1/probe, pass gate
+   restored) gave 2.1 ns from SE to DOUT. In attempt 2 the NAND's SE input
+   held the enable up until SE was well below the passes' threshold, so the
+   latch drew on HI for about 0.7 ns after SE fell
+   (build/signoff/mp8/probe). An NMOS from the enable to SE, as in the pass
+   gate, added a path from SE through the enable's holding NMOS to ground
+   while SE rose, and column_sense at typical stopped with the latch
+   unresolved (build/signoff/cs_typ_q1).
+
+Fix
+   Attempt 3 is kept. The delayed copy of SE is the enable itself, and an
+   NMOS gated by SE under the foot turns the latch and the HI-side pull-down
+   off as SE falls, at the level at which the pass gate turned them off
+   before. The output latch is a NAND pair set low-active by the latch
+   nodes, so nothing fights a set and qb falls through 1 um NMOS. A NAND of
+   SE and the enable closes the output latch as SE falls. Its SE inputs cost
+   0.18 ns of SE edge against closing the latch with the enable alone
+   (6.69 ns, build/signoff/cr_slow_3), which left the set stacks open on
+   lines that the other columns' reads of 0 pull down. The rows are
+   regrouped so that the enable chain, the foot and the output latch sit
+   next to each other. The column's own row dout_delay (column_strobe, SE
+   from a buf_8) keeps the budget of 1.0 ns from SE to DOUT at slow. The
+   figures of the final design are given in the following table, all on the
+   extracted column. The distances are the mean and sigma of 20 mismatch
+   samples. column_sense now gives the fifteen other sense amplifiers'
+   output latches an initial state, because the operating point left the
+   new latch pair at mid-rail and two samples at typical stopped with
+   'Timestep too small' as those latches resolved
+   (build/signoff/cs_typ_6).
+
+   ======================================  ===================  ===========================
+   Figure                                  Value                Run
+   ======================================  ===================  ===========================
+   Access time at slow                     6.87 ns              build/signoff/cr_slow_5
+   Access time at typical                  6.07 ns              build/signoff/cr_typ_5
+   Access time at fast                     5.67 ns              build/signoff/cr_fast_5
+   SE to DOUT at slow (dout_delay)         0.83 ns              build/signoff/column
+   Read-0 distance at typical              256.8 mV, 8.7 mV     build/signoff/cs_typ_7
+   Read-1 distance at typical              356.6 mV, 9.8 mV     build/signoff/cs_typ_7
+   Read-0 distance at slow                 144.6 mV, 7.6 mV     build/signoff/cs_slow_7
+   Read-1 distance at slow                 271.3 mV, 8.1 mV     build/signoff/cs_slow_7
+   ======================================  ===================  ===========================
+
+   At slow the trip point rose to 881 mV, so the read-0 distance is the
+   smaller one, 114 mV at mean less 4 sigma. The access time keeps SE at the
+   columns 5.34 ns after RWL at slow, against 5.29 ns before, so the wider
+   gates on SE cost little of what the pass gates' charge saved.
+
+5.7 Cell devices after the leakage trade
 ----------------------------------------
 
 Symptom
