@@ -51,6 +51,6 @@ def test_every_column_gets_its_own_data_bit():
 def test_read_state_holds_a_lone_zero():
     description, words = netlist.STATES["macro_state_read.spice"]
     text = text_of(netlist.initial_state("macro_state_read.spice", description, words))
-    assert "v(xmacro.xc0.xcell0.a)=0 v(xmacro.xc0.xcell0.b)={vdd}" in text
-    assert "v(xmacro.xc1.xcell0.a)={vdd} v(xmacro.xc1.xcell0.b)=0" in text
-    assert "v(xmacro.xc0.xcell1.a)={vdd} v(xmacro.xc0.xcell1.b)=0" in text
+    assert "v(xmacro.xc0.xcell0_a)=0 v(xmacro.xc0.xcell0_b)={vdd}" in text
+    assert "v(xmacro.xc1.xcell0_a)={vdd} v(xmacro.xc1.xcell0_b)=0" in text
+    assert "v(xmacro.xc0.xcell1_a)={vdd} v(xmacro.xc0.xcell1_b)=0" in text
