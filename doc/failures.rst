@@ -412,6 +412,32 @@ Fix
    labelled in the measured layout. Every macro bench then ran on the
    extracted column (column_read at slow in build/signoff/x_column_read).
 
+4.6 Read energy ratio on the extracted column
+---------------------------------------------
+
+Symptom
+   macro_energy at typical gave an all-0 read of 2.25 pJ against an all-1
+   read of 3.06 pJ, 73.6% against the specification's 60%, with the drawn
+   column extracted (build/signoff/me_t). The schematic with no wire load
+   gave 0.71 pJ against 0.96 pJ, 74.2%. After the sense amplifier rework of
+   section 5.6 the extracted figures were 3.17 pJ and 3.80 pJ, 83.4%
+   (build/signoff/v_me).
+
+Cause
+   A read of 0 still switches SE, the local enable and the foot of every
+   sense amplifier, and its latch drops nhi, which HI and its VDDA precharge
+   then restore. The drawn periphery puts 7 to 15 fF of lane on each of
+   those nets (SE 14.8 fF, ndl 14.4 fF, nhi 11.3 fF in the first drawn
+   column), and the faster latch added gate width on SE, the enable and
+   both latch nodes. The read of 1 adds only the DL swing of about 27 fF a
+   column, so the all-0 read is most of the all-1 read.
+
+Fix
+   None yet. The stage-1 figure of 59.1% came from the schematic with an
+   estimated 12 fF of DL wire. A periphery drawn in fewer, shorter rows and
+   a sense amplifier sized again for its energy are needed, and the row
+   stands in signoff/pending.
+
 5 Column layout
 ===============
 
