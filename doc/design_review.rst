@@ -238,7 +238,7 @@ table, numbered on from section 2.
      - The P3 precharge above, and column_write takes each write over its
        own 20 ns, P3 included
      - column_write at every corner
-     - column_write at typical: 66.9 fJ for 0->1 and 7.76 fJ for 0->0, 11.6%, with write_state_errors = 0 (signoff sim in build/signoff/t_column_write, schematic column)
+     - column_write on the extracted column: 147.9 fJ for 0->1 and 29.9 fJ for 0->0 at typical, 20.2%, and at most 21.7% (fs), against the stretch row's 20%, with write_state_errors = 0 at every corner (signoff sim in build/signoff/v_cw). The schematic gave 11.6% at typical (build/signoff/t_column_write)
    * - 23
      - SE fell in the write's P0 while the driver pulled DL and the
        DL-side latch node low, so DOUT could flip when a write followed a
@@ -248,7 +248,7 @@ table, numbered on from section 2.
        falling DL
      - dout_hold_write, a read of 0 followed by a write of 1 with DOUT
        probed through the write in column_read, and bit_errors
-     - DOUT rose by 1.19 mV at typical (signoff sim in build/signoff/t_column_read, schematic column) and 0.62 mV at slow (build/signoff/x_column_read, extracted column), against 100 mV
+     - With the reworked sense amplifier, DOUT rose by 9.95 mV at most, at fast, against 100 mV (signoff sim in build/signoff/cr_fast_5, extracted column), and by 6.5 to 7.4 mV at the other corners
    * - 24
      - WSEN rose about 70 ps before the old row's select fell, so that
        row's WSB dipped for about 80 ps, about 60 fJ a write
@@ -257,7 +257,7 @@ table, numbered on from section 2.
        the decoder has settled
      - wsb_dip, rowdrv with the address and WSEN from the controller's
        own edges over eight rows, phase_table in ctrl_cosim
-     - WSB dipped by 0.026 mV at most outside a row's own writes at typical (signoff sim in build/signoff/t_rowdrv, schematic), and every controller edge lay within 0.1 ns of the phase table (build/signoff/t_ctrl_cosim)
+     - WSB dipped by 0.041 mV at most outside a row's own writes, at fast (signoff sim in build/signoff/v_rd and t_rowdrv, schematic), and every controller edge lay within 0.1 ns of the phase table at every corner (build/signoff/v_cc)
    * - 25
      - cell_write passed the 0->1 write where the macro lost it, because
        its DL came from a kit buffer far stronger than the write driver
