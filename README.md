@@ -62,37 +62,44 @@ The ports of the macro are given in the following table.
 
 ## 3 Results
 
-Every figure below comes from a schematic simulation (junction areas and estimated wire loads, no layout yet). Two runs made them: the whole `signoff run` of CI on commit 0fc627c, and `signoff sim` runs of one bench at one corner after the cell's P2 was lengthened to 0.30 um (commit 3d15514). The table names the run of each figure. Margins are given as the lowest mean over the corners, with the largest sigma, from 30 samples a corner for the cell and 20 for the column.
+The column is drawn (layout/column.py) and signed off on its own by `signoff run signoff/column.toml`: no DRC error, an LVS match, 6.10 um by 157 um (957.6 um2) and 245.1 fF of extracted wiring. Every bench that uses the column simulates its extracted netlist with capacitance, and the other blocks as schematics with junction areas. The cell benches (cell_snm, cell_write) simulate the cell's schematic alone.
 
-| Row | Limit | Figure | Run | Status |
-|---|---|---|---|---|
-| 64-access pattern, typical | 0 bit errors | 0 | CI run; signoff sim after the P2 change | met |
-| 64-access pattern, every corner | 0 bit errors | 0 at typical, fast, sf and fs after the P2 change; before it 0 at typical and fs, 256 at fast and sf; slow not rerun after it | CI run; signoff sim | pending |
-| Read access time (slow, 1.08 V, -40 C) | at most 7 ns | 5.79 ns at slow, 5.27 to 5.56 ns elsewhere | CI run | met on the schematic |
-| Read SNM, mean less 4 sigma | at least 80 mV | 149.2 mV mean (fs), 9.3 mV sigma (slow), 112 mV | CI run | met |
-| 1->0 write margin, mean less 4 sigma | at least 100 mV | 152.9 mV mean (slow), 19.3 mV sigma (fast), 75.8 mV | CI run, before the P2 change | unmet, pending |
-| Sense margin, mean less 4 sigma | at least 60 mV | 228.8 mV mean (slow), 18.2 mV sigma (fast), 156 mV, with 2 of 20 samples at fs not run to the end | CI run | pending (fs) |
-| Read-0 distance, mean less 4 sigma | at least 60 mV | 294.5 mV mean (slow), 19.8 mV sigma (typical), 215 mV | CI run | pending (fs) |
-| Read-1 distance, mean less 4 sigma | at least 60 mV | 230.4 mV mean (slow), 23.1 mV sigma (typical), 138 mV | CI run | pending (fs) |
-| All-0 read energy over all-1 read energy (typical) | at most 60% | 59.1% (0.711 pJ over 1.203 pJ) | CI run; signoff sim after the P2 change | met |
-| Average energy per access (model) | at most 1 pJ | model not built | none | pending |
-| Model against transistors, 64-access energy | within 10% | model not built; 77.1 pJ on the transistors at typical | signoff sim after the P2 change | pending |
-| 0->0 over 0->1 write energy (stretch) | at most 20% | 3.4% at typical | signoff sim | met |
-| Array leakage at fast (stretch) | at most 0.5 uA | 5.6 uA | CI run | unmet, pending |
-| Controller bench, reset test, flow, layout rules | as specified | not built | none | pending |
+The figures below come from `signoff sim` runs of one bench over its corners, named by their folder under build/signoff/. The v_ runs were made on commit ddca110, the cr_ and cs_ runs on the sense amplifier's own commits merged there (32b25e7), and cw_new and al_f on earlier commits with the same cell and array. No circuit changed after ddca110, and CI repeats every row. Margins are given as the lowest mean over the corners and the largest sigma, from 30 samples a corner for the cell and 20 for the column.
 
-The first CI run (commit 0fc627c) took 87 min of wall time on 8 cores and ended SIGNOFF FAIL, because its pending list did not yet name the rows that it showed unmet (the list now does). One macro_pattern run took 25 min of CPU at typical and 64 to 85 min at slow.
+| Row | Limit | Figure, worst corner | Netlist | Run | Status |
+|---|---|---|---|---|---|
+| 64-access pattern, every corner | 0 bit errors | 0 at all five corners | extracted column | v_mp | met |
+| Read access time | at most 7 ns | 6.87 ns at slow, 5.67 to 6.44 ns elsewhere | extracted column | cr_slow_5 and cr_*_5 | met |
+| Read SNM, mean less 4 sigma | at least 80 mV | 151.2 mV mean (fs), 9.71 mV sigma (slow), 112.4 mV | cell schematic | v_snm | met |
+| 1->0 write margin, mean less 4 sigma | at least 100 mV | 182.0 mV mean (slow), 15.9 mV sigma (fast), 118.4 mV | cell schematic with the write driver | cw_new | met |
+| 0->1 write margin, mean less 4 sigma | at least 100 mV | 252.6 mV mean (sf), 16.2 mV sigma (fast), 187.7 mV | cell schematic with the write driver | cw_new | met |
+| Sense margin, mean less 4 sigma | at least 60 mV | 144.6 mV mean (slow), 8.7 mV sigma (typical), 109.8 mV | extracted column | cs_slow_7, cs_typ_7, cs_fs_7, v_cs | met |
+| Read-1 distance, mean less 4 sigma | at least 60 mV | 260.0 mV mean (fs), 10.4 mV sigma (sf), 218.6 mV | extracted column | as above | met |
+| All-0 read energy over all-1 read energy (typical) | at most 60% | 83.4% (3.17 pJ over 3.80 pJ) | extracted column | v_me | unmet, pending |
+| Average energy per access (model) | at most 1 pJ | model not built; the 64-access pattern takes 209.9 pJ at typical on the transistors, 3.28 pJ an access | extracted column | v_mp | pending |
+| Model against transistors, 64-access energy | within 10% | model not built | none | none | pending |
+| DOUT held through a write after a read of 0 | at most 100 mV | 9.95 mV at fast | extracted column | cr_fast_5 | met |
+| WSB dip outside a row's own writes | at most 50 mV | 0.041 mV at fast | schematic | v_rd | met |
+| Controller edges off the phase table by 0.1 ns | 0 | 0 at every corner | controller in d_cosim | v_cc | met |
+| N+ beyond 20 um of a substrate tie (LU.b) | 0 | 0 | drawn column | v_lr | met |
+| Wide-metal spacing | 0 | 0 | drawn column | v_lr | met |
+| 0->0 over 0->1 write energy (stretch) | at most 20% | 21.7% at fs, 20.2% at typical | extracted column | v_cw | unmet, pending |
+| Array leakage at fast (stretch) | at most 0.5 uA | 3.26 uA | extracted column | al_f | unmet, pending |
+| Controller bench, reset test, flow | as specified | not built | none | none | pending |
+
+One macro_pattern run takes 18 to 21 min of CPU with the KLU solver (17.7 min at typical, 20.3 at slow, 19.1 at fast, 18.4 at sf and 18.3 at fs of transient analysis in v_mp), against 27 min at four corners and 89 min at slow with SPARSE in the stage-1 CI. doc/crossings.rst gives each block's shortest bench at the crossed corners outside CI, and doc/failures.rst every failure met on the way.
 
 signoff/pending lists every row, part and fault of the specification that is not met or not built yet, with its reason.
 
 ## 4 Building and testing
 
-The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice 45 with its XSPICE d_cosim and Icarus (ivlng) support, Icarus Verilog, Python 3 with pytest, numpy and the klayout module, and the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the specification's table. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
+The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice 45 with its XSPICE d_cosim and Icarus (ivlng) support, Icarus Verilog, Python 3 with pytest, numpy and the klayout module, KLayout for the kit's PCells, and the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the specification's table. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
 
 | Command | What it does |
 |---|---|
-| `make` | types out the column and macro netlists and builds the controller images for d_cosim |
+| `make` | types out the column and macro netlists, builds the controller images for d_cosim and draws the column (build/layout/nosdl_column.gds) |
 | `make sim` | runs the whole-macro pattern bench at the typical corner through `signoff sim` |
+| `make crossings` | runs each block's shortest bench at the crossed corners and writes doc/crossings.rst |
 | `make test` | runs the pytest suite, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
