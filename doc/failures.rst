@@ -388,7 +388,11 @@ Cause
    KLU. Both gave 0 bit errors and 60.3356 pJ.
 
 Fix
-   Every run takes KLU through the configuration's ngspice options.
+   Every run takes KLU through the configuration's ngspice options. With
+   the drawn column extracted, one run then took 17.7 to 20.3 min of
+   transient analysis at the five corners, with 13,600 to 14,700 time
+   points and 1,200 to 2,050 rejected steps, slow the highest on both
+   (signoff sim in build/signoff/v_mp).
 
 4.5 Cell names through the macro on the extracted column
 ---------------------------------------------------------
