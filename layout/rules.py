@@ -157,7 +157,10 @@ def wide_space_gaps(layout, cell):
 
 def measure(path, name=None, report=None):
     layout, cell = load(path, name)
+    return measure_cell(layout, cell, path, report)
 
+
+def measure_cell(layout, cell, path, report=None):
     sources = {ACTIV} | {rule[2] for rule in WIDE_RULES}
     if all(shapes(layout, cell, source).is_empty() for source in sources):
         raise RulesError(f"{cell.name} in {path} holds no Activ or metal")
@@ -222,10 +225,10 @@ def main(arguments):
     if len(arguments) not in (1, 2) or (netlist and len(arguments) != 2):
         sys.exit("usage: rules.py GDS [TOPCELL] [--netlist EXTRACTED]")
     try:
-        figures = measure(*arguments,
-                          report=lambda line: print(line, file=sys.stderr))
+        layout, cell = load(*arguments)
+        figures = measure_cell(layout, cell, arguments[0],
+                               report=lambda line: print(line, file=sys.stderr))
         if netlist:
-            layout, cell = load(*arguments)
             missing = unlabelled_ports(layout, cell, subckt_ports(netlist, cell.name))
             if missing:
                 raise RulesError(f"ports of {cell.name} in {netlist} with no label "
