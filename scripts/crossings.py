@@ -42,11 +42,12 @@ LOG_FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 def run_crossing(corner, cores):
     """Figures by bench, signoff's row lines and the run's own errors."""
-    command = ["signoff", "sim", CONFIG] + [bench for _, bench, _ in BENCHES]
     # The decks reach the controller images six folders up from their run
     # folder, so each corner gets a folder at the depth of a sign-off run.
+    folder = pathlib.Path(f"build/signoff/crossings_{corner}")
+    command = ["signoff", "sim", CONFIG] + [bench for _, bench, _ in BENCHES]
     command += ["--corner", corner, "--samples", "0", "-j", str(cores),
-                "--out", f"build/signoff/crossings_{corner}"]
+                "--out", str(folder)]
     result = subprocess.run(command, capture_output=True, text=True)
 
     figures = {}
@@ -71,7 +72,7 @@ def run_crossing(corner, cores):
     for _, bench, _ in BENCHES:
         if bench not in figures:
             continue
-        log = pathlib.Path(f"build/signoff/crossings_{corner}/spec/{bench}/{corner}/run.log")
+        log = folder / "spec" / bench / corner / "run.log"
         if not log.exists():
             errors[bench] = f"no log at {log}"
             continue
