@@ -18,8 +18,6 @@ module nosdl_pattern (
 
     localparam int ACCESSES = 10;
 
-    logic        started;
-    logic [1:0]  beat;
     logic [4:0]  index;
 
     // ------------------------------------------------------------------------
@@ -48,7 +46,6 @@ module nosdl_pattern (
         endcase
     endfunction
 
-    assign req      = started && index < ACCESSES;
     assign we       = index < 5'd4;
     assign addr     = word_of(index);
     assign wdata    = word_data(word_of(index));
@@ -57,29 +54,16 @@ module nosdl_pattern (
     // Sequence
     // ------------------------------------------------------------------------
 
-    always @(posedge clk) begin
-        if (!rst_n) begin
-            started <= 1'b0;
-            beat    <= 2'd0;
-            index   <= 5'd0;
-            window  <= 1'b0;
-            done    <= 1'b0;
-        end else if (!started) begin
-            started <= 1'b1;
-        end else if (!done) begin
-            beat <= beat + 2'd1;
-            if (beat == 2'd0) begin
-                if (index == 5'd0)
-                    window <= 1'b1;
-
-                if (index == ACCESSES) begin
-                    window <= 1'b0;
-                    done   <= 1'b1;
-                end
-
-                index <= index + 5'd1;
-            end
-        end
-    end
+    nosdl_sequence #(
+        .ACCESSES   (ACCESSES),
+        .BITS       ($bits(index))
+    ) counter (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .req    (req),
+        .index  (index),
+        .window (window),
+        .done   (done)
+    );
 
 endmodule

@@ -17,8 +17,6 @@ module nosdl_pattern (
 
     localparam int ACCESSES = 64;
 
-    logic       started;
-    logic [1:0] beat;
     logic [6:0] index;
 
     // ------------------------------------------------------------------------
@@ -31,7 +29,6 @@ module nosdl_pattern (
         return (k[5] ^ k[0]) ? 16'h5555 : 16'hAAAA;
     endfunction
 
-    assign req   = started && index < ACCESSES;
     assign we    = !index[4];
     assign addr  = index[3:0];
     assign wdata = word_data(index);
@@ -40,37 +37,17 @@ module nosdl_pattern (
     // Sequence and energy window
     // ------------------------------------------------------------------------
 
-    // The controller takes a held request at the first edge while idle and
-    // then at every fourth edge, which is when beat is 0. The window opens
-    // at the first access and closes at the precharge phase after the last.
-    // DOUT is checked by the deck's post script, because a d_cosim input
-    // that switches between clock edges stalled ngspice's time step.
-    always @(posedge clk) begin
-        if (!rst_n) begin
-            started <= 1'b0;
-            beat    <= 2'd0;
-            index   <= 7'd0;
-            window  <= 1'b0;
-            done    <= 1'b0;
-        end else if (!started) begin
-            started <= 1'b1;
-        end else if (!done) begin
-            beat <= beat + 2'd1;
-            if (beat == 2'd0) begin
-                if (index == 7'd0) begin
-                    window <= 1'b1;
-                    $display("window_start_ns = %0.3f", $realtime);
-                end
-
-                if (index == ACCESSES) begin
-                    window <= 1'b0;
-                    done   <= 1'b1;
-                    $display("window_end_ns = %0.3f", $realtime);
-                end
-
-                index <= index + 7'd1;
-            end
-        end
-    end
+    nosdl_sequence #(
+        .ACCESSES   (ACCESSES),
+        .BITS       ($bits(index)),
+        .REPORT     (1'b1)
+    ) counter (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .req    (req),
+        .index  (index),
+        .window (window),
+        .done   (done)
+    );
 
 endmodule

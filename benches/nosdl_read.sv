@@ -18,8 +18,7 @@ module nosdl_pattern (
 
     localparam int ACCESSES = 3;
 
-    logic [1:0] beat;
-    logic [1:0] index;
+    logic [2:0] index;
 
     // ------------------------------------------------------------------------
     // Access list
@@ -30,8 +29,7 @@ module nosdl_pattern (
     //   0  read  word 0
     //   1  write word 0, FFFF
     //   2  read  word 0
-    assign req   = rst_n && index < ACCESSES;
-    assign we    = index == 2'd1;
+    assign we    = index == 3'd1;
     assign addr  = 4'd0;
     assign wdata = 16'hFFFF;
 
@@ -41,26 +39,17 @@ module nosdl_pattern (
 
     // The request is up from the first edge after reset, so the first access
     // starts one clock earlier than in the pattern sources.
-    always @(posedge clk) begin
-        if (!rst_n) begin
-            beat   <= 2'd0;
-            index  <= 2'd0;
-            window <= 1'b0;
-            done   <= 1'b0;
-        end else if (!done) begin
-            beat <= beat + 2'd1;
-            if (beat == 2'd0) begin
-                if (index == 2'd0)
-                    window <= 1'b1;
-
-                if (index == ACCESSES) begin
-                    window <= 1'b0;
-                    done   <= 1'b1;
-                end
-
-                index <= index + 2'd1;
-            end
-        end
-    end
+    nosdl_sequence #(
+        .ACCESSES   (ACCESSES),
+        .BITS       ($bits(index)),
+        .LATE_START (1'b0)
+    ) counter (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .req    (req),
+        .index  (index),
+        .window (window),
+        .done   (done)
+    );
 
 endmodule

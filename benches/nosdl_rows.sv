@@ -18,7 +18,6 @@ module nosdl_pattern (
 
     localparam int ACCESSES = 18;
 
-    logic [1:0] beat;
     logic [4:0] index;
 
     // ------------------------------------------------------------------------
@@ -43,7 +42,6 @@ module nosdl_pattern (
 
     // Accesses 0 to 8 write the list, 9 to 16 read it, and 17 writes row 15
     // right after the read of row 0. Every DIN bit changes at each write.
-    assign req   = rst_n && index < ACCESSES;
     assign we    = index <= 5'd8 || index == 5'd17;
     assign addr  = index == 5'd17 ? 4'd15 : row_of(index[2:0]);
     assign wdata = index[0] ? 16'h5555 : 16'hAAAA;
@@ -52,26 +50,18 @@ module nosdl_pattern (
     // Sequence
     // ------------------------------------------------------------------------
 
-    always @(posedge clk) begin
-        if (!rst_n) begin
-            beat   <= 2'd0;
-            index  <= 5'd0;
-            window <= 1'b0;
-            done   <= 1'b0;
-        end else if (!done) begin
-            beat <= beat + 2'd1;
-            if (beat == 2'd0) begin
-                if (index == 5'd0)
-                    window <= 1'b1;
-
-                if (index == ACCESSES) begin
-                    window <= 1'b0;
-                    done   <= 1'b1;
-                end
-
-                index <= index + 5'd1;
-            end
-        end
-    end
+    // The request is up from the first edge after reset.
+    nosdl_sequence #(
+        .ACCESSES   (ACCESSES),
+        .BITS       ($bits(index)),
+        .LATE_START (1'b0)
+    ) counter (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .req    (req),
+        .index  (index),
+        .window (window),
+        .done   (done)
+    );
 
 endmodule

@@ -442,6 +442,28 @@ Fix
    a sense amplifier sized again for its energy are needed, and the row
    stands in signoff/pending.
 
+4.7 Read bench's request after its last access
+----------------------------------------------
+
+Symptom
+   Traced in Icarus alone, the column read bench's access list raised its
+   request again once done was set, and the controller began a fourth read
+   of word 0 at 70 ns after the first access.
+
+Cause
+   Its access index was two bits wide for three accesses. The index runs
+   to one past the last access, so it wrapped to 0 and the request, which
+   is index below the access count, came back.
+
+Fix
+   The four access lists share one counter (benches/nosdl_sequence.sv),
+   which stops elaboration when its index cannot hold the count plus one.
+   The read list's index is three bits wide. The extra read would have
+   started at 85 ns in column_read, after its 72 ns transient, and the new
+   image gave the same access time at typical, 6.07 ns
+   (build/signoff/v_seq). The other three lists traced the same outputs,
+   cycle for cycle, before and after.
+
 5 Column layout
 ===============
 

@@ -12,22 +12,18 @@ READ_VVP         := $(BUILD_DIR)/rtl/nosdl_read.vvp
 ROWS_VVP         := $(BUILD_DIR)/rtl/nosdl_rows.vvp
 CONTROL_SOURCES  := rtl/nosdl_ctrl.sv rtl/nosdl_cosim.sv
 
+IMAGES           := $(COSIM_VVP) $(ENERGY_VVP) $(READ_VVP) $(ROWS_VVP)
+
 .PHONY: rtl
 
-rtl: $(COSIM_VVP) $(ENERGY_VVP) $(READ_VVP) $(ROWS_VVP)
+rtl: $(IMAGES)
 
-$(COSIM_VVP): $(CONTROL_SOURCES) benches/nosdl_pattern.sv
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s nosdl_cosim -o $@ $^
+# Each image's own access list, beside the sources that all images share
+$(COSIM_VVP):  benches/nosdl_pattern.sv
+$(ENERGY_VVP): benches/nosdl_energy.sv
+$(READ_VVP):   benches/nosdl_read.sv
+$(ROWS_VVP):   benches/nosdl_rows.sv
 
-$(ENERGY_VVP): $(CONTROL_SOURCES) benches/nosdl_energy.sv
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s nosdl_cosim -o $@ $^
-
-$(READ_VVP): $(CONTROL_SOURCES) benches/nosdl_read.sv
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s nosdl_cosim -o $@ $^
-
-$(ROWS_VVP): $(CONTROL_SOURCES) benches/nosdl_rows.sv
+$(IMAGES): $(CONTROL_SOURCES) benches/nosdl_sequence.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s nosdl_cosim -o $@ $^
