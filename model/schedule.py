@@ -1,0 +1,74 @@
+# ============================================================================
+# schedule.py    phase table of the access sequence as bench waveforms
+# ============================================================================
+
+"""Pin levels of the column bench over a list of accesses.
+
+Each access is 20 ns from its P0, with its enables as in the controller's
+phase table. Edges follow the phase boundary by the controller's and the
+buffers' delay.
+"""
+
+import dataclasses
+
+ACCESS_NS = 20.0
+PHASE_NS = 5.0
+START_NS = 10.0
+DELAY_NS = 0.3
+RAMP_NS = 0.1
+
+
+@dataclasses.dataclass(frozen=True)
+class Step:
+    write: bool
+    row: int
+    data: int = 0     # one column's bit
+
+
+def start_ns(index):
+    return START_NS + ACCESS_NS * index
+
+
+def pin_levels(steps, rows=16):
+    """(time in ns, level 0 or 1) lists, one for each column pin."""
+    levels = {name: [] for name in ("PRE_N", "SE", "WDEN", "DINB")}
+    for row in range(rows):
+        for name in ("RWL", "WWL", "WSB"):
+            levels[f"{name}{row}"] = []
+
+    def pulse(name, rise, fall, idle=0):
+        levels[name].append((rise, 1 - idle))
+        levels[name].append((fall, idle))
+
+    for index, step in enumerate(steps):
+        t0 = start_ns(index)
+        if step.write:
+            pulse("PRE_N", t0, t0 + 3 * PHASE_NS)
+            pulse("WDEN", t0, t0 + 3 * PHASE_NS)
+            pulse(f"WSB{step.row}", t0 + PHASE_NS / 2, t0 + ACCESS_NS, idle=1)
+            pulse(f"WWL{step.row}", t0 + PHASE_NS, t0 + 3 * PHASE_NS)
+            levels["DINB"].append((t0, 1 - step.data))
+        else:
+            pulse("PRE_N", t0 + PHASE_NS, t0 + 3 * PHASE_NS)
+            pulse(f"RWL{step.row}", t0 + PHASE_NS, t0 + 2 * PHASE_NS)
+            pulse("SE", t0 + 2 * PHASE_NS, t0 + 3 * PHASE_NS)
+    return levels
+
+
+def initial_level(name):
+    """Idle levels: DINB high for DIN at 0, WSB high with the tail on."""
+    return 1 if name == "DINB" or name.startswith("WSB") else 0
+
+
+def pwl(name, changes, supply="{vdd}"):
+    """A PWL source text that steps through changes from its idle level."""
+    level = initial_level(name)
+    points = [(0.0, level)]
+    for time, new in sorted(changes):
+        if new == level:
+            continue
+        points.append((time + DELAY_NS, level))
+        points.append((time + DELAY_NS + RAMP_NS, new))
+        level = new
+    text = " ".join(f"{time:g}n {supply if value else 0}" for time, value in points)
+    return f"pwl({text})"

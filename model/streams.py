@@ -1,0 +1,141 @@
+# ============================================================================
+# streams.py    access streams, from a file or the published mix
+# ============================================================================
+
+import dataclasses
+import re
+
+import numpy as np
+
+from .energy import BITS, WORDS, Access
+
+# A line holds one hex word o_a_dddd (o 0 read or 1 write, a the word, dddd
+# the data), which $readmemh reads as well. // starts a comment.
+_LINE = re.compile(r"^([01])_([0-9a-fA-F])_([0-9a-fA-F]{4})$")
+
+# Published access mix of an instruction cache, SPEC2000 (Value-Conscious
+# Cache: Simple Technique for Reducing Cache Access Power, section 5.1,
+# Table 3), as fractions of bits
+READ_ZERO = 0.8593
+WRITE_TRANSITIONS = {"00": 0.7736, "10": 0.0772, "01": 0.0981, "11": 0.0510}
+
+
+class StreamError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Request:
+    write: bool
+    address: int
+    data: int
+
+
+# ----------------------------------------------------------------------------
+# Stream files
+# ----------------------------------------------------------------------------
+
+def parse_stream(text, name="stream"):
+    requests = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("//", 1)[0].strip()
+        if not line:
+            continue
+        match = _LINE.match(line)
+        if not match:
+            raise StreamError(f"{name}:{number}: not an access: {line!r}")
+        operation, address, data = match.groups()
+        write = operation == "1"
+        data = int(data, 16)
+        if not write and data:
+            raise StreamError(f"{name}:{number}: a read carries no data")
+        requests.append(Request(write, int(address, 16), data))
+    if not requests:
+        raise StreamError(f"{name}: no accesses")
+    return requests
+
+
+def read_stream(path):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise StreamError(f"cannot read {path}: {error}") from error
+    return parse_stream(text, str(path))
+
+
+def format_stream(requests):
+    return "".join(f"{int(r.write)}_{r.address:x}_{r.data:04x}\n" for r in requests)
+
+
+def accesses_of(requests):
+    """Accesses with their state, from reset: every word, DOUT, DIN and A at 0."""
+    memory = [0] * WORDS
+    dout = din = address = 0
+    accesses = []
+    for request in requests:
+        changed = bin(request.address ^ address).count("1")
+        address = request.address
+        if request.write:
+            accesses.append(Access(True, changed, memory[address], request.data, din))
+            memory[address] = din = request.data
+        else:
+            word = memory[address]
+            accesses.append(Access(False, changed, dout, word))
+            dout = word
+    return accesses
+
+
+# ----------------------------------------------------------------------------
+# Synthetic instruction stream
+# ----------------------------------------------------------------------------
+
+def _word(bits):
+    return int(sum(int(value) << index for index, value in enumerate(bits)))
+
+
+def synthetic_accesses(reads=10_000, writes=10_000, seed=1):
+    """Reads and writes in a random order, every bit drawn from the mix.
+
+    A read's bits are 1 with the published read-1 share, and each written
+    bit takes one of the four transitions with its published share. The
+    DOUT, DIN and address that an access finds are those the accesses
+    before it left, with a uniform random address.
+    """
+    generator = np.random.default_rng(seed)
+    order = generator.permutation(np.r_[np.zeros(reads, bool), np.ones(writes, bool)])
+    names = list(WRITE_TRANSITIONS)
+    shares = np.array([WRITE_TRANSITIONS[name] for name in names])
+    shares = shares / shares.sum()
+
+    dout = din = address = 0
+    accesses = []
+    for write in order:
+        new_address = int(generator.integers(WORDS))
+        changed = bin(new_address ^ address).count("1")
+        address = new_address
+        if write:
+            picks = generator.choice(len(names), size=BITS, p=shares)
+            old = _word(names[pick][0] == "1" for pick in picks)
+            new = _word(names[pick][1] == "1" for pick in picks)
+            accesses.append(Access(True, changed, old, new, din))
+            din = new
+        else:
+            word = _word(generator.random(BITS) >= READ_ZERO)
+            accesses.append(Access(False, changed, dout, word))
+            dout = word
+    return accesses
+
+
+def bit_shares(accesses):
+    """Read-0 share and write transition shares, for checking a stream."""
+    reads = [a for a in accesses if not a.write]
+    writes = [a for a in accesses if a.write]
+    read_ones = sum(bin(a.new).count("1") for a in reads)
+    shares = {"read0": 1 - read_ones / (BITS * len(reads))}
+    for name in WRITE_TRANSITIONS:
+        before, after = int(name[0]), int(name[1])
+        count = sum(((a.old >> i & 1) == before) and ((a.new >> i & 1) == after)
+                    for a in writes for i in range(BITS))
+        shares[name] = count / (BITS * len(writes))
+    return shares
