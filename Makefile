@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout sim crossings test pytest signoff pending clean
+.PHONY: all netlists rtl layout sim crossings plots test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Build
@@ -39,6 +39,29 @@ sim: all
 # Each block's shortest bench at the crossed corners, outside CI
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+# The margin plots read a whole sign-off run of signoff/nosdl.toml, which make
+# test leaves in build/signoff/nosdl. The read waveform comes from a run of
+# its own, made here when it is missing. Needs matplotlib, which CI does not
+# install.
+SIGNOFF_RUN    ?= build/signoff/nosdl
+SIGNOFF_LABEL  ?= signoff run in $(SIGNOFF_RUN)
+WAVEFORM_RUN   ?= build/signoff/ds_read
+WAVEFORM_LABEL ?= signoff sim in $(WAVEFORM_RUN)
+LAYOUT_LABEL   ?= build/layout/nosdl_column.gds from make
+WAVEFORM_DATA  := $(WAVEFORM_RUN)/spec/read_waveform/typical/read_waveform.dat
+
+plots: all $(WAVEFORM_DATA)
+	$(PYTHON) scripts/plots.py --signoff $(SIGNOFF_RUN) --signoff-label "$(SIGNOFF_LABEL)" \
+	    --waveform $(WAVEFORM_RUN) --waveform-label "$(WAVEFORM_LABEL)" \
+	    --layout build/layout/nosdl_column.gds --layout-label "$(LAYOUT_LABEL)"
+
+$(WAVEFORM_DATA): benches/read_waveform.sp doc/plots.toml | all
+	$(SIGNOFF) sim doc/plots.toml read_waveform --corner typical --samples 0 --out $(WAVEFORM_RUN)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
