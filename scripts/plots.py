@@ -24,15 +24,6 @@ DPI = 100
 LIMIT_COLOUR = "#c0392b"
 GENERATOR = "scripts/plots.py"
 
-CORNERS = {
-    "typical": "tt, 1.20 V, 25 C",
-    "slow": "ss, 1.08 V, -40 C",
-    "fast": "ff, 1.32 V, 85 C",
-    "sf": "sf, 1.08 V, -40 C",
-    "fs": "fs, 1.08 V, 85 C",
-}
-
-
 class PlotError(Exception):
     pass
 
@@ -52,6 +43,18 @@ def figure_in(path, name):
         return float(found[0])
     except ValueError:
         raise PlotError(f"{path}: {name} = {found[0]} is not a number")
+
+
+def conditions(folder):
+    """Process, supply and temperature from the first line of a run's deck."""
+    path = folder / "run.sp"
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    first_line = path.read_text().split("\n", 1)[0]
+    match = re.match(r"\* run at ([^,]+, [^,]+, [^,]+?)(,|$)", first_line)
+    if not match:
+        raise PlotError(f"{path}: no corner on its first line")
+    return match.group(1)
 
 
 def table_rows(run):
@@ -184,7 +187,7 @@ def butterfly(run, label, out):
     axes.set_ylabel("V(A) (V)")
     axes.grid(color="0.93", linewidth=0.5)
     axes.legend(loc="upper right", fontsize=7, frameon=False)
-    axes.set_title(f"Read butterfly at {corner} ({CORNERS.get(corner, corner)})\n"
+    axes.set_title(f"Read butterfly at {corner} ({conditions(folders[worst])})\n"
                    f"sample {worst_sample} of {len(values)}, the lowest, read SNM "
                    f"{values[worst]:.1f} mV\n"
                    f"mean {values.mean():.1f} mV, sigma {values.std(ddof=1):.2f} mV "
@@ -220,7 +223,7 @@ def write_margins(run, label, out, limit=100.0):
     figure, panels = plt.subplots(1, len(WRITES), figsize=(7.6, 3.6), sharey=True)
     for axes, (row, name, title) in zip(panels, WRITES):
         corner, means = worst_corner(rows, f"{row}_mean")
-        _, values = samples(run, "cell_write", corner, name, "run.log")
+        folders, values = samples(run, "cell_write", corner, name, "run.log")
         check_mean(values, means[corner], f"cell_write {name} at {corner}")
         mean = values.mean()
         sigma = values.std(ddof=1)
@@ -242,7 +245,7 @@ def write_margins(run, label, out, limit=100.0):
                      label="mean less 4 sigma at this corner")
         axes.set_xlim(low, high)
         axes.set_xlabel("margin (mV)")
-        axes.set_title(f"{title}\nat {corner} ({CORNERS.get(corner, corner)}), the lowest mean\n"
+        axes.set_title(f"{title}\nat {corner} ({conditions(folders[0])}), the lowest mean\n"
                        f"mean {mean:.1f} mV, sigma {sigma:.2f} mV, {len(values)} samples",
                        fontsize=8)
         axes.text(0.03, 0.96, f"goal {goal:.1f} mV\n(lowest mean less\n4 x largest sigma,\n"
@@ -326,7 +329,7 @@ def read_waveform(run, label, out):
     panels[2].set_xlabel("time from RWL at 50% (ns)")
     panels[2].set_xlim(-BEFORE, AFTER)
     panels[0].set_title("Read of 0, then read of 1, word 0 bit 0 at typical "
-                        f"({CORNERS['typical']})", fontsize=8)
+                        f"({conditions(folder)})", fontsize=8)
     figure.text(0.5, 0.01, f"extracted column in the whole macro, {label}", ha="center",
                 fontsize=7, color="0.3")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
