@@ -18,20 +18,20 @@ stack off, so reading it leaves DL at its precharge level. A stored 1
 discharges DL, which is precharged again in the same access.
 
 The macro is driven by an access controller in SystemVerilog, which runs
-every access as four 5 ns phases on a 200 MHz clock. Its main figures are
-given in the following table, each at its worst corner.
+every access as four 5 ns phases on a 200 MHz clock. The main figures of the
+macro are given in the following table, each at its worst corner.
 
-=================================  ==============================================
-Item                               Value
-=================================  ==============================================
-Organisation                       16 words of 16 bits, one word a row
-Supply                             1.08 to 1.32 V (VDD and VDDA), -40 to 85 C
-Access cycle                       20 ns, read or write
-Access time, RWL to DOUT           6.87 ns at slow (at most 7 ns)
-Read SNM, goal of section 6        112.3 mV (at least 80 mV)
-Column, drawn                      6.10 um by 156.98 um, 957.6 um2
-Macro, estimated                   about 21,700 um2 (periphery not drawn)
-=================================  ==============================================
+===========================  ===================================  =============================
+Item                         Value                                Netlist or basis
+===========================  ===================================  =============================
+Organisation                 16 words of 16 bits, one word a row
+Supply and temperature       1.08 to 1.32 V, -40 to 85 C
+Access cycle                 20 ns, read or write
+Access time, RWL to DOUT     6.87 ns at slow (at most 7 ns)       extracted column
+Read SNM, goal of section 6  112.3 mV (at least 80 mV)            cell schematic
+Column                       6.10 um by 156.98 um, 957.6 um2      layout
+Macro                        about 21,700 um2                     estimate, periphery not drawn
+===========================  ===================================  =============================
 
 .. code-block:: text
 
@@ -157,9 +157,9 @@ DL and HI high.
 
 The access time runs from RWL at 50% to DOUT at 50%. The events of a read at
 typical are given in the following table, from the read waveform run
-(``signoff sim doc/plots.toml read_waveform --corner typical`` on commit
-87cc778, in build/signoff/ds_read, extracted column in the whole macro, driven
-by the controller in d_cosim).
+(``signoff sim doc/plots.toml read_waveform --corner typical --samples 0
+--out build/signoff/ds_read`` on commit 87cc778, extracted column in the
+whole macro, driven by the controller in d_cosim).
 
 =========================================  ==============  ==============
 Event, from RWL at 50%                     Read of 0       Read of 1
@@ -368,7 +368,7 @@ Part                               Area
 =================================  ==============
 16 columns, 16 x 957.6 um2         15,321 um2
 Periphery, 560 x 11.43 um2         6,400 um2
-Macro                              21,721 um2
+Macro                                                             21,721 um2
 =================================  ==============
 
 At the whole column's average of 6.06 um2 a transistor, the periphery would
@@ -410,8 +410,8 @@ fs         fs       1.08 V  85 C    typical
 Each block's shortest bench was also run once without mismatch at the
 crossings of these ranges (ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, ff
 at 1.32 V and -40 C, and ss and ff with the passives reversed), on commit
-5bb6d93, as given in the crossings report, section 2. Every bench resolved
-there, with the column extracted wherever a bench uses it. The access time
-was 6.87 ns at most, DOUT held within 10.1 mV and WSB within 0.041 mV, while
-the write energy ratio, a stretch row, missed its 20% at four of the five
-crossings (22.3% at most).
+5bb6d93, as given in the crossings report (nosdl crossings, section 2).
+Every bench resolved there, with the column extracted wherever a bench uses
+it. The access time was 6.87 ns at most, DOUT held within 10.1 mV and WSB
+within 0.041 mV, while the write energy ratio, a stretch row, missed its 20%
+at four of the five crossings (22.3% at most).
