@@ -8,13 +8,13 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout sim crossings test pytest signoff pending clean
+.PHONY: all netlists rtl logic layout sim flow crossings test pytest signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
 
-all: netlists rtl layout
+all: netlists rtl logic layout
 
 netlists:
 	$(PYTHON) scripts/column.py
@@ -35,6 +35,10 @@ build/layout/nosdl_column.gds: layout/column.py cells/nosdl_cell.spice cells/nos
 
 sim: all
 	$(SIGNOFF) sim signoff/nosdl.toml macro_pattern --corner typical --samples 0
+
+# The controller through OpenROAD, as its sign-off bench runs it
+flow:
+	scripts/controller_flow.sh
 
 # Each block's shortest bench at the crossed corners, outside CI
 crossings: all

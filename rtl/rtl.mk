@@ -1,5 +1,5 @@
 # ============================================================================
-# rtl.mk    Icarus builds of the d_cosim controller images
+# rtl.mk    Icarus builds of the controller images and logic benches
 # ============================================================================
 
 BUILD_DIR ?= build
@@ -14,7 +14,7 @@ CONTROL_SOURCES  := rtl/nosdl_ctrl.sv rtl/nosdl_cosim.sv
 
 IMAGES           := $(COSIM_VVP) $(ENERGY_VVP) $(READ_VVP) $(ROWS_VVP)
 
-.PHONY: rtl
+.PHONY: rtl logic
 
 rtl: $(IMAGES)
 
@@ -27,3 +27,16 @@ $(ROWS_VVP):   benches/nosdl_rows.sv
 $(IMAGES): $(CONTROL_SOURCES) benches/nosdl_sequence.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s nosdl_cosim -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Logic benches
+# ----------------------------------------------------------------------------
+
+LOGIC_BENCHES    := $(BUILD_DIR)/logic/controller_bench.vvp \
+                    $(BUILD_DIR)/logic/controller_reset.vvp
+
+logic: $(LOGIC_BENCHES)
+
+$(BUILD_DIR)/logic/controller_%.vvp: rtl/nosdl_ctrl.sv benches/controller_%.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s controller_$* -o $@ $^
