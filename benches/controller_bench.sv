@@ -33,7 +33,6 @@ module nosdl_macro_model (
     int bad_reads = 0;
 
     logic [3:0]  was_a;
-    logic [15:0] was_din;
     logic        was_pre_n, was_rwlen, was_se, was_wsen, was_wwlen, was_wden;
 
     realtime     wwlen_rise_time, wwlen_fall_time, rwlen_rise_time;
@@ -129,7 +128,6 @@ module nosdl_macro_model (
         end
 
         was_a     = A;
-        was_din   = DIN;
         was_pre_n = PRE_N;
         was_rwlen = RWLEN;
         was_se    = SE;
@@ -345,7 +343,7 @@ module controller_bench;
     end
 
     // ------------------------------------------------------------------------
-    // Edges only at clock edges and at reset
+    // Outputs move only at clock edges and at reset
     // ------------------------------------------------------------------------
 
     realtime last_event = 0.0;

@@ -1,7 +1,6 @@
 # ============================================================================
 # figures.tcl    slack and routing figures of the routed controller
 # ============================================================================
-# Run by scripts/controller_flow.sh in OpenROAD, after the ORFS route step.
 
 set platform $::env(PLATFORM_DIR)
 set results  $::env(RESULTS_DIR)
@@ -47,7 +46,8 @@ foreach net [$block getNets] {
 # Parasitics
 # ----------------------------------------------------------------------------
 # The platform has one set of extraction rules. Slow takes them 11% up and
-# fast 11% down, about the spread of the kit's max and min rules.
+# fast 11% down, about as far as the max and min rules that sign-off uses
+# for blocks on this kit.
 
 define_process_corner -ext_model_index 0 nominal
 extract_parasitics -ext_model_file $platform/rcx_patterns.rules
