@@ -20,7 +20,7 @@ netlists:
 	$(PYTHON) scripts/column.py
 	$(PYTHON) scripts/netlist.py
 
-include rtl/rtl.mk
+include benches/images.mk
 
 # The kit's PCells run one at a time in KLayout's batch mode
 layout: build/layout/nosdl_column.gds

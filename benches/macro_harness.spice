@@ -2,7 +2,7 @@
 * macro_harness.spice    controller, bridges and kit gates around the macro
 * ============================================================================
 * The deck that includes this file gives the model ctrl_image, the d_cosim
-* image of its pattern source.
+* image of its access stream.
 
 .include cells/nosdl_column.spice
 .include cells/nosdl_macro.spice
@@ -32,7 +32,7 @@ AEDGE [clk_pin rst_pin] [clk_d rst_d] edge_bridge
 + rise_delay=10p fall_delay=10p
 
 * ----------------------------------------------------------------------------
-* Controller and pattern source in d_cosim
+* Controller and stream player in d_cosim
 * ----------------------------------------------------------------------------
 
 * DOUT stays out of the controller image. A d_cosim input that switches

@@ -1,5 +1,5 @@
 // ============================================================================
-// nosdl_cosim.sv    d_cosim wrapper of controller and pattern source
+// nosdl_cosim.sv    d_cosim wrapper of controller and stream player
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -8,7 +8,12 @@
 // lists the ports as written in the two concatenations below.
 //   in   {rst_n, clk}
 //   out  {done, window, DIN[15:0], WDEN, WWLEN, WSEN, SE, RWLEN, PRE_N, A[3:0]}
-module nosdl_cosim (
+module nosdl_cosim #(
+    parameter        STREAM     = "",
+    parameter int    ACCESSES   = 1,
+    parameter bit    LATE_START = 1,
+    parameter bit    REPORT     = 0
+) (
     input  logic [1:0]  in,
     output logic [27:0] out
 );
@@ -30,7 +35,12 @@ module nosdl_cosim (
     assign clk   = in[0];
     assign rst_n = in[1];
 
-    nosdl_pattern pattern (
+    nosdl_stream #(
+        .STREAM     (STREAM),
+        .ACCESSES   (ACCESSES),
+        .LATE_START (LATE_START),
+        .REPORT     (REPORT)
+    ) player (
         .clk    (clk),
         .rst_n  (rst_n),
         .req    (req),

@@ -1,0 +1,52 @@
+# ============================================================================
+# images.mk    d_cosim images of the controller and its streams
+# ============================================================================
+
+BUILD_DIR ?= build
+IVERILOG  ?= iverilog
+PYTHON    ?= python3
+
+IMAGE_SOURCES := rtl/nosdl_ctrl.sv benches/nosdl_stream.sv benches/nosdl_cosim.sv
+
+# ----------------------------------------------------------------------------
+# Images of the benches
+# ----------------------------------------------------------------------------
+
+COSIM_VVP  := $(BUILD_DIR)/rtl/nosdl_cosim.vvp
+ENERGY_VVP := $(BUILD_DIR)/rtl/nosdl_energy.vvp
+READ_VVP   := $(BUILD_DIR)/rtl/nosdl_read.vvp
+ROWS_VVP   := $(BUILD_DIR)/rtl/nosdl_rows.vvp
+MIXED_VVP  := $(BUILD_DIR)/rtl/nosdl_mixed.vvp
+STREAM_VVP := $(BUILD_DIR)/rtl/nosdl_stream.vvp
+
+IMAGES     := $(COSIM_VVP) $(ENERGY_VVP) $(READ_VVP) $(ROWS_VVP) $(MIXED_VVP)
+
+.PHONY: rtl streams
+
+rtl: $(IMAGES)
+
+# Each image's stream and player options. The read and row benches raise
+# the request at the first edge after reset, one clock earlier than the rest.
+$(COSIM_VVP):  benches/streams/checkerboard.txt
+$(COSIM_VVP):  PLAYER_OPTIONS := -Pnosdl_cosim.REPORT=1
+$(ENERGY_VVP): benches/streams/energy.txt
+$(READ_VVP):   benches/streams/read.txt
+$(READ_VVP):   PLAYER_OPTIONS := -Pnosdl_cosim.LATE_START=0
+$(ROWS_VVP):   benches/streams/rows.txt
+$(ROWS_VVP):   PLAYER_OPTIONS := -Pnosdl_cosim.LATE_START=0
+$(MIXED_VVP):  benches/streams/mixed.txt
+$(STREAM_VVP): $(BUILD_DIR)/stream/stream.txt
+
+# The image holds the stream's absolute path and reads the file when d_cosim
+# starts it. A plusarg in sim_args would reach Icarus too, but ngspice
+# lowercases it and takes an = in it for a parameter.
+$(IMAGES) $(STREAM_VVP): $(IMAGE_SOURCES) scripts/streams.py
+	mkdir -p $(@D)
+	accesses=$$($(PYTHON) scripts/streams.py --count $(filter %.txt,$^)) && \
+	$(IVERILOG) -g2012 -Wall -s nosdl_cosim -o $@ \
+	    -Pnosdl_cosim.STREAM='"$(abspath $(filter %.txt,$^))"' \
+	    -Pnosdl_cosim.ACCESSES=$$accesses $(PLAYER_OPTIONS) $(IMAGE_SOURCES)
+
+# The streams are committed, so they are typed out again only on request
+streams:
+	$(PYTHON) scripts/streams.py
