@@ -4,10 +4,12 @@
 # ============================================================================
 
 import argparse
+import importlib.util
 import os
 import pathlib
 import sys
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 ACCESS_NS = 20.0
 BITS = 16
 
@@ -16,6 +18,9 @@ BITS = 16
 SAMPLE_BEFORE_END_NS = 0.25
 LOW_SHARE = 0.3
 HIGH_SHARE = 0.7
+
+# A stream's window must last its accesses to within this
+WINDOW_SLACK_NS = 1.0
 
 
 class WaveformError(Exception):
@@ -44,6 +49,26 @@ PATTERNS = {
     "checkerboard": ("bit_errors", checkerboard_reads),
     "energy": ("read_bit_errors", energy_reads),
 }
+
+
+def stream_module():
+    spec = importlib.util.spec_from_file_location("streams", ROOT / "scripts" / "streams.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def stream_reads(path):
+    """Reads of a stream file and its number of accesses."""
+    streams = stream_module()
+    try:
+        accesses = streams.read_stream(path)
+    except streams.StreamError as error:
+        raise WaveformError(str(error)) from error
+    reads = streams.expected_reads(accesses)
+    if not reads:
+        raise WaveformError(f"{path} holds no read, so DOUT has nothing to match")
+    return reads, len(accesses)
 
 
 # ----------------------------------------------------------------------------
@@ -105,6 +130,14 @@ def first_rise(time, values, level):
     raise WaveformError("the energy window never opens")
 
 
+def first_fall(time, values, level, after):
+    for index in range(1, len(time)):
+        if time[index] > after and values[index - 1] > level >= values[index]:
+            share = (values[index - 1] - level) / (values[index - 1] - values[index])
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    raise WaveformError("the energy window never closes")
+
+
 # ----------------------------------------------------------------------------
 # Count
 # ----------------------------------------------------------------------------
@@ -123,11 +156,25 @@ def count_errors(time, window, douts, vdd, reads):
     return errors
 
 
+def check_window(time, window, vdd, accesses):
+    """A window of another length than the stream's means another stream was played."""
+    start = first_rise(time, window, 0.5 * vdd)
+    length_ns = (first_fall(time, window, 0.5 * vdd, start) - start) * 1e9
+    if abs(length_ns - accesses * ACCESS_NS) > WINDOW_SLACK_NS:
+        raise WaveformError(f"the window lasts {length_ns:.3f} ns, and the stream's "
+                            f"{accesses} accesses take {accesses * ACCESS_NS:.0f} ns")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Count DOUT bits that miss the pattern.")
-    parser.add_argument("pattern", choices=sorted(PATTERNS))
+    parser.add_argument("pattern", choices=sorted(PATTERNS) + ["stream"])
     parser.add_argument("file", nargs="?")
+    parser.add_argument("--stream", metavar="FILE", help="stream file of the stream pattern")
+    parser.add_argument("--figure", default="stream_bit_errors",
+                        help="name of the stream pattern's figure")
     args = parser.parse_args(argv)
+    if (args.pattern == "stream") != (args.stream is not None):
+        parser.error("--stream goes with the stream pattern, and only with it")
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = args.file or os.path.join(folder, "dout.txt")
@@ -137,10 +184,17 @@ def main(argv=None):
         print("bit_errors.py: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 2
 
-    figure, reads = PATTERNS[args.pattern]
     try:
+        if args.pattern == "stream":
+            figure = args.figure
+            reads, accesses = stream_reads(args.stream)
+        else:
+            figure, listed = PATTERNS[args.pattern]
+            reads = listed()
         time, window, douts = read_waveforms(path)
-        errors = count_errors(time, window, douts, vdd, reads())
+        if args.pattern == "stream":
+            check_window(time, window, vdd, accesses)
+        errors = count_errors(time, window, douts, vdd, reads)
     except WaveformError as error:
         print(f"bit_errors.py: {error}", file=sys.stderr)
         return 2

@@ -152,3 +152,114 @@ def test_missing_supply_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert bit_errors.main(["checkerboard", str(path)]) != 0
     assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------------
+# Stream pattern
+# ----------------------------------------------------------------------------
+
+STREAM = """// known answer
+1_3_abcd
+0_3_0000
+0_5_0000   // never written
+1_3_1234
+1_5_FFFF
+
+0_3_0000
+0_5_0000
+"""
+STREAM_READS = [(1, 0xABCD), (2, 0x0000), (5, 0x1234), (6, 0xFFFF)]
+
+
+def run_stream(tmp_path, monkeypatch, capsys, text, stream=STREAM, figure=None):
+    stream_path = tmp_path / "stream.txt"
+    if stream is not None:
+        stream_path.write_text(stream)
+    path = tmp_path / "dout.txt"
+    path.write_text(text)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    argv = ["stream", str(path), "--stream", str(stream_path)]
+    code = bit_errors.main(argv + (["--figure", figure] if figure else []))
+    return code, capsys.readouterr()
+
+
+def test_stream_reads_follow_the_writes(tmp_path):
+    path = tmp_path / "stream.txt"
+    path.write_text(STREAM)
+    reads, accesses = bit_errors.stream_reads(path)
+    assert reads == STREAM_READS
+    assert accesses == 7
+
+
+def test_stream_forms_of_the_fixed_patterns_agree():
+    streams = ROOT / "benches" / "streams"
+    assert bit_errors.stream_reads(streams / "checkerboard.txt") == (bit_errors.checkerboard_reads(), 64)
+    assert bit_errors.stream_reads(streams / "energy.txt") == (bit_errors.energy_reads(), 10)
+
+
+def test_clean_stream_has_no_error(tmp_path, monkeypatch, capsys):
+    code, out = run_stream(tmp_path, monkeypatch, capsys, waveform(STREAM_READS, 7),
+                           figure="mixed_bit_errors")
+    assert code == 0
+    assert out.out.strip() == "mixed_bit_errors = 0"
+
+
+def test_swapped_bits_of_a_stream_read_count(tmp_path, monkeypatch, capsys):
+    # Bits 0 and 1 of ABCD differ, so a swap of the two misses both
+    flips = [(1, 0), (1, 1)]
+    code, out = run_stream(tmp_path, monkeypatch, capsys, waveform(STREAM_READS, 7, flips=flips))
+    assert code == 0
+    assert out.out.strip() == "stream_bit_errors = 2"
+
+
+def test_a_late_stream_read_is_missed(tmp_path, monkeypatch, capsys):
+    late = [(access + 1, word) for access, word in STREAM_READS]
+    code, out = run_stream(tmp_path, monkeypatch, capsys, waveform(late, 7))
+    assert code == 0
+    assert out.out.strip() != "stream_bit_errors = 0"
+
+
+def test_window_of_another_stream_fails(tmp_path, monkeypatch, capsys):
+    code, out = run_stream(tmp_path, monkeypatch, capsys, waveform(STREAM_READS, 8))
+    assert code != 0
+    assert out.out == ""
+
+
+def test_missing_stream_fails(tmp_path, monkeypatch, capsys):
+    code, out = run_stream(tmp_path, monkeypatch, capsys, waveform(STREAM_READS, 7), stream=None)
+    assert code != 0
+    assert out.out == ""
+
+
+def test_garbled_stream_fails(tmp_path, monkeypatch, capsys):
+    text = (ROOT / "tests" / "cases" / "stream_garbled.txt").read_text()
+    code, out = run_stream(tmp_path, monkeypatch, capsys, waveform(STREAM_READS, 7), stream=text)
+    assert code != 0
+    assert out.out == ""
+
+
+@pytest.mark.parametrize("line", ["2_3_abcd", "0_3_0001", "1_10_abcd", "1_3_abc",
+                                  "1_3_abcd 0_3_0000", "1 3 abcd", "@4", "/* 1_3_abcd */"])
+def test_stream_lines_out_of_format_fail(tmp_path, monkeypatch, capsys, line):
+    code, out = run_stream(tmp_path, monkeypatch, capsys, waveform(STREAM_READS, 7),
+                           stream=STREAM + line + "\n")
+    assert code != 0
+    assert out.out == ""
+
+
+def test_stream_with_no_read_fails(tmp_path, monkeypatch, capsys):
+    code, out = run_stream(tmp_path, monkeypatch, capsys, waveform([], 2),
+                           stream="1_0_0001\n1_1_0002\n")
+    assert code != 0
+    assert out.out == ""
+
+
+def test_stream_pattern_needs_its_file(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(SystemExit) as stop:
+        bit_errors.main(["stream"])
+    assert stop.value.code != 0
+
+
+def test_committed_streams_match_the_generator():
+    assert bit_errors.stream_module().main(["--check"]) == 0
