@@ -99,7 +99,17 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice 45 with its XSPICE 
 |---|---|
 | `make` | types out the column and macro netlists, builds the controller images for d_cosim and draws the column (build/layout/nosdl_column.gds) |
 | `make sim` | runs the whole-macro pattern bench at the typical corner through `signoff sim` |
+| `make stream STREAM=FILE` | plays the access stream in FILE on the whole macro at the typical corner through `signoff sim` (benches/stream.toml, outside CI), prints its energy and bit errors, then runs the energy model on the same file with build/model/parameters.json or MODEL_PARAMETERS |
 | `make crossings` | runs each block's shortest bench at the crossed corners and writes doc/crossings.rst |
 | `make test` | runs the pytest suite, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+
+A stream file holds one access a line as `o_a_dddd` in hex, which `$readmemh` reads as one 24-bit word, with o 1 for a write and 0 for a read, a the word and dddd the data (0000 for a read). Comments start with `//`. Every word holds 0 at the start, so a read of a word never written returns 0000. The table below gives two examples.
+
+| Line | Access |
+|---|---|
+| `1_3_abcd` | writes ABCD to word 3 |
+| `0_3_0000` | reads word 3 |
+
+The benches' own streams are typed out by scripts/streams.py into benches/streams/ (`make streams`), and each controller image is built around one of them.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
