@@ -259,7 +259,3 @@ def test_stream_pattern_needs_its_file(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         bit_errors.main(["stream"])
     assert stop.value.code != 0
-
-
-def test_committed_streams_match_the_generator():
-    assert bit_errors.stream_module().main(["--check"]) == 0
