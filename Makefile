@@ -78,12 +78,15 @@ SIGNOFF_LABEL  ?= signoff run in $(SIGNOFF_RUN)
 WAVEFORM_RUN   ?= build/signoff/ds_read
 WAVEFORM_LABEL ?= signoff sim in $(WAVEFORM_RUN)
 LAYOUT_LABEL   ?= build/layout/nosdl_column.gds from make
+MODEL_PLOT_RUN ?= $(MODEL_RUN)
+MODEL_LABEL    ?= signoff sim in $(MODEL_PLOT_RUN)
 WAVEFORM_DATA  := $(WAVEFORM_RUN)/spec/read_waveform/typical/read_waveform.dat
 
-plots: all $(WAVEFORM_DATA)
+plots: all $(WAVEFORM_DATA) $(MODEL_PARAMETERS)
 	$(PYTHON) scripts/plots.py --signoff $(SIGNOFF_RUN) --signoff-label "$(SIGNOFF_LABEL)" \
 	    --waveform $(WAVEFORM_RUN) --waveform-label "$(WAVEFORM_LABEL)" \
-	    --layout build/layout/nosdl_column.gds --layout-label "$(LAYOUT_LABEL)"
+	    --layout build/layout/nosdl_column.gds --layout-label "$(LAYOUT_LABEL)" \
+	    --model $(MODEL_PLOT_RUN) --model-label "$(MODEL_LABEL)"
 
 $(WAVEFORM_DATA): benches/read_waveform.sp doc/plots.toml | all
 	$(SIGNOFF) sim doc/plots.toml read_waveform --corner typical --samples 0 --out $(WAVEFORM_RUN)

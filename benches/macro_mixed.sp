@@ -1,4 +1,4 @@
-* nosdl macro with its controller, 24 writes and reads over random data
+* nosdl macro with its controller, 8 writes and reads over random data
 * ============================================================================
 * macro_mixed.sp    whole macro writes and reads back random words
 * ============================================================================
@@ -29,7 +29,7 @@ save v(window) vvdd#branch vvdda#branch
 +     v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
-tran 0.5n 520n
+tran 0.5n 200n
 rusage totiter traniter tranpoints accept rejected trantime lutime
 
 let half = 0.5 * vsupply

@@ -437,10 +437,39 @@ Cause
    column, so the all-0 read is most of the all-1 read.
 
 Fix
-   None yet. The stage-1 figure of 59.1% came from the schematic with an
-   estimated 12 fF of DL wire. A periphery drawn in fewer, shorter rows and
-   a sense amplifier sized again for its energy are needed, and the row
-   stands in signoff/pending.
+   None found. The stage-1 figure of 59.1% came from the schematic with an
+   estimated 12 fF of DL wire. The energy model (section 6) splits the
+   all-0 read at typical into 1.59 pF of sense amplifiers and column
+   restores (99.7 fF a column), 0.47 pF of SE line, 0.14 pF of PRE_N line
+   and 0.06 pF of RWLEN and the row, 3.27 pJ in all. A read of 1 adds only
+   26 fF a column, because the latch drops one of its two nodes on every
+   read whatever the data, so nhi and its share of HI cost a read of 0
+   about what ndl and DL cost a read of 1.
+
+   Three attempts were made on edited copies of the extracted netlist, each
+   run through the model's own benches at typical by hand (folders under
+   build/attempts, figures from the model):
+
+   1. Every device gated by SE or the local enables, and the latch NMOS,
+      at half width on the drawn wiring (build/attempts/size). The read of
+      0 then resolved as 1 in the column bench (DOUT stayed high), so the
+      sizing cannot stand on its own.
+   2. Every wire capacitance of the sense amplifier, the write driver and
+      the SE, HI, PRE_N, WDEN and DINB lanes halved, as for a periphery
+      drawn two devices abreast (build/attempts/wire). Every read resolved.
+      The all-0 read fell to 2.22 pJ and the all-1 read to 2.75 pJ, 80.7%,
+      and the energy per access to 2.47 pJ.
+   3. Attempt 2 with the three 2 um and 1 um NMOS under SE at half width
+      (build/attempts/enable). Every read resolved, at 2.07 pJ against
+      2.61 pJ, 79.5%, and 2.32 pJ an access.
+
+   The ratio barely moves because wiring and sizing shrink the read of 1
+   with the read of 0. Reaching 60% needs an all-0 read of about 1.5 times
+   the data-dependent part, near 0.8 pJ, which is under half of attempt 3
+   with the SE line, the precharge line and the wordline still to pay. A
+   sense amplifier whose read of 0 leaves both latch nodes high, or a
+   larger array whose DL swing outweighs the latch, is needed. The row
+   stands in signoff/pending with its best figure.
 
 4.7 Read bench's request after its last access
 ----------------------------------------------
@@ -456,8 +485,10 @@ Cause
    is index below the access count, came back.
 
 Fix
-   The four access lists share one counter (benches/nosdl_sequence.sv),
-   which stops elaboration when its index cannot hold the count plus one.
+   The four access lists then shared one counter, which stopped
+   elaboration when its index could not hold the count plus one. The
+   stream player (benches/nosdl_stream.sv) has since taken its place with
+   a 32-bit index.
    The read list's index is three bits wide. The extra read would have
    started at 85 ns in column_read, after its 72 ns transient, and the new
    image gave the same access time at typical, 6.07 ns
@@ -670,3 +701,96 @@ Fix
    level is set from the taller of N1 and N2. ``signoff run
    signoff/column.toml`` then ended SIGNOFF PASS with the column unchanged
    at 6.10 x 157.32 um.
+
+6 Energy model
+==============
+
+The figures in this section come from the model's own benches at typical,
+on the extracted column, run with ``signoff sim signoff/nosdl.toml model``.
+
+6.1 Negative line loads in the periphery bench
+----------------------------------------------
+
+Symptom
+   The decoder bench stopped at once with "incomplete or empty netlist",
+   and its deck held -452.6 fF on the SE line and -19.5 fF on each RWL.
+
+Cause
+   The column bench measured each pin's charge through an ammeter, whose
+   branch current is positive from the driver into the pin. The charge was
+   negated as for a supply, so every pin load came out negative.
+
+Fix
+   The charge of an ammeter keeps its sign and only a supply's is negated.
+   The SE pin then took 33.9 fC and the PRE_N pin 8.8 fC a column.
+
+6.2 Charges that fall in the next access
+----------------------------------------
+
+Symptom
+   In the periphery bench the WSEN buffer drew 6.4 fC in the read that
+   followed the last write, and the row drivers' charge of a write at an
+   unchanged address held no WSB rise.
+
+Cause
+   A write's WSEN falls and its WSB rises at the end of P3, which is the
+   first edge of the next access, so both charges land in the next window.
+
+Fix
+   Every line's charge is summed over the whole access list and divided by
+   the accesses that switch it. The rows' share of each write is what is
+   left of the rows and address lines once the reads at an unchanged
+   address and the decoder bench's address terms are taken out. The
+   64-access pattern then came within 1.9% of the transistors (212.4 pJ
+   against 209.9 pJ).
+
+7 Controller logic and flow
+===========================
+
+7.1 Detailed router stuck on two spacing errors
+-----------------------------------------------
+
+Symptom
+   The controller's detailed routing spent 110 s, and 264 s with a second
+   floorplan, on the last two Metal3 spacing errors.
+
+Cause
+   The clk pin on the right edge of the die sat beside the stack of vias
+   from the cell rows to the VDD ring.
+
+Fix
+   Pins are placed on the top and bottom edges only, at 40% utilization and
+   a placement density of 0.65. Routing then took 18 s.
+
+7.2 Unknown test in Icarus
+--------------------------
+
+Symptom
+   The controller bench reported 611 failures on the correct RTL, with
+   every read unknown.
+
+Cause
+   In Icarus 13, ``$isunknown`` of a concatenation of one-bit signals
+   returns 1, so the behavioural macro never stored a word.
+
+Fix
+   The bench tests the reduction ``(^{...}) === 1'bx`` instead.
+
+7.3 Stream files in Icarus
+--------------------------
+
+Symptom
+   A stream player with a ``parameter string`` file name did not elaborate
+   ("Unable to bind variable"), and ``$readmemh`` carried on with a warning
+   after a missing file, a short file or a bad character.
+
+Cause
+   Icarus 13 does not pass a string parameter on to an instance, and
+   ``$readmemh`` never stops a simulation.
+
+Fix
+   The file name is an untyped parameter. The player stops on a file it
+   cannot open or a word it cannot read, and the image is built with the
+   access count that scripts/streams.py reads strictly from the same file.
+   A plusarg in d_cosim's sim_args reached Icarus too, but ngspice
+   lowercases it and takes an equals sign in it for a parameter.

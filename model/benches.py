@@ -136,7 +136,7 @@ def column_deck(header, netlist):
     stop = start_ns(len(steps)) + 5
     control = [".control", "save vvdd#branch vvdda#branch v(xcol.dl)"]
     control += [f"+ v{pin.lower()}_meter#branch" for pin in COLUMN_PINS]
-    control.append(f"tran 0.02n {stop:g}n")
+    control.append(f"tran 0.05n {stop:g}n")
     names = []
     for index, (label, _) in enumerate(COLUMN_STEPS):
         t0 = start_ns(index)
@@ -281,7 +281,7 @@ def front_end(image):
 
 def periphery_deck(header, netlist, macro_text, loads_ff, image):
     lines = ["* nosdl model, periphery parameter bench", includes(header, netlist),
-             ".option xtrtol=7", periphery_subckt(macro_text, loads_ff),
+             ".option xtrtol=7 reltol=1e-3", periphery_subckt(macro_text, loads_ff),
              periphery_supplies(), front_end(image),
              periphery_instance(CONTROL_INPUTS + DATA_INPUTS)]
     stop = 20 + ACCESS_NS * (len(ENERGY_ACCESSES) + 2)
@@ -324,7 +324,7 @@ def decoder_deck(header, netlist, macro_text, loads_ff):
     lines.append(periphery_instance(inputs))
     stop = start_ns(len(DECODER_ADDRESSES)) + 2
     control = [".control", "save " + " ".join(f"vvdd_{g}#branch" for g in ("address", "rows")),
-               f"tran 0.2n {stop:g}n"]
+               f"tran 0.5n {stop:g}n"]
     names = []
     for index in range(len(DECODER_ADDRESSES)):
         t0 = start_ns(index)

@@ -139,3 +139,25 @@ def bit_shares(accesses):
                     for a in writes for i in range(BITS))
         shares[name] = count / (BITS * len(writes))
     return shares
+
+
+def uniform_accesses(zero_share, reads=2_000, writes=2_000, seed=1):
+    """Reads and writes whose every bit, read, stored or written, is 0 with
+    one share, for energy against the share of 0 bits."""
+    generator = np.random.default_rng(seed)
+    order = generator.permutation(np.r_[np.zeros(reads, bool), np.ones(writes, bool)])
+    dout = din = address = 0
+    accesses = []
+    for write in order:
+        new_address = int(generator.integers(WORDS))
+        changed = bin(new_address ^ address).count("1")
+        address = new_address
+        word = _word(generator.random(BITS) >= zero_share)
+        if write:
+            old = _word(generator.random(BITS) >= zero_share)
+            accesses.append(Access(True, changed, old, word, din))
+            din = word
+        else:
+            accesses.append(Access(False, changed, dout, word))
+            dout = word
+    return accesses

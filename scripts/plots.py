@@ -20,6 +20,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import snm  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+
+from model.energy import Parameters, stream_energy  # noqa: E402
+from model.streams import READ_ZERO, uniform_accesses  # noqa: E402
+
 DPI = 100
 LIMIT_COLOUR = "#c0392b"
 GENERATOR = "scripts/plots.py"
@@ -453,6 +458,37 @@ def column_layout(gds, label, out):
 # Command line
 # ============================================================================
 
+# ============================================================================
+# Energy per access against the share of 0 bits, from the model
+# ============================================================================
+
+def energy_against_zeros(run, label, out, limit=1.0):
+    paths = sorted(run.glob("spec/model/typical/parameters.json"))
+    if len(paths) != 1:
+        raise PlotError(f"{run}: no model parameters at typical")
+    parameters = Parameters.load(paths[0])
+    shares = np.linspace(0.5, 1.0, 11)
+    reads, writes = [], []
+    for share in shares:
+        energy = stream_energy(uniform_accesses(share), parameters)
+        reads.append(energy["read_pj"])
+        writes.append(energy["write_pj"])
+
+    figure, axes = plt.subplots(figsize=(5.2, 3.4))
+    axes.plot(100 * shares, reads, "o-", label="mean read")
+    axes.plot(100 * shares, writes, "s-", label="mean write")
+    axes.axhline(limit, color=LIMIT_COLOUR, linestyle="--", label=f"limit {limit:g} pJ")
+    axes.axvline(100 * READ_ZERO, color="grey", linestyle=":", label="published read mix")
+    axes.set_xlabel("share of 0 bits (%)")
+    axes.set_ylabel("energy per access (pJ)")
+    axes.set_ylim(bottom=0)
+    axes.set_title(f"Energy per access, model at typical\n{label}", fontsize=8)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    save(figure, out / "energy_zeros.png",
+         f"Model energy per access against the share of 0 bits, parameters of {label}.")
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots")
     parser.add_argument("--signoff", type=pathlib.Path, required=True,
@@ -463,6 +499,9 @@ def main():
     parser.add_argument("--waveform-label", required=True)
     parser.add_argument("--layout", type=pathlib.Path, required=True)
     parser.add_argument("--layout-label", required=True)
+    parser.add_argument("--model", type=pathlib.Path, required=True,
+                        help="folder of a signoff sim run of the model bench at typical")
+    parser.add_argument("--model-label", required=True)
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc")
     args = parser.parse_args()
 
@@ -471,7 +510,8 @@ def main():
         write_margins(args.signoff, args.signoff_label, args.out)
         read_waveform(args.waveform, args.waveform_label, args.out)
         column_layout(args.layout, args.layout_label, args.out)
-    except (PlotError, snm.CurveError) as error:
+        energy_against_zeros(args.model, args.model_label, args.out)
+    except (PlotError, snm.CurveError, ValueError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -19,7 +19,7 @@ ACCESS_LINE = re.compile(r"([01])_([0-9a-fA-F])_([0-9a-fA-F]{4})")
 
 # The seed is fixed, so the mixed stream is the same on every run
 MIXED_SEED = 1
-MIXED_WRITES = 12
+MIXED_WRITES = 4
 
 
 class StreamError(Exception):

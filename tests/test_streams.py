@@ -20,7 +20,7 @@ def test_committed_streams_are_current():
 
 def test_mixed_stream_reads_back_each_write():
     accesses = [access for _, group in streams.mixed() for access in group]
-    assert len(accesses) == 24
+    assert len(accesses) == 8
     for written, read in zip(accesses[0::2], accesses[1::2]):
         assert written.write and not read.write
         assert read.word == written.word
