@@ -125,19 +125,22 @@ let supply = @vdd[dc]
 set supply = "$&supply"
 let threshold = 0.1 * supply
 set threshold = "$&threshold"
-let lower = 0.5 * supply
-let upper = supply + 0.05
+let lower = 0.66 * supply
+let upper = 0.92 * supply
 set low_force = "$&lower"
 set high_force = "$&upper"
 set ndl_low = "$&lower"
 set ndl_high = "$&upper"
-set runs = 9
+set runs = 8
+set low_moved = 0
+set high_moved = 0
 set failed = 0
 
 * Run 0 reads row 0 and run 1 reads row 1. The other runs bisect the forced
-* DL level to about 5 mV, starting from half of VDD to just above VDD. An end
-* that is never strobed stands for its own level, which puts a trip point
-* outside the range at that end.
+* DL level to about 5 mV between 0.66 and 0.92 of VDD. Every corner's trip
+* point lay between 0.75 and 0.83 of VDD over 20 samples, so six steps do.
+* A search that never moves one end of the range found no trip point
+* inside it, and the run stops.
 let run = 0
 while run lt $runs
   if run lt 2
@@ -206,14 +209,23 @@ while run lt $runs
     if falls_low
       set low_force = "$&middle"
       set ndl_low = "$&ndl_strobe"
+      set low_moved = 1
     else
       set high_force = "$&middle"
       set ndl_high = "$&ndl_strobe"
+      set high_moved = 1
     end
   end
 
   destroy all
   let run = $saved_run + 1
+end
+
+if $failed eq 0
+  if $low_moved eq 0 or $high_moved eq 0
+    echo "column_sense: the trip point lies outside the search range"
+    set failed = 1
+  end
 end
 
 if $failed eq 0

@@ -72,7 +72,8 @@ Controller       nosdl_ctrl              phase sequencer and input registers
 ===============  ======================  ==================================================
 
 The figures in this datasheet come from the CI run on commit a06dd23 unless
-another run is named, and none comes from a model. Every bench that uses the
+another run is named, and only those of section 5 that say so come from the
+model. Every bench that uses the
 column simulates it as extracted from its layout (capacitance only), with the
 other blocks as schematics carrying junction areas and estimated wire loads.
 The cell benches simulate the cell's schematic alone.
@@ -212,8 +213,82 @@ valid 12.1 to 13.6 ns after the start of the access, within its 20 ns.
 5 Energy
 ========
 
-The read energies of an all-0 and an all-1 word come from macro_energy, and
-the four write transitions and the energy per access from the model.
+The read energies of an all-0 and an all-1 word are measured on the whole
+macro's transistors by macro_energy, each as the second of two identical
+reads. Every other energy comes from the model at the same corner. The model
+counts the charge that each event of an access draws from VDD and VDDA,
+with parameters from its own column, periphery, decoder and leakage benches
+(extracted column, schematic periphery), run by ``signoff sim
+signoff/nosdl.toml model`` in build/signoff/m_typ3 at typical and
+build/signoff/m_fast3 at fast. The energies are given in the following
+table. The write energies are for a whole word of one transition with DIN
+unchanged.
+
+================================  ==========  ==========  ==============================
+Access                            typical     fast        Source
+================================  ==========  ==========  ==============================
+Read, all-0 word                  3.17 pJ                 macro_energy, CI on a06dd23
+Read, all-1 word                  3.80 pJ                 macro_energy, CI on a06dd23
+Read, all-0 word                  3.25 pJ     4.13 pJ     model
+Read, all-1 word                  3.84 pJ     4.80 pJ     model
+Write, 0->0                       1.18 pJ     1.49 pJ     model
+Write, 0->1                       2.80 pJ     3.62 pJ     model
+Write, 1->0                       1.48 pJ     1.86 pJ     model
+Write, 1->1                       2.44 pJ     3.13 pJ     model
+Mean read, published mix          3.56 pJ     4.50 pJ     model
+Mean write, published mix         1.55 pJ     1.97 pJ     model
+================================  ==========  ==========  ==============================
+
+The published mix is that of an instruction cache (Value-Conscious Cache:
+Simple Technique for Reducing Cache Access Power, section 5.1, Table 3).
+The model plays a seeded stream of 10,000 reads and 10,000 writes whose bits
+follow it, and the energy per access is the larger of the mean read and the
+mean write, so that it holds for any mix of the two. Both energy rows of the
+specification are unmet, as given in the following table.
+
+==========================================  =========  ============  ===================
+Row                                         Limit      Figure        Status
+==========================================  =========  ============  ===================
+All-0 read over all-1 read (transistors)    60%        83.4%         unmet
+Energy per access (model)                   1 pJ       3.56 pJ       unmet
+0->0 over 0->1 write, one column (stretch)  20%        21.7% at fs   unmet (stretch)
+==========================================  =========  ============  ===================
+
+An all-0 read costs most of an all-1 read because the latch sense amplifier
+drops one of its two nodes on every read, whatever the data, and the SE line
+with its 16 sense amplifiers takes 0.68 pJ of every read. The model puts the
+sense amplifiers and column restores of an all-0 read at 99.3 fF a column,
+against 25.8 fF more for a read of 1. Three attempts to cut this, on edited
+copies of the extracted column, are described in the failure notes (section
+4.6). The best kept every read correct and reached 79.5% and 2.32 pJ an
+access, so both rows stand open.
+
+.. figure:: energy_zeros.png
+
+   Mean read and mean write energy against the share of 0 bits in every
+   word read, stored and written, from the model's parameters at typical
+   (build/signoff/m_typ3).
+
+The model is held to the transistors on two patterns at typical, as given in
+the following table. The 64-access checkerboard is the specification's
+comparison, and the mixed pattern alternates writes and reads over random
+words and data.
+
+========================  ===========  ===========  ======  ======  ==========================
+Pattern                   Model        Transistors  Error   Limit   Transistor run
+========================  ===========  ===========  ======  ======  ==========================
+64-access checkerboard    212.41 pJ    209.87 pJ    1.2%    10%     macro_pattern, CI on a06dd23
+8-access mixed            23.96 pJ     23.77 pJ     0.8%    10%     macro_mixed, build/signoff/mx8
+========================  ===========  ===========  ======  ======  ==========================
+
+The model also gives the droop of a read-0 DL over P1 with the 15 other
+cells holding 1, from the leakage of one cell holding 1 into a precharged DL
+(0.015 nA at typical, 2.12 nA at fast) and the DL capacitance with the
+sense amplifier's DL-side node (61.6 fF and 63.2 fF). The droop is 0.018 mV
+at typical and 2.51 mV at fast. On the transistors, column_sense finds the
+read-0 DL 8.6 mV at typical and 4.6 mV at fast above HI at strobe (means of
+20 samples, CI on a06dd23), so the leakage droop is small beside the edges
+that couple onto both lines.
 
 6 Margins
 =========
@@ -328,9 +403,31 @@ holding 1 is mostly the off current of its long N1.
 +----------------------------------------------------+--------+-------------------+-------------------------------+-----------------+
 
 The held DOUT rose by 6.46 to 9.95 mV over the corners, and WSB dipped by
-0.023 to 0.041 mV. The controller's self-checking bench, its reset test in
-Icarus and its OpenROAD flow (setup and hold slack, routing) are not built,
-so their rows have no figure.
+0.023 to 0.041 mV.
+
+The controller is checked in Icarus by a self-checking testbench around a
+behavioural macro that stores a word only when the write phases come in
+order, and by a reset test that fails on any unknown output from the first
+clock edge after reset. It is also taken through the kit's stock OpenROAD
+flow at a 5 ns clock with both edges in use, timed at the slow and fast
+corners of the standard cells with a 5% derate. Its rows are given in the
+following table, from ``signoff sim`` runs on commit 30f623e (folders
+lg_bench, lg_reset and lg_flow).
+
+==========================================  ======  ==========================
+Row                                         Limit   Figure
+==========================================  ======  ==========================
+Failed checks, self-checking testbench      0       0 (885 accesses, 18 resets)
+Unknown outputs after reset                 0       0 (165 checks)
+Worst setup slack                           >= 0    0.399 ns at slow
+Worst hold slack                            >= 0    0.120 ns at fast
+Violations after routing                    0       0
+==========================================  ======  ==========================
+
+The reset of A and DIN is synchronous, so that a wordline enable still
+falling through its buffer never meets a changing row address. They are
+therefore unknown until the first clock edge after reset, and the reset test
+starts there.
 
 8 Area
 ======
@@ -368,7 +465,7 @@ Part                               Area
 =================================  ==============
 16 columns, 16 x 957.6 um2         15,321 um2
 Periphery, 560 x 11.43 um2         6,400 um2
-Macro                                                             21,721 um2
+Macro                              21,721 um2
 =================================  ==============
 
 At the whole column's average of 6.06 um2 a transistor, the periphery would
@@ -376,8 +473,9 @@ take 3,394 um2 and the macro 18,715 um2. The column is drawn on a 5.6 um
 pitch with its rails and its HI, PRE_N, SE and WDEN lines running to both
 edges, so that columns can abut. A row of 16 would then be 90.1 um wide
 rather than 97.6 um, but no such row has been drawn or checked. The
-controller is logic, placed outside the macro, and its flow is not built, so
-its area is not included.
+controller is logic, placed outside the macro. Its routed block takes
+3,571 um2 in the OpenROAD run above, which the macro estimate does not
+include.
 
 9 Operating conditions and corners
 ==================================

@@ -440,9 +440,9 @@ Fix
    None found. The stage-1 figure of 59.1% came from the schematic with an
    estimated 12 fF of DL wire. The energy model (section 6) splits the
    all-0 read at typical into 1.59 pF of sense amplifiers and column
-   restores (99.7 fF a column), 0.47 pF of SE line, 0.14 pF of PRE_N line
-   and 0.06 pF of RWLEN and the row, 3.27 pJ in all. A read of 1 adds only
-   26 fF a column, because the latch drops one of its two nodes on every
+   restores (99.3 fF a column), 0.47 pF of SE line, 0.13 pF of PRE_N line
+   and 0.06 pF of RWLEN and the row, 3.25 pJ in all (build/signoff/m_typ3).
+   A read of 1 adds only 25.8 fF a column, because the latch drops one of its two nodes on every
    read whatever the data, so nhi and its share of HI cost a read of 0
    about what ndl and DL cost a read of 1.
 
