@@ -59,8 +59,8 @@ figure would be wrong) or M (a budget or a margin would be off).
      - S
      - A periphery bench with full line loads, and every parameter bench
        counts the charge of its control inputs on the supply it measures
-     - model_error_pct at typical (the model is not built yet)
-     - pending
+     - model_error_pct at typical
+     - 1.2%: the model gives 212.41 pJ for the 64-access pattern against 209.87 pJ on the transistors (model bench in build/signoff/m_typ3, macro_pattern in CI on a06dd23, extracted column). The periphery bench drives every control buffer from the controller's edges with 16 columns' pin charge on its line
    * - 4
      - The 1->0 write fails at sf and slow, 1.08 V and -40 C, because N4
        raises B only to WWL less a threshold of about 0.62 V with body effect
@@ -156,8 +156,8 @@ figure would be wrong) or M (a budget or a margin would be off).
      - The model printed no droop
      - M
      - The model prints droop_mv
-     - the model (not built yet)
-     - pending
+     - the model bench
+     - 0.018 mV at typical and 2.51 mV at fast (build/signoff/m_typ3 and m_fast3), beside a read-0 DL 8.6 and 4.6 mV above HI at strobe in column_sense (CI on a06dd23)
    * - 17
      - A delayed SE that is also delayed on its fall keeps the output latch
        transparent after the passes reconnect the latch to the precharging
@@ -229,8 +229,8 @@ table, numbered on from section 2.
      - Both kinds of access precharge in P3, so every access starts and
        ends with DL and HI high
      - model_error_pct at typical, a second pattern of alternating reads
-       and writes
-     - pending, because the model and the second pattern come with the model
+       and writes (goal mixed_model_error_pct)
+     - 1.2% on the 64-access pattern, and 0.8% on 8 alternating writes and reads over random data (23.96 pJ against 23.77 pJ, build/signoff/m_typ3 and mx8)
    * - 22
      - The 0->0 write energy after a write of 1 paid for raising DL, and
        the 0->1 write after a read paid nothing for it

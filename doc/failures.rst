@@ -257,7 +257,7 @@ Fix
    The stacks stay at 0.6 um.
 
 2.7 Trip search left unresolved at slow
---------------------------------------
+---------------------------------------
 
 Symptom
    With mismatch at slow, two of five column_sense samples printed no margin.

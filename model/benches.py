@@ -15,7 +15,8 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 _VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                    r"interrupted due to error|unable to open|no such command", re.I)
+                    r"interrupted due to error|unable to open|no such command|"
+                    r"meas\w*\s.*failed", re.I)
 
 
 class BenchError(Exception):

@@ -94,20 +94,10 @@ def _word(bits):
     return int(sum(int(value) << index for index, value in enumerate(bits)))
 
 
-def synthetic_accesses(reads=10_000, writes=10_000, seed=1):
-    """Reads and writes in a random order, every bit drawn from the mix.
-
-    A read's bits are 1 with the published read-1 share, and each written
-    bit takes one of the four transitions with its published share. The
-    DOUT, DIN and address that an access finds are those the accesses
-    before it left, with a uniform random address.
-    """
-    generator = np.random.default_rng(seed)
+def _play(generator, reads, writes, read_word, write_words):
+    """Reads and writes in a random order at uniform random addresses, each
+    finding the DOUT, DIN and address that the accesses before it left."""
     order = generator.permutation(np.r_[np.zeros(reads, bool), np.ones(writes, bool)])
-    names = list(WRITE_TRANSITIONS)
-    shares = np.array([WRITE_TRANSITIONS[name] for name in names])
-    shares = shares / shares.sum()
-
     dout = din = address = 0
     accesses = []
     for write in order:
@@ -115,16 +105,49 @@ def synthetic_accesses(reads=10_000, writes=10_000, seed=1):
         changed = bin(new_address ^ address).count("1")
         address = new_address
         if write:
-            picks = generator.choice(len(names), size=BITS, p=shares)
-            old = _word(names[pick][0] == "1" for pick in picks)
-            new = _word(names[pick][1] == "1" for pick in picks)
+            old, new = write_words()
             accesses.append(Access(True, changed, old, new, din))
             din = new
         else:
-            word = _word(generator.random(BITS) >= READ_ZERO)
+            word = read_word()
             accesses.append(Access(False, changed, dout, word))
             dout = word
     return accesses
+
+
+def synthetic_accesses(reads=10_000, writes=10_000, seed=1):
+    """The published mix: a read's bits are 1 with the published read-1
+    share, and each written bit takes one of the four transitions with its
+    published share."""
+    generator = np.random.default_rng(seed)
+    names = list(WRITE_TRANSITIONS)
+    shares = np.array([WRITE_TRANSITIONS[name] for name in names])
+    shares = shares / shares.sum()
+
+    def read_word():
+        return _word(generator.random(BITS) >= READ_ZERO)
+
+    def write_words():
+        picks = generator.choice(len(names), size=BITS, p=shares)
+        return (_word(names[pick][0] == "1" for pick in picks),
+                _word(names[pick][1] == "1" for pick in picks))
+
+    return _play(generator, reads, writes, read_word, write_words)
+
+
+def uniform_accesses(zero_share, reads=2_000, writes=2_000, seed=1):
+    """Every bit read, stored or written is 0 with one share, for energy
+    against the share of 0 bits."""
+    generator = np.random.default_rng(seed)
+
+    def read_word():
+        return _word(generator.random(BITS) >= zero_share)
+
+    def write_words():
+        new = _word(generator.random(BITS) >= zero_share)
+        return _word(generator.random(BITS) >= zero_share), new
+
+    return _play(generator, reads, writes, read_word, write_words)
 
 
 def bit_shares(accesses):
@@ -139,25 +162,3 @@ def bit_shares(accesses):
                     for a in writes for i in range(BITS))
         shares[name] = count / (BITS * len(writes))
     return shares
-
-
-def uniform_accesses(zero_share, reads=2_000, writes=2_000, seed=1):
-    """Reads and writes whose every bit, read, stored or written, is 0 with
-    one share, for energy against the share of 0 bits."""
-    generator = np.random.default_rng(seed)
-    order = generator.permutation(np.r_[np.zeros(reads, bool), np.ones(writes, bool)])
-    dout = din = address = 0
-    accesses = []
-    for write in order:
-        new_address = int(generator.integers(WORDS))
-        changed = bin(new_address ^ address).count("1")
-        address = new_address
-        word = _word(generator.random(BITS) >= zero_share)
-        if write:
-            old = _word(generator.random(BITS) >= zero_share)
-            accesses.append(Access(True, changed, old, word, din))
-            din = word
-        else:
-            accesses.append(Access(False, changed, dout, word))
-            dout = word
-    return accesses

@@ -133,6 +133,8 @@ def test_bench_values_parsed_and_checked():
         benches.parse_values(text, ["q_a", "q_c"])
     with pytest.raises(benches.BenchError, match="reported"):
         benches.parse_values("Error: timestep too small\nq_a = 1\n", ["q_a"])
+    with pytest.raises(benches.BenchError, match="reported"):
+        benches.parse_values("measure q_a_c failed!\nq_a = 1\n", ["q_a"])
     with pytest.raises(benches.BenchError, match="not a number"):
         benches.parse_values("q_a = nan\n", ["q_a"])
     with pytest.raises(benches.BenchError, match="not a number"):

@@ -64,42 +64,51 @@ The ports of the macro are given in the following table.
 
 The column is drawn (layout/column.py) and signed off on its own by `signoff run signoff/column.toml`: no DRC error, an LVS match, 6.10 um by 157 um (957.6 um2) and 245.1 fF of extracted wiring. Every bench that uses the column simulates its extracted netlist with capacitance, and the other blocks as schematics with junction areas. The cell benches (cell_snm, cell_write) simulate the cell's schematic alone.
 
-The figures below come from `signoff sim` runs of one bench over its corners, named by their folder under build/signoff/. The v_ runs were made on commit ddca110, the cr_ and cs_ runs on the sense amplifier's own commits merged there (32b25e7), and cw_new and al_f on earlier commits with the same cell and array. No circuit changed after ddca110, and CI repeats every row. Margins are given as the lowest mean over the corners and the largest sigma, from 30 samples a corner for the cell and 20 for the column.
+The figures below come from the whole sign-off run of CI on commit a06dd23 (named "CI a06dd23"), or from `signoff sim` runs named by their folder under build/signoff/. No circuit changed after a06dd23. Since then column_sense searches the trip point over 0.66 to 0.92 of VDD in six steps instead of seven, which moved the trip point of six samples at typical and fast by 1.1 to 2.2 mV (build/signoff/cs8_typical and cs8_fast). Margins are given as the lowest mean over the corners and the largest sigma, from 30 samples a corner for the cell and 20 for the column. doc/datasheet.rst gives every figure per corner.
 
 | Row | Limit | Figure, worst corner | Netlist | Run | Status |
 |---|---|---|---|---|---|
-| 64-access pattern, every corner | 0 bit errors | 0 at all five corners | extracted column | v_mp | met |
-| Read access time | at most 7 ns | 6.87 ns at slow, 5.67 to 6.44 ns elsewhere | extracted column | cr_slow_5 and cr_*_5 | met |
-| Read SNM, mean less 4 sigma | at least 80 mV | 151.2 mV mean (fs), 9.71 mV sigma (slow), 112.4 mV | cell schematic | v_snm | met |
-| 1->0 write margin, mean less 4 sigma | at least 100 mV | 182.0 mV mean (slow), 15.9 mV sigma (fast), 118.4 mV | cell schematic with the write driver | cw_new | met |
-| 0->1 write margin, mean less 4 sigma | at least 100 mV | 252.6 mV mean (sf), 16.2 mV sigma (fast), 187.7 mV | cell schematic with the write driver | cw_new | met |
-| Sense margin, mean less 4 sigma | at least 60 mV | 144.6 mV mean (slow), 8.7 mV sigma (typical), 109.8 mV | extracted column | cs_slow_7, cs_typ_7, cs_fs_7, v_cs | met |
-| Read-1 distance, mean less 4 sigma | at least 60 mV | 260.0 mV mean (fs), 10.4 mV sigma (sf), 218.6 mV | extracted column | as above | met |
-| All-0 read energy over all-1 read energy (typical) | at most 60% | 83.4% (3.17 pJ over 3.80 pJ) | extracted column | v_me | unmet, pending |
-| Average energy per access (model) | at most 1 pJ | model not built; the 64-access pattern takes 209.9 pJ at typical on the transistors, 3.28 pJ an access | extracted column | v_mp | pending |
-| Model against transistors, 64-access energy | within 10% | model not built | none | none | pending |
-| DOUT held through a write after a read of 0 | at most 100 mV | 9.95 mV at fast | extracted column | cr_fast_5 | met |
-| WSB dip outside a row's own writes | at most 50 mV | 0.041 mV at fast | schematic | v_rd | met |
-| Controller edges off the phase table by 0.1 ns | 0 | 0 at every corner | controller in d_cosim | v_cc | met |
-| N+ beyond 20 um of a substrate tie (LU.b) | 0 | 0 | drawn column | v_lr | met |
-| Wide-metal spacing | 0 | 0 | drawn column | v_lr | met |
-| 0->0 over 0->1 write energy (stretch) | at most 20% | 21.7% at fs, 20.2% at typical | extracted column | v_cw | unmet, pending |
-| Array leakage at fast (stretch) | at most 0.5 uA | 3.26 uA | extracted column | al_f | unmet, pending |
-| Controller bench, reset test, flow | as specified | not built | none | none | pending |
+| 64-access pattern, every corner | 0 bit errors | 0 at all five corners | extracted column | CI a06dd23 | met |
+| Read access time | at most 7 ns | 6.87 ns at slow, 5.67 to 6.44 ns elsewhere | extracted column | CI a06dd23 | met |
+| Read SNM, mean less 4 sigma | at least 80 mV | 151.2 mV mean (fs), 9.71 mV sigma (slow), 112.35 mV | cell schematic | CI a06dd23 | met |
+| 1->0 write margin, mean less 4 sigma | at least 100 mV | 182.0 mV mean (slow), 15.9 mV sigma (fast), 118.35 mV | cell schematic with the write driver | CI a06dd23 | met |
+| 0->1 write margin, mean less 4 sigma | at least 100 mV | 252.6 mV mean (sf), 16.2 mV sigma (fast), 187.66 mV | cell schematic with the write driver | CI a06dd23 | met |
+| Sense margin, mean less 4 sigma | at least 60 mV | 144.55 mV mean, 8.73 mV sigma, 109.62 mV | extracted column | CI a06dd23 | met |
+| Read-1 distance, mean less 4 sigma | at least 60 mV | 260.0 mV mean, 10.36 mV sigma, 218.54 mV | extracted column | CI a06dd23 | met |
+| All-0 read energy over all-1 read energy (typical) | at most 60% | 83.4% (3.17 pJ over 3.80 pJ) | extracted column | CI a06dd23 | unmet, pending (three attempts) |
+| Average energy per access (typical) | at most 1 pJ | 3.56 pJ, the mean read over the published mix (mean write 1.55 pJ) | model, extracted column | m_typ3 | unmet, pending (three attempts) |
+| Model against transistors, 64-access energy (typical) | within 10% | 1.2% (212.41 pJ against 209.87 pJ) | model; extracted column | m_typ3; CI a06dd23 | met |
+| Model against transistors, 8-access mixed pattern (typical) | within 10% | 0.8% (23.96 pJ against 23.77 pJ) | model; extracted column | m_typ3; mx8 | met |
+| Mixed pattern bit errors (typical) | 0 | 0 | extracted column | mx8 | met |
+| DOUT held through a write after a read of 0 | at most 100 mV | 9.95 mV at fast | extracted column | CI a06dd23 | met |
+| WSB dip outside a row's own writes | at most 50 mV | 0.041 mV at fast | schematic | CI a06dd23 | met |
+| Controller edges off the phase table by 0.1 ns | 0 | 0 at every corner | controller in d_cosim | CI a06dd23 | met |
+| Controller testbench, failed checks | 0 | 0 | Icarus | lg_bench | met |
+| Controller unknown outputs after reset | 0 | 0 | Icarus | lg_reset | met |
+| Controller setup and hold slack, 5% derate | at least 0 | 0.399 ns setup (slow), 0.120 ns hold (fast) | OpenROAD, routed | lg_flow | met |
+| Controller routing violations | 0 | 0 | OpenROAD, routed | lg_flow | met |
+| N+ beyond 20 um of a substrate tie (LU.b) | 0 | 0 | drawn column | CI a06dd23 | met |
+| Wide-metal spacing | 0 | 0 | drawn column | CI a06dd23 | met |
+| 0->0 over 0->1 write energy (stretch) | at most 20% | 21.7% at fs, 20.2% at typical | extracted column | CI a06dd23 | unmet, pending |
+| Array leakage at fast (stretch) | at most 0.5 uA | 3.23 uA | extracted column | CI a06dd23 | unmet, pending |
 
-One macro_pattern run takes 18 to 21 min of CPU with the KLU solver (17.7 min at typical, 20.3 at slow, 19.1 at fast, 18.4 at sf and 18.3 at fs of transient analysis in v_mp), against 27 min at four corners and 89 min at slow with SPARSE in the stage-1 CI. doc/crossings.rst gives each block's shortest bench at the crossed corners outside CI, and doc/failures.rst every failure met on the way.
+The lg_ runs were made on the controller's own commit 30f623e, before it was merged. The energy model runs its own column, periphery, decoder and leakage benches at the corner (model/), and its figures are given in the datasheet (doc/datasheet.rst), section 5. The three attempts on the read energy are in the design failure notes (doc/failures.rst), section 4.6.
+
+In CI a06dd23 one macro_pattern run took 28 to 31 min of CPU for its transient (1679 s at typical, 1880 s at slow, 1792 s at fast, 1757 s at sf and 1689 s at fs), on a slower machine than the 18 to 21 min of run v_mp. doc/crossings.rst gives each block's shortest bench at the crossed corners outside CI, and doc/failures.rst every failure met on the way.
 
 signoff/pending lists every row, part and fault of the specification that is not met or not built yet, with its reason.
 
 ## 4 Building and testing
 
-The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice 45 with its XSPICE d_cosim and Icarus (ivlng) support, Icarus Verilog, Python 3 with pytest, numpy and the klayout module, KLayout for the kit's PCells, and the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the specification's table. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
+The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice 45 with its XSPICE d_cosim and Icarus (ivlng) support, Icarus Verilog, OpenROAD and Yosys with the OpenROAD flow scripts under FLOW_HOME, Python 3 with pytest, numpy and the klayout module (matplotlib only for `make plots`), KLayout for the kit's PCells, and the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the specification's table. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
 
 | Command | What it does |
 |---|---|
 | `make` | types out the column and macro netlists, builds the controller images for d_cosim and draws the column (build/layout/nosdl_column.gds) |
 | `make sim` | runs the whole-macro pattern bench at the typical corner through `signoff sim` |
-| `make stream STREAM=FILE` | plays the access stream in FILE on the whole macro at the typical corner through `signoff sim` (benches/stream.toml, outside CI), prints its energy and bit errors, then runs the energy model on the same file with build/model/parameters.json or MODEL_PARAMETERS |
+| `make stream STREAM=FILE` | plays the access stream in FILE on the whole macro at the typical corner through `signoff sim` (benches/stream.toml, outside CI), prints its energy and bit errors, then runs the energy model on the same file, with the parameters of a model run at typical that it makes once in build/signoff/stream_model (or MODEL_PARAMETERS) |
+| `make flow` | runs the controller through the kit's stock OpenROAD flow, as its sign-off bench does |
+| `make plots` | draws the datasheet's plots in doc/ from a whole sign-off run (SIGNOFF_RUN), the read waveform run (made when missing) and a model run; it needs matplotlib, which CI does not install because nothing in CI draws a plot |
 | `make crossings` | runs each block's shortest bench at the crossed corners and writes doc/crossings.rst |
 | `make test` | runs the pytest suite, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
