@@ -3,15 +3,16 @@
 # ============================================================================
 
 import dataclasses
+import pathlib
 import re
 
 import numpy as np
 
 from .energy import BITS, WORDS, Access
 
-# A line holds one hex word o_a_dddd (o 0 read or 1 write, a the word, dddd
-# the data), which $readmemh reads as well. // starts a comment.
-_LINE = re.compile(r"^([01])_([0-9a-fA-F])_([0-9a-fA-F]{4})$")
+# One access a line as o_a_dddd (o 0 read or 1 write, a the word, dddd the
+# data), which $readmemh reads as one 24-bit word. // starts a comment.
+ACCESS_LINE = re.compile(r"([01])_([0-9a-fA-F])_([0-9a-fA-F]{4})")
 
 # Published access mix of an instruction cache, SPEC2000 (Value-Conscious
 # Cache: Simple Technique for Reducing Cache Access Power, section 5.1,
@@ -27,8 +28,11 @@ class StreamError(Exception):
 @dataclasses.dataclass(frozen=True)
 class Request:
     write: bool
-    address: int
-    data: int
+    word: int
+    data: int = 0
+
+    def line(self):
+        return f"{int(self.write)}_{self.word:x}_{self.data:04x}"
 
 
 # ----------------------------------------------------------------------------
@@ -36,36 +40,30 @@ class Request:
 # ----------------------------------------------------------------------------
 
 def parse_stream(text, name="stream"):
+    """Requests of a stream, with every line held to the format."""
     requests = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.split("//", 1)[0].strip()
-        if not line:
+    for number, line in enumerate(text.split("\n"), start=1):
+        field = line.split("//", 1)[0].strip()
+        if not field:
             continue
-        match = _LINE.match(line)
+        match = ACCESS_LINE.fullmatch(field)
         if not match:
-            raise StreamError(f"{name}:{number}: not an access: {line!r}")
-        operation, address, data = match.groups()
-        write = operation == "1"
-        data = int(data, 16)
-        if not write and data:
-            raise StreamError(f"{name}:{number}: a read carries no data")
-        requests.append(Request(write, int(address, 16), data))
+            raise StreamError(f"{name} line {number}: '{field}' is not o_a_dddd")
+        request = Request(match[1] == "1", int(match[2], 16), int(match[3], 16))
+        if not request.write and request.data:
+            raise StreamError(f"{name} line {number}: a read carries data {match[3]}")
+        requests.append(request)
     if not requests:
-        raise StreamError(f"{name}: no accesses")
+        raise StreamError(f"{name} holds no access")
     return requests
 
 
 def read_stream(path):
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
+        text = pathlib.Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
         raise StreamError(f"cannot read {path}: {error}") from error
     return parse_stream(text, str(path))
-
-
-def format_stream(requests):
-    return "".join(f"{int(r.write)}_{r.address:x}_{r.data:04x}\n" for r in requests)
 
 
 def accesses_of(requests):
@@ -74,8 +72,8 @@ def accesses_of(requests):
     dout = din = address = 0
     accesses = []
     for request in requests:
-        changed = bin(request.address ^ address).count("1")
-        address = request.address
+        changed = bin(request.word ^ address).count("1")
+        address = request.word
         if request.write:
             accesses.append(Access(True, changed, memory[address], request.data, din))
             memory[address] = din = request.data
@@ -84,6 +82,12 @@ def accesses_of(requests):
             accesses.append(Access(False, changed, dout, word))
             dout = word
     return accesses
+
+
+def expected_reads(requests):
+    """(request index, word read) of every read, with every word 0 at the start."""
+    return [(index, access.new) for index, access in enumerate(accesses_of(requests))
+            if not access.write]
 
 
 # ----------------------------------------------------------------------------

@@ -6,85 +6,29 @@
 import argparse
 import pathlib
 import random
-import re
 import sys
-from dataclasses import dataclass
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FOLDER = ROOT / "benches" / "streams"
-WORDS = 16
+sys.path.insert(0, str(ROOT))
 
-# One access a line as o_a_dddd, which $readmemh reads as one 24-bit word
-ACCESS_LINE = re.compile(r"([01])_([0-9a-fA-F])_([0-9a-fA-F]{4})")
+# The format's reader is the energy model's, which the benches share
+from model.energy import WORDS  # noqa: E402
+from model.streams import (Request, StreamError, expected_reads,  # noqa: E402,F401
+                           parse_stream, read_stream)
+
+FOLDER = ROOT / "benches" / "streams"
 
 # The seed is fixed, so the mixed stream is the same on every run
 MIXED_SEED = 1
 MIXED_WRITES = 4
 
 
-class StreamError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Access:
-    write: bool
-    word: int
-    data: int = 0
-
-    def line(self):
-        return f"{int(self.write)}_{self.word:x}_{self.data:04x}"
-
-
 def write(word, data):
-    return Access(True, word, data)
+    return Request(True, word, data)
 
 
 def read(word):
-    return Access(False, word)
-
-
-# ----------------------------------------------------------------------------
-# Reading
-# ----------------------------------------------------------------------------
-
-def parse_stream(text, name="stream"):
-    """Accesses of a stream, with every line held to the format."""
-    accesses = []
-    for number, line in enumerate(text.split("\n"), start=1):
-        field = line.split("//", 1)[0].strip()
-        if not field:
-            continue
-        match = ACCESS_LINE.fullmatch(field)
-        if not match:
-            raise StreamError(f"{name} line {number}: '{field}' is not o_a_dddd")
-        access = Access(match[1] == "1", int(match[2], 16), int(match[3], 16))
-        if not access.write and access.data:
-            raise StreamError(f"{name} line {number}: a read carries data {match[3]}")
-        accesses.append(access)
-    if not accesses:
-        raise StreamError(f"{name} holds no access")
-    return accesses
-
-
-def read_stream(path):
-    try:
-        text = pathlib.Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise StreamError(f"cannot read {path}: {error}") from error
-    return parse_stream(text, str(path))
-
-
-def expected_reads(accesses):
-    """(access index, word read) of every read, with every word 0 at the start."""
-    memory = [0] * WORDS
-    reads = []
-    for index, access in enumerate(accesses):
-        if access.write:
-            memory[access.word] = access.data
-        else:
-            reads.append((index, memory[access.word]))
-    return reads
+    return Request(False, word)
 
 
 # ----------------------------------------------------------------------------
