@@ -29,16 +29,9 @@ def read_curve(path):
     return sweep, output
 
 
-def lobes(curve_a, curve_b, step=1e-4):
-    """Largest squares of both lobes, in the plane x = V(B), y = V(A).
-
-    curve_a is inverter A, A = fA(B); curve_b is inverter B, B = fB(A).
-    Each line y - x = c meets either curve once, because both curves fall.
-    The square with its lower-left corner on one curve and its upper-right
-    corner on the other has the side of the x distance along that line.
-    Returns (lobe_a, lobe_b): lobe_a holds A high, lobe_b holds A low.
-    A lobe that has closed comes back negative.
-    """
+def diagonal_walk(curve_a, curve_b, step=1e-4):
+    """Offsets c of the lines y - x = c that meet both curves, and the x at
+    which each line meets curve A and curve B."""
     b_sweep, a_out = curve_a
     a_sweep, b_out = curve_b
 
@@ -55,6 +48,20 @@ def lobes(curve_a, curve_b, step=1e-4):
 
     x_a = np.interp(offsets, diagonal_a[order_a], b_sweep[order_a])
     x_b = np.interp(offsets, diagonal_b[order_b], b_out[order_b])
+    return offsets, x_a, x_b
+
+
+def lobes(curve_a, curve_b, step=1e-4):
+    """Largest squares of both lobes, in the plane x = V(B), y = V(A).
+
+    curve_a is inverter A, A = fA(B); curve_b is inverter B, B = fB(A).
+    Each line y - x = c meets either curve once, because both curves fall.
+    The square with its lower-left corner on one curve and its upper-right
+    corner on the other has the side of the x distance along that line.
+    Returns (lobe_a, lobe_b): lobe_a holds A high, lobe_b holds A low.
+    A lobe that has closed comes back negative.
+    """
+    offsets, x_a, x_b = diagonal_walk(curve_a, curve_b, step)
     side = x_a - x_b
 
     # Split the lobes at the metastable crossing, where the side turns from

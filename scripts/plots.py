@@ -119,21 +119,9 @@ def save(figure, path, description):
 # ============================================================================
 
 def largest_squares(curve_a, curve_b, step=1e-4):
-    """Lower-left corner and side of the largest square in each lobe.
-
-    Same plane and diagonal walk as benches/snm.py: x = V(B), y = V(A).
-    """
-    b_sweep, a_out = curve_a
-    a_sweep, b_out = curve_b
-    diagonal_a = a_out - b_sweep
-    diagonal_b = a_sweep - b_out
-    order_a = np.argsort(diagonal_a)
-    order_b = np.argsort(diagonal_b)
-    low = max(diagonal_a.min(), diagonal_b.min())
-    high = min(diagonal_a.max(), diagonal_b.max())
-    offsets = np.arange(low, high + step / 2, step)
-    x_a = np.interp(offsets, diagonal_a[order_a], b_sweep[order_a])
-    x_b = np.interp(offsets, diagonal_b[order_b], b_out[order_b])
+    """Lower-left corner and side of the largest square in each lobe, on
+    benches/snm.py's diagonal walk in the plane x = V(B), y = V(A)."""
+    offsets, x_a, x_b = snm.diagonal_walk(curve_a, curve_b, step)
     side = x_a - x_b
 
     squares = []
