@@ -274,6 +274,25 @@ Fix
    which is the way that the latch is heading. A read of 0 or 1 must still
    resolve fully and correctly, or the sample prints no figure.
 
+2.8 Sense bench at ngspice's default tolerance
+----------------------------------------------
+
+Symptom
+   To save CI time, column_sense was run with a relative tolerance of 1e-3
+   (ngspice's default, which the macro benches use). At typical the 20
+   samples took a fifth less CPU with the mean distances within 0.6 mV,
+   but at slow 4 and at sf 1 of 20 samples stopped with 'Timestep too
+   small' in the bench's PRE_N buffer (build/signoff/csr_all).
+
+Cause
+   Not traced beyond the logs. The time step collapsed at 10.6 to 10.9 ns,
+   just after the strobe, on an inner node of the bench's PRE_N buffer
+   (xbpre.net1), and only at the cold corners.
+
+Fix
+   None taken. The bench keeps the global 1e-4, and only its trip search
+   was narrowed to 0.66 to 0.92 of VDD in six steps.
+
 3 Controller in d_cosim
 =======================
 
