@@ -9,8 +9,8 @@ import pathlib
 import sys
 
 from . import benches
-from .energy import (Access, Parameters, access_energy_pj, droop_mv, energy_per_access_pj,
-                     stream_energy)
+from .energy import (Access, Parameters, access_energy_pj, budget_events_ff, droop_mv,
+                     energy_per_access_pj, stream_energy)
 from .streams import StreamError, accesses_of, read_stream, synthetic_accesses
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -87,6 +87,7 @@ def bench(arguments):
         "cell_leakage_na": parameters.leakage_na,
     }
     figures.update(word_energies(parameters))
+    figures.update(budget_events_ff(parameters))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

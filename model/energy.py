@@ -174,6 +174,45 @@ def energy_per_access_pj(energy):
 
 
 # ----------------------------------------------------------------------------
+# Events of the energy budget
+# ----------------------------------------------------------------------------
+
+def mean(*values):
+    return sum(values) / len(values)
+
+
+# Each line of the per-event budget as a function of the parameters, in fF.
+# A DOUT toggle is the mean of its two directions over a held read, and a DIN
+# toggle the mean of a rise and a fall, input inverter and driver input
+# together.
+BUDGET_EVENTS = {
+    "read0":          lambda c, p: c["read0_hold"],
+    "se":             lambda c, p: p["se"],
+    "pre_n":          lambda c, p: max(p["pre_n_read"], p["pre_n_write"]),
+    "rwlen_row":      lambda c, p: p["rwlen"] + p["row_read"],
+    "dout_toggle":    lambda c, p: mean(c["read0_fall"] - c["read0_hold"],
+                                        c["read1_rise"] - c["read1_hold"]),
+    "write00":        lambda c, p: c["write00"],
+    "wden":           lambda c, p: p["wden"],
+    "wsen_wwlen":     lambda c, p: p["wsen"] + p["wwlen"],
+    "row_write":      lambda c, p: p["row_write"],
+    "din_toggle":     lambda c, p: mean(c["din_rise"] + p["data_rise"],
+                                        c["din_fall"] + p["data_fall"]),
+    "address_bit":    lambda c, p: p["address_bit"],
+}
+
+
+def budget_events_ff(parameters):
+    """The budget's events, then every parameter, each in fF."""
+    figures = {f"event_{name}_ff": event(parameters.column, parameters.periphery)
+               for name, event in BUDGET_EVENTS.items()}
+    figures.update({f"column_{name}_ff": parameters.column[name] for name in COLUMN_EVENTS})
+    figures.update({f"periphery_{name}_ff": parameters.periphery[name]
+                    for name in PERIPHERY_EVENTS})
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Data-line droop
 # ----------------------------------------------------------------------------
 

@@ -9,8 +9,8 @@ import pytest
 
 from model import benches
 from model.energy import (COLUMN_EVENTS, PERIPHERY_EVENTS, Access, Parameters,
-                          access_energy_pj, droop_mv, energy_per_access_pj,
-                          stream_energy)
+                          access_energy_pj, budget_events_ff, droop_mv,
+                          energy_per_access_pj, stream_energy)
 from model.streams import (READ_ZERO, WRITE_TRANSITIONS, StreamError, accesses_of,
                            bit_shares, parse_stream, synthetic_accesses)
 
@@ -62,6 +62,26 @@ def test_hand_counted_stream():
     second = 4 * 10.0 + 4 * 6.0 + 12 * 3.0
     energies = [access_energy_pj(a, model) for a in accesses]
     assert energies == pytest.approx([pj(write), pj(first), pj(second)])
+
+
+def test_budget_events_from_the_parameters():
+    column = {"read0_hold": 3.0, "read0_fall": 13.0, "read1_hold": 40.0, "read1_rise": 46.0,
+              "write00": 2.0, "din_rise": 4.0, "din_fall": 1.0}
+    periphery = {"se": 50.0, "pre_n_read": 70.0, "pre_n_write": 80.0, "rwlen": 20.0,
+                 "row_read": 25.0, "wsen": 11.0, "wwlen": 12.0, "data_rise": 0.5,
+                 "data_fall": 5.5}
+    events = budget_events_ff(parameters(column=column, periphery=periphery))
+    assert events["event_read0_ff"] == 3.0
+    assert events["event_se_ff"] == 50.0
+    assert events["event_pre_n_ff"] == 80.0          # the larger of read and write
+    assert events["event_rwlen_row_ff"] == 45.0
+    assert events["event_dout_toggle_ff"] == 8.0     # mean of 10 and 6
+    assert events["event_wsen_wwlen_ff"] == 23.0
+    assert events["event_din_toggle_ff"] == 5.5      # mean of 4.5 and 6.5
+    assert events["column_read1_rise_ff"] == 46.0
+    assert events["periphery_wden_ff"] == 10.0
+    swapped = dict(periphery, pre_n_read=80.0, pre_n_write=70.0)
+    assert budget_events_ff(parameters(column=column, periphery=swapped))["event_pre_n_ff"] == 80.0
 
 
 def test_droop_follows_leakage_and_data_line():
