@@ -74,17 +74,11 @@ PERIPHERY_ROWS = [
     ("VDD",  ["wdrv.XPT1", "wdrv.XPT2"]),
     ("VSS",  ["wdrv.XNT2", "wdrv.XNT1"]),
     ("VSS",  ["wdrv.XNI", "wdrv.XNE3", "wdrv.XNE1", "wdrv.XNE2"]),
-    ("VDD",  ["sense.XPD", "sense.XPH", "sense.XPA1", "sense.XPA2"]),
-    ("VDD",  ["dummy", "sense.XPL/2", "sense.XPR/2", "dummy"]),
-    ("VDD",  ["dummy", "sense.XPR/2", "sense.XPL/2", "dummy"]),
-    ("VSS",  ["dummy", "sense.XNL/2", "sense.XNR/2", "dummy"]),
-    ("VSS",  ["dummy", "sense.XNR/2", "sense.XNL/2", "dummy"]),
-    ("VSS",  ["sense.XNF", "sense.XNE", "sense.XNI1", "sense.XNI2"]),
-    ("VSS",  ["sense.XNF0", "sense.XNA1", "sense.XNA2", "sense.XNB2"]),
-    ("VDD",  ["sense.XPB1", "sense.XPB2", "sense.XPO", "sense.XPK2"]),
-    ("VDD",  ["sense.XPK1", "sense.XPW2", "sense.XPW1", "sense.XPW3"]),
-    ("VSS",  ["sense.XNS1", "sense.XNK1", "sense.XNK2", "sense.XNS2"]),
-    ("VSS",  ["sense.XNH1", "sense.XNH2", "sense.XNO", "sense.XNB1"]),
+    ("VDD",  ["sense.XPX", "sense.XPY", "sense.XPO"]),
+    ("VDD",  ["sense.XPQ", "sense.XPQB"]),
+    ("VSS",  ["dummy", "sense.XNQ", "sense.XNQB", "dummy"]),
+    ("VSS",  ["sense.XNS", "sense.XNE", "sense.XNR"]),
+    ("VSS",  ["sense.XNX", "sense.XNY", "sense.XNO"]),
 ]
 
 # Nets that cross the whole pitch, so that 16 columns abut into one line
