@@ -9,7 +9,9 @@ import sys
 ROWS = 16
 OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "cells" / "nosdl_column.spice"
 
-# HI load, a MIM square that brings this column's share of HI to that of a DL
+# HI load, a MIM square of about 26 fF a column. The deciding gates of the
+# columns that read 1 draw their rise from HI, and 16 of them may take it down
+# by no more than about 80 mV.
 HI_LOAD_SIDE_UM = 4.1
 
 
@@ -39,7 +41,7 @@ def netlist(rows=ROWS):
         "* Precharge, DL and this column's share of HI",
         "xpre     DL PRE_N VDDA nosdl_precharge",
         "xhipre   HI PRE_N VDDA nosdl_precharge",
-        "* HI load, so that the PRE_N and SE steps on HI equal those on DL",
+        "* HI load, which the deciding gates of the columns read as 1 draw on",
         f"xhiload  HI VSS cap_cmim w={HI_LOAD_SIDE_UM:g}u l={HI_LOAD_SIDE_UM:g}u",
         "",
         "* Sense amplifier and write driver",
