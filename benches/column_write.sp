@@ -80,7 +80,7 @@ xload   load dout vb 0 sg13g2_inv_1
 * ----------------------------------------------------------------------------
 * Energy of each access in its own window
 * ----------------------------------------------------------------------------
-.save i(vdd) i(vdda) v(xcol.dl) v(xcol.xcell0.a) v(xcol.xcell2.a) v(xcol.xcell3.a)
+.save i(vdd) i(vdda) v(pre_n) v(xcol.dl) v(xcol.xcell0.a) v(xcol.xcell2.a) v(xcol.xcell3.a)
 .tran 100p 90n
 
 .meas tran charge_01        integ par('-(i(vdd) + i(vdda))') from=5n  to=25n
@@ -106,6 +106,12 @@ xload   load dout vb 0 sg13g2_inv_1
 .meas tran dl_pull_down_ns param='(pull_down_end - 5n) * 1e9'
 .meas tran precharge_end   when v(xcol.dl)='vdd - 0.01' rise=1 td=20n
 .meas tran dl_precharge_ns param='(precharge_end - 20n) * 1e9'
+
+* Restore from 0 V to 0.7 V after the PRE_N fall, which the sense
+* amplifier's output stage must outrun at the fast corner
+.meas tran pre_n_fall      when v(pre_n)='0.5 * vdd' fall=1 td=20n
+.meas tran restore_mid     when v(xcol.dl)=0.7 rise=1 td=20n
+.meas tran dl_restore_ns   param='(restore_mid - pre_n_fall) * 1e9'
 
 * DL level at the end of every access
 .meas tran dl_end_1 find v(xcol.dl) at=24.9n

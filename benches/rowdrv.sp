@@ -127,106 +127,107 @@ XROW13 at0 ac1 at2 at3 rwlen wwlen wsen rwl13 wwl13 wsb13 vdec 0 nosdl_rowdrv
 XROW14 ac0 at1 at2 at3 rwlen wwlen wsen rwl14 wwl14 wsb14 vdec 0 nosdl_rowdrv
 XROW15 at0 at1 at2 at3 rwlen wwlen wsen rwl15 wwl15 wsb15 vdec 0 nosdl_rowdrv
 
-* Cell gates of each row at 1.7 fF per um of gate width (gate charge of a
-* sg13_lv device switched 0 to 1.2 V at tt). The row wire is in the driver.
-*   RWL 16 x 0.2 um, WWL 16 x 0.8 um, WSB 16 x 1.0 um
-CRWL0  rwl0  0 5.4f
-CWWL0  wwl0  0 21.8f
-CWSB0  wsb0  0 27.2f
-CRWL1  rwl1  0 5.4f
-CWWL1  wwl1  0 21.8f
-CWSB1  wsb1  0 27.2f
-CRWL2  rwl2  0 5.4f
-CWWL2  wwl2  0 21.8f
-CWSB2  wsb2  0 27.2f
-CRWL3  rwl3  0 5.4f
-CWWL3  wwl3  0 21.8f
-CWSB3  wsb3  0 27.2f
-CRWL4  rwl4  0 5.4f
-CWWL4  wwl4  0 21.8f
-CWSB4  wsb4  0 27.2f
-CRWL5  rwl5  0 5.4f
-CWWL5  wwl5  0 21.8f
-CWSB5  wsb5  0 27.2f
-CRWL6  rwl6  0 5.4f
-CWWL6  wwl6  0 21.8f
-CWSB6  wsb6  0 27.2f
-CRWL7  rwl7  0 5.4f
-CWWL7  wwl7  0 21.8f
-CWSB7  wsb7  0 27.2f
-CRWL8  rwl8  0 5.4f
-CWWL8  wwl8  0 21.8f
-CWSB8  wsb8  0 27.2f
-CRWL9  rwl9  0 5.4f
-CWWL9  wwl9  0 21.8f
-CWSB9  wsb9  0 27.2f
-CRWL10 rwl10 0 5.4f
-CWWL10 wwl10 0 21.8f
-CWSB10 wsb10 0 27.2f
-CRWL11 rwl11 0 5.4f
-CWWL11 wwl11 0 21.8f
-CWSB11 wsb11 0 27.2f
-CRWL12 rwl12 0 5.4f
-CWWL12 wwl12 0 21.8f
-CWSB12 wsb12 0 27.2f
-CRWL13 rwl13 0 5.4f
-CWWL13 wwl13 0 21.8f
-CWSB13 wsb13 0 27.2f
-CRWL14 rwl14 0 5.4f
-CWWL14 wwl14 0 21.8f
-CWSB14 wsb14 0 27.2f
-CRWL15 rwl15 0 5.4f
-CWWL15 wwl15 0 21.8f
-CWSB15 wsb15 0 27.2f
+* Row loads of 16 drawn columns, cell gates and wire together, from the pin
+* charge of the extracted column at typical: RWL 1.21 fF, WWL 1.43 fF and
+* WSB 4.11 fF a column.
+CRWL0  rwl0  0 19.4f
+CWWL0  wwl0  0 22.9f
+CWSB0  wsb0  0 65.7f
+CRWL1  rwl1  0 19.4f
+CWWL1  wwl1  0 22.9f
+CWSB1  wsb1  0 65.7f
+CRWL2  rwl2  0 19.4f
+CWWL2  wwl2  0 22.9f
+CWSB2  wsb2  0 65.7f
+CRWL3  rwl3  0 19.4f
+CWWL3  wwl3  0 22.9f
+CWSB3  wsb3  0 65.7f
+CRWL4  rwl4  0 19.4f
+CWWL4  wwl4  0 22.9f
+CWSB4  wsb4  0 65.7f
+CRWL5  rwl5  0 19.4f
+CWWL5  wwl5  0 22.9f
+CWSB5  wsb5  0 65.7f
+CRWL6  rwl6  0 19.4f
+CWWL6  wwl6  0 22.9f
+CWSB6  wsb6  0 65.7f
+CRWL7  rwl7  0 19.4f
+CWWL7  wwl7  0 22.9f
+CWSB7  wsb7  0 65.7f
+CRWL8  rwl8  0 19.4f
+CWWL8  wwl8  0 22.9f
+CWSB8  wsb8  0 65.7f
+CRWL9  rwl9  0 19.4f
+CWWL9  wwl9  0 22.9f
+CWSB9  wsb9  0 65.7f
+CRWL10 rwl10 0 19.4f
+CWWL10 wwl10 0 22.9f
+CWSB10 wsb10 0 65.7f
+CRWL11 rwl11 0 19.4f
+CWWL11 wwl11 0 22.9f
+CWSB11 wsb11 0 65.7f
+CRWL12 rwl12 0 19.4f
+CWWL12 wwl12 0 22.9f
+CWSB12 wsb12 0 65.7f
+CRWL13 rwl13 0 19.4f
+CWWL13 wwl13 0 22.9f
+CWSB13 wsb13 0 65.7f
+CRWL14 rwl14 0 19.4f
+CWWL14 wwl14 0 22.9f
+CWSB14 wsb14 0 65.7f
+CRWL15 rwl15 0 19.4f
+CWWL15 wwl15 0 22.9f
+CWSB15 wsb15 0 65.7f
 
 * ----------------------------------------------------------------------------
 * Column control lines
 * ----------------------------------------------------------------------------
 
-* Gate loads of the column blocks until their sizes are settled:
-*   PRE_N  16 x (1.5 um DL precharge + 0.5 um HI precharge + 0.6 um enable)
+* Gate loads of the column blocks at 1.7 fF per um of gate width. The wire
+* of PRE_N and WDEN is in their buffers.
+*   PRE_N  16 x (0.15 um DL precharge + 0.15 um HI precharge + 0.3 um enable)
 *   SE     16 sense amplifiers at about 3 fF each
-*   WDEN   16 write driver enables at about 1 fF each
-*   DINB   one write driver input at about 1.5 fF
-XCPRE pre_pin  pre_n vpre  0 nosdl_ctrlbuf_strong
+*   WDEN   16 write driver enables of 0.3 um
+*   DINB   one write driver input of 0.6 um
+XCPRE pre_pin  pre_n vpre  0 nosdl_ctrlbuf_columns
 XCSE  se_pin   se    vse   0 nosdl_ctrlbuf_strong
-XCWD  wden_pin wden  vdata 0 nosdl_ctrlbuf
-CPRE  pre_n 0 62f
+XCWD  wden_pin wden  vdata 0 nosdl_ctrlbuf_columns
+CPRE  pre_n 0 16f
 CSE   se    0 48f
-CWDEN wden  0 16f
+CWDEN wden  0 8f
 
 XDIN0  din0  dinb0  vdata 0 nosdl_datainv
-CDIN0  dinb0  0 1.5f
+CDIN0  dinb0  0 1f
 XDIN1  din1  dinb1  vdata 0 nosdl_datainv
-CDIN1  dinb1  0 1.5f
+CDIN1  dinb1  0 1f
 XDIN2  din2  dinb2  vdata 0 nosdl_datainv
-CDIN2  dinb2  0 1.5f
+CDIN2  dinb2  0 1f
 XDIN3  din3  dinb3  vdata 0 nosdl_datainv
-CDIN3  dinb3  0 1.5f
+CDIN3  dinb3  0 1f
 XDIN4  din4  dinb4  vdata 0 nosdl_datainv
-CDIN4  dinb4  0 1.5f
+CDIN4  dinb4  0 1f
 XDIN5  din5  dinb5  vdata 0 nosdl_datainv
-CDIN5  dinb5  0 1.5f
+CDIN5  dinb5  0 1f
 XDIN6  din6  dinb6  vdata 0 nosdl_datainv
-CDIN6  dinb6  0 1.5f
+CDIN6  dinb6  0 1f
 XDIN7  din7  dinb7  vdata 0 nosdl_datainv
-CDIN7  dinb7  0 1.5f
+CDIN7  dinb7  0 1f
 XDIN8  din8  dinb8  vdata 0 nosdl_datainv
-CDIN8  dinb8  0 1.5f
+CDIN8  dinb8  0 1f
 XDIN9  din9  dinb9  vdata 0 nosdl_datainv
-CDIN9  dinb9  0 1.5f
+CDIN9  dinb9  0 1f
 XDIN10 din10 dinb10 vdata 0 nosdl_datainv
-CDIN10 dinb10 0 1.5f
+CDIN10 dinb10 0 1f
 XDIN11 din11 dinb11 vdata 0 nosdl_datainv
-CDIN11 dinb11 0 1.5f
+CDIN11 dinb11 0 1f
 XDIN12 din12 dinb12 vdata 0 nosdl_datainv
-CDIN12 dinb12 0 1.5f
+CDIN12 dinb12 0 1f
 XDIN13 din13 dinb13 vdata 0 nosdl_datainv
-CDIN13 dinb13 0 1.5f
+CDIN13 dinb13 0 1f
 XDIN14 din14 dinb14 vdata 0 nosdl_datainv
-CDIN14 dinb14 0 1.5f
+CDIN14 dinb14 0 1f
 XDIN15 din15 dinb15 vdata 0 nosdl_datainv
-CDIN15 dinb15 0 1.5f
+CDIN15 dinb15 0 1f
 
 * ----------------------------------------------------------------------------
 * Measurements

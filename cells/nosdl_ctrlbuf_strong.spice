@@ -1,9 +1,9 @@
 * ============================================================================
-* nosdl_ctrlbuf_strong.spice    buffer of the PRE_N and SE lines
+* nosdl_ctrlbuf_strong.spice    buffer of the SE line
 * ============================================================================
 
-* Serves PRE_N (16 DL and 16 HI precharge gates and 16 write driver
-* enables, about 65 fF) and SE (16 sense amplifiers, about 50 fF). The wire
+* Serves SE (16 sense amplifiers, about 50 fF). PRE_N has a lighter buffer
+* of its own, because its precharge gates need no fast edge. The wire
 * crosses 16 columns of 3 um, about 50 um at 0.2 fF/um for minimum Metal2
 * with neighbours.
 

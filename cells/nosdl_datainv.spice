@@ -6,8 +6,8 @@
 * column, about 20 um at 0.2 fF/um for minimum Metal2 with neighbours.
 
 .subckt nosdl_datainv IN OUT VDD VSS
-XP    OUT   IN    VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.2040p ad=0.2040p ps=1.88u pd=1.88u  $ one write driver input and 4 fF wire
-XN    OUT   IN    VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.1020p ad=0.1020p ps=1.28u pd=1.28u  $ half of P
+XP    OUT   IN    VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.1020p ad=0.1020p ps=1.28u pd=1.28u  $ 5 fF of wire and gates, DL has all of P0
+XN    OUT   IN    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0510p ad=0.0510p ps=0.98u pd=0.98u  $ minimum
 
 * input wire to the write driver
 CWIRE OUT VSS 4f

@@ -13,6 +13,11 @@ ADDRESS_BITS = 4
 
 CONTROLS = ["PRE_N", "RWLEN", "SE", "WSEN", "WWLEN", "WDEN"]
 
+# Line buffer of each control input. PRE_N and WDEN cross the columns, SE
+# keeps the strong buffer, and the row enables run along the row drivers.
+BUFFERS = {"PRE_N": "nosdl_ctrlbuf_columns", "SE": "nosdl_ctrlbuf_strong",
+           "WDEN": "nosdl_ctrlbuf_columns"}
+
 # Every leaf carries the estimated wire load of the line that it drives,
 # so this level adds none.
 
@@ -45,7 +50,7 @@ def macro():
 
     lines += ["* control buffers"]
     for control in CONTROLS:
-        buffer = "nosdl_ctrlbuf_strong" if control in ("PRE_N", "SE") else "nosdl_ctrlbuf"
+        buffer = BUFFERS.get(control, "nosdl_ctrlbuf")
         lines.append(f"XB{control} {control} {control}_BUF VDD VSS {buffer}")
     lines.append("")
 
