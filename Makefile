@@ -83,7 +83,7 @@ WAVEFORM_LABEL ?= signoff sim in $(WAVEFORM_RUN)
 LAYOUT_LABEL   ?= build/layout/nosdl_column.gds from make
 MODEL_PLOT_RUN ?= $(MODEL_RUN)
 MODEL_LABEL    ?= signoff sim in $(MODEL_PLOT_RUN)
-WAVEFORM_DATA  := $(WAVEFORM_RUN)/spec/read_waveform/typical/read_waveform.dat
+WAVEFORM_DATA  := $(WAVEFORM_RUN)/spec/read_waveform/slow/read_waveform.dat
 
 plots: all $(WAVEFORM_DATA) $(MODEL_PARAMETERS)
 	$(PYTHON) scripts/plots.py --signoff $(SIGNOFF_RUN) --signoff-label "$(SIGNOFF_LABEL)" \
@@ -92,7 +92,7 @@ plots: all $(WAVEFORM_DATA) $(MODEL_PARAMETERS)
 	    --model $(MODEL_PLOT_RUN) --model-label "$(MODEL_LABEL)"
 
 $(WAVEFORM_DATA): benches/read_waveform.sp doc/plots.toml | all
-	$(SIGNOFF) sim doc/plots.toml read_waveform --corner typical --samples 0 --out $(WAVEFORM_RUN)
+	$(SIGNOFF) sim doc/plots.toml read_waveform --corner slow,fast --samples 0 -j 2 --out $(WAVEFORM_RUN)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -34,13 +34,13 @@ xtiehi  high    vb 0 sg13g2_tiehi
 * with a time constant of a few ps. On the SPARSE solver that stiff node
 * picked up step-to-step noise while PRE_N held the precharge on, and some
 * mismatch samples stopped with 'Timestep too small' in the buf_8.
-xcpre   pre_drv pre_n vdd 0 nosdl_ctrlbuf_strong
+xcpre   pre_drv pre_n vdd 0 nosdl_ctrlbuf_columns
 xcse    se_drv  se    vdd 0 nosdl_ctrlbuf_strong
 
-* Gates of the 15 other columns on PRE_N, 0.8 um DL precharge and 0.45 um
-* write driver enable each at 1.7 fF/um. Their HI precharges and sense
-* amplifiers are in the HI shares below.
-cpreload pre_n 0 32f
+* Gates of the 15 other columns on PRE_N, 0.15 um DL precharge and 0.30 um
+* write driver enable each at 1.7 fF/um, and 2 fF of line a column. Their HI
+* precharges and sense amplifiers are in the HI shares below.
+cpreload pre_n 0 41f
 
 * ----------------------------------------------------------------------------
 * Column under test

@@ -22,12 +22,12 @@
 .ic v(xmacro.xc0.xsense_q)={vdd} v(xmacro.xc0.xsense_qb)=0
 
 .control
-save v(xmacro.rwl0) v(xmacro.se_buf) v(xmacro.xc0.dl) v(dout0)
+save v(xmacro.rwl0) v(xmacro.se_buf) v(xmacro.xc0.dl) v(dout0) v(xmacro.hi) v(xmacro.xc0.xsense_x) v(xmacro.xc0.xsense_xb) v(xmacro.xc0.xsense_q) v(xmacro.xc0.xsense_qb)
 tran 0.1n 76n
 rusage totiter
 
 * Waveforms
-wrdata read_waveform.dat v(xmacro.rwl0) v(xmacro.se_buf) v(xmacro.xc0.dl) v(dout0)
+wrdata read_waveform.dat v(xmacro.rwl0) v(xmacro.se_buf) v(xmacro.xc0.dl) v(dout0) v(xmacro.hi) v(xmacro.xc0.xsense_x) v(xmacro.xc0.xsense_xb) v(xmacro.xc0.xsense_q) v(xmacro.xc0.xsense_qb)
 
 * Access times
 let half = 0.5 * vsupply

@@ -4,8 +4,8 @@
 
 * Serves PRE_N (per column two 0.15 um precharge gates and the write driver's
 * 0.3 um enable, about 1 fF) and WDEN (the 0.3 um enable, about 0.5 fF). The
-* wire crosses 16 columns on the 6.1 um pitch, about 100 um at 0.2 fF/um for
-* minimum Metal2 with neighbours.
+* line itself is drawn in the columns and extracted with them, so only the
+* stub from the buffer to the first column is placed here.
 
 .subckt nosdl_ctrlbuf_columns IN OUT VDD VSS
 XP1   MID   IN    VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.1020p ad=0.1020p ps=1.28u pd=1.28u  $ light load on the controller
@@ -13,6 +13,6 @@ XN1   MID   IN    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0510p ad=0.0
 XP2   OUT   MID   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.2040p ad=0.2040p ps=1.88u pd=1.88u  $ precharge off ahead of RWL at slow
 XN2   OUT   MID   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.1020p ad=0.1020p ps=1.28u pd=1.28u  $ half of P2, restore need not be fast
 
-* line wire
-CWIRE OUT VSS 20f
+* stub to the columns
+CWIRE OUT VSS 2f
 .ends nosdl_ctrlbuf_columns

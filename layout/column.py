@@ -74,10 +74,10 @@ PERIPHERY_ROWS = [
     ("VDD",  ["wdrv.XPT1", "wdrv.XPT2", "wdrv.XPG2"]),
     ("VSS",  ["wdrv.XND", "wdrv.XNG1", "wdrv.XNG2"]),
     ("VSS",  ["wdrv.XNI", "wdrv.XNE1", "wdrv.XNE2"]),
-    ("VDD",  ["sense.XPX", "sense.XPY", "sense.XPO"]),
+    ("VDD",  ["sense.XPX", "sense.XPY", "sense.XPZ", "sense.XPO"]),
     ("VDD",  ["sense.XPQ", "sense.XPQB"]),
     ("VSS",  ["dummy", "sense.XNQ", "sense.XNQB", "dummy"]),
-    ("VSS",  ["sense.XNS", "sense.XNE", "sense.XNR"]),
+    ("VSS",  ["sense.XNS", "sense.XNE", "sense.XNR", "sense.XNZ"]),
     ("VSS",  ["sense.XNX", "sense.XNY", "sense.XNO"]),
 ]
 

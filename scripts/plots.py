@@ -259,9 +259,10 @@ def write_margins(run, label, out, limit=100.0):
 # Read waveforms on the extracted column
 # ============================================================================
 
-SIGNALS = ["rwl", "se", "dl", "dout"]
-BEFORE = 6.5
-AFTER = 13.5
+SIGNALS = ["rwl", "se", "dl", "dout", "hi", "x", "xb", "q", "qb"]
+WAVEFORM_CORNERS = ["slow", "fast"]
+BEFORE = 1.0
+AFTER = 9.0
 
 
 def crossing(time, value, level, rising, start):
@@ -272,62 +273,67 @@ def crossing(time, value, level, rising, start):
     return time[i - 1] + (level - value[i - 1]) * (time[i] - time[i - 1]) / (value[i] - value[i - 1])
 
 
-def read_waveform(run, label, out):
-    folder = run / "spec" / "read_waveform" / "typical"
+def waveform_of(run, corner):
+    folder = run / "spec" / "read_waveform" / corner
     path = folder / "read_waveform.dat"
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * len(SIGNALS) or data.shape[0] < 100:
         raise PlotError(f"{path}: expected {2 * len(SIGNALS)} columns of a transient")
-    time = 1e9 * data[:, 0]
     wave = {name: data[:, 2 * index + 1] for index, name in enumerate(SIGNALS)}
-    supply = wave["rwl"].max()
+    return folder, 1e9 * data[:, 0], wave
 
-    starts = [figure_in(folder / "run.log", f"read{bit}_start_ns") for bit in (0, 1)]
-    printed = [figure_in(folder / "run.log", f"read{bit}_ns") for bit in (0, 1)]
 
-    figure, panels = plt.subplots(3, 1, figsize=(6.4, 5.4), sharex=True)
-    styles = {0: dict(color="#d9822b"), 1: dict(color="#1f5fa8")}
-    access = []
-    for bit, start in enumerate(starts):
+def read_waveform(run, label, out):
+    figure, panels = plt.subplots(3, 4, figsize=(9.0, 5.4), sharex=True, sharey=True)
+    access = {}
+    for column, (corner, bit) in enumerate((c, b) for c in WAVEFORM_CORNERS for b in (0, 1)):
+        folder, time, wave = waveform_of(run, corner)
+        supply = wave["rwl"].max()
+        start = figure_in(folder / "run.log", f"read{bit}_start_ns")
+        printed = figure_in(folder / "run.log", f"read{bit}_ns")
+        end = crossing(time, wave["dout"], supply / 2, bit == 1, start)
+        if abs(end - start - printed) > 0.01:
+            raise PlotError(f"{corner}, read of {bit}: DOUT crossing differs from the printed read{bit}_ns")
+        access[corner, bit] = printed
+
         window = (time >= start - BEFORE) & (time <= start + AFTER)
         if time[window][-1] < start + AFTER - 0.5:
-            raise PlotError(f"{path}: transient ends before the read of {bit} does")
+            raise PlotError(f"{corner}: transient ends before the read of {bit} does")
         shifted = time[window] - start
-        end = crossing(time, wave["dout"], supply / 2, bit == 1, start)
-        if abs(end - start - printed[bit]) > 0.01:
-            raise PlotError(f"read of {bit}: DOUT crossing differs from the printed read{bit}_ns")
-        access.append(end - start)
-        if bit == 0:
-            panels[0].plot(shifted, wave["rwl"][window], color="black", linewidth=1.2, label="RWL0")
-            panels[0].plot(shifted, wave["se"][window], color="#2e8b57", linewidth=1.2,
-                           label="SE at the columns")
-        panels[1].plot(shifted, wave["dl"][window], linewidth=1.2, label=f"DL0, read of {bit}",
-                       **styles[bit])
-        panels[2].plot(shifted, wave["dout"][window], linewidth=1.2,
-                       label=f"DOUT0, read of {bit}: {printed[bit]:.2f} ns", **styles[bit])
 
-    for axes in panels:
-        axes.axvline(0, color="0.6", linewidth=0.6, linestyle=":")
-        axes.axhline(supply / 2, color="0.85", linewidth=0.5)
-        axes.set_ylim(-0.08, supply + 0.12)
-        axes.set_ylabel("V")
-        axes.legend(loc="center right", fontsize=7, frameon=False)
-        axes.grid(color="0.95", linewidth=0.5)
-    panels[2].annotate("", xy=(max(access), supply * 0.25), xytext=(0, supply * 0.25),
-                       arrowprops=dict(arrowstyle="<->", color="0.3", linewidth=0.8))
-    panels[2].text(max(access) / 2, supply * 0.3, f"access time {max(access):.2f} ns",
-                   ha="center", fontsize=7, color="0.3")
-    panels[2].set_xlabel("time from RWL at 50% (ns)")
-    panels[2].set_xlim(-BEFORE, AFTER)
-    panels[0].set_title("Read of 0, then read of 1, word 0 bit 0 at typical "
-                        f"({conditions(folder)})", fontsize=8)
-    figure.text(0.5, 0.01, f"extracted column in the whole macro, {label}", ha="center",
+        # Control, decision and output
+        groups = [
+            [("rwl", "RWL0", "black"), ("se", "SE", "#2e8b57")],
+            [("dl", "DL", "#1f5fa8"), ("hi", "HI", "#7f8c8d"), ("x", "x", "#d9822b"),
+             ("xb", "xb", "#8e44ad")],
+            [("q", "q", "#c0392b"), ("qb", "qb", "#f1a340"), ("dout", "DOUT0", "black")],
+        ]
+        for row, group in enumerate(groups):
+            axes = panels[row, column]
+            for name, text, colour in group:
+                axes.plot(shifted, wave[name][window], color=colour, linewidth=1.0, label=text)
+            axes.axvline(0, color="0.6", linewidth=0.6, linestyle=":")
+            axes.axvline(end - start, color="0.3", linewidth=0.6, linestyle="--")
+            axes.set_ylim(-0.08, 1.42)
+            axes.grid(color="0.95", linewidth=0.5)
+            axes.tick_params(labelsize=7)
+            if column == 0:
+                axes.set_ylabel("V", fontsize=8)
+            if column == len(WAVEFORM_CORNERS) * 2 - 1:
+                axes.legend(loc="center left", bbox_to_anchor=(1.0, 0.5), fontsize=7, frameon=False)
+        panels[0, column].set_title(f"read of {bit} at {corner}, {printed:.2f} ns\n({conditions(folder)})",
+                                    fontsize=7)
+        panels[2, column].set_xlabel("time from RWL at 50% (ns)", fontsize=7)
+    panels[0, 0].set_xlim(-BEFORE, AFTER)
+    figure.text(0.5, 0.01, f"word 0 bit 0, extracted column in the whole macro, {label}", ha="center",
                 fontsize=7, color="0.3")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
+    worst = max(access, key=access.get)
     save(figure, out / "read_waveform.png",
-         f"Read waveforms of read_waveform at typical, extracted column, {label}.")
+         f"Reads of 0 and 1 at slow and fast, extracted column, {label}; "
+         f"longest {access[worst]:.2f} ns at {worst[0]}.")
 
 
 # ============================================================================
@@ -477,28 +483,35 @@ def energy_against_zeros(run, label, out, limit=1.0):
          f"Model energy per access against the share of 0 bits, parameters of {label}.")
 
 
+PLOTS = ["butterfly", "write_margins", "read_waveform", "column_layout", "energy_against_zeros"]
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots")
-    parser.add_argument("--signoff", type=pathlib.Path, required=True,
+    parser.add_argument("--signoff", type=pathlib.Path,
                         help="folder of a signoff run of signoff/nosdl.toml (spec/, report.json)")
-    parser.add_argument("--signoff-label", required=True, help="how the plots name that run")
-    parser.add_argument("--waveform", type=pathlib.Path, required=True,
-                        help="folder of a signoff sim run of read_waveform")
-    parser.add_argument("--waveform-label", required=True)
-    parser.add_argument("--layout", type=pathlib.Path, required=True)
-    parser.add_argument("--layout-label", required=True)
-    parser.add_argument("--model", type=pathlib.Path, required=True,
+    parser.add_argument("--signoff-label", help="how the plots name that run")
+    parser.add_argument("--waveform", type=pathlib.Path,
+                        help="folder of a signoff sim run of read_waveform at slow and fast")
+    parser.add_argument("--waveform-label")
+    parser.add_argument("--layout", type=pathlib.Path)
+    parser.add_argument("--layout-label")
+    parser.add_argument("--model", type=pathlib.Path,
                         help="folder of a signoff sim run of the model bench at typical")
-    parser.add_argument("--model-label", required=True)
+    parser.add_argument("--model-label")
+    parser.add_argument("--only", choices=PLOTS, action="append", help="make this plot alone")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc")
     args = parser.parse_args()
 
+    inputs = {"butterfly": "signoff", "write_margins": "signoff", "read_waveform": "waveform",
+              "column_layout": "layout", "energy_against_zeros": "model"}
     try:
-        butterfly(args.signoff, args.signoff_label, args.out)
-        write_margins(args.signoff, args.signoff_label, args.out)
-        read_waveform(args.waveform, args.waveform_label, args.out)
-        column_layout(args.layout, args.layout_label, args.out)
-        energy_against_zeros(args.model, args.model_label, args.out)
+        for plot in args.only or PLOTS:
+            source = inputs[plot]
+            run, label = getattr(args, source), getattr(args, f"{source}_label")
+            if run is None or label is None:
+                raise PlotError(f"{plot} needs --{source} and --{source}-label")
+            globals()[plot](run, label, args.out)
     except (PlotError, snm.CurveError, ValueError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         sys.exit(1)
