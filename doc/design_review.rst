@@ -129,8 +129,8 @@ figure would be wrong) or M (a budget or a margin would be off).
      - M
      - Reset drops the enables at once and clears the address and data at
        the next clock edge
-     - the controller bench (not built yet), ctrl_cosim
-     - ctrl_cosim checks the phase table at typical. The reset case in write P2 was checked once in Icarus by hand, and the controller bench that keeps it is not built yet
+     - controller_bench, ctrl_cosim
+     - controller_bench asserts reset in each half of every phase of a read and of a write, then reads every word back: 885 accesses, 18 resets and 7,780 half phases checked with 0 failures (signoff sim in build/signoff/ctrl, RTL in Icarus). ctrl_cosim checks the phase table at every corner
    * - 13
      - The write driver fights the precharge at the start of P1
      - M
@@ -268,6 +268,8 @@ table, numbered on from section 2.
      - lowest mean 252.6 mV (sf), largest sigma 16.2 mV (fast), 187.7 mV at mean less 4 sigma (signoff sim in build/signoff/cw_new, schematic cell)
 
 A reset in write P1 or P2 turns the precharge on while WWL is still
-falling, so the word being written is left undefined. This is accepted. The
-controller bench that asserts reset in every phase and checks the other
-words is not built yet and stays pending.
+falling, so the word being written is left undefined. This is accepted.
+controller_bench asserts reset in each half of every phase of a read and of
+a write and then reads back all 16 words. Only the word being written may
+change, and the bench rewrites it before it goes on. It gave 0 failures over
+18 resets (signoff sim in build/signoff/ctrl, and every CI run).

@@ -813,3 +813,71 @@ Fix
    access count that scripts/streams.py reads strictly from the same file.
    A plusarg in d_cosim's sim_args reached Icarus too, but ngspice
    lowercases it and takes an equals sign in it for a parameter.
+
+8 Energy rework
+===============
+
+The figures in this section come from the extracted column with the
+periphery drawing of the time, simulated with ``signoff sim`` at the corner
+named, without mismatch unless a sample count is given.
+
+8.1 Deciding gate's inverter loaded HI
+--------------------------------------
+
+Symptom
+   In the first cut of the zero-switching sense amplifier the read of 1 was
+   lost in column_read at slow, and HI fell to 0.85 V during the read.
+
+Cause
+   The inverter on x was drawn long to set its threshold. Its gate, with
+   the x lane, is charged from HI through the deciding PMOS, and 16 columns
+   reading 1 drew HI down until x no longer crossed the inverter's
+   threshold in time.
+
+Fix
+   The inverter on x is at minimum size, and the node x is kept short in
+   the drawing. The trip point is set by the deciding pair alone.
+
+8.2 Read of 0 slow through a weak latch
+---------------------------------------
+
+Symptom
+   With the output latch's PMOS at 0.15/0.30 um, column_sense at slow found
+   DOUT still at 0.996 V 1.1 ns after SE on a read of 0, and at 0.547 V at
+   fs (build/signoff/w_all). column_read at slow gave 6.04 ns. Shortening
+   the latch PMOS to 0.13 um then lost the read of 1 in column_strobe at
+   slow and fast (build/signoff/t2), with qb held at 0.86 V.
+
+Cause
+   A read of 0 pulls q down through the reset stack, and DOUT then waits
+   for qb to rise through the latch PMOS alone, which at 0.30 um was too
+   weak at ss and -40 C. The set stack's gate was x, which rises only as far
+   as HI (0.87 V at slow in column_strobe), so its 0.3 um stack could not
+   overturn a short PMOS.
+
+Fix
+   A second minimum inverter restores the decision to full swing (xx) for
+   the set stack, both stacks and the SE foot are 0.6 um, and the latch
+   PMOS are 0.15/0.13 um. column_strobe at slow gave 0.33 ns for the read
+   of 1 and 0.82 ns for the read of 0, against 1.0 ns, and column_read at
+   slow 5.76 ns (build/signoff/st2 and r2_slow). The read of 0 with DOUT
+   unchanged still switches only the SE foot.
+
+8.3 Line wire counted twice
+---------------------------
+
+Symptom
+   With the lines resized, the model at typical gave 116 fF for the PRE_N
+   line and 92 fF for WDEN, against budgets of 90 fF and 30 fF
+   (build/signoff/m2).
+
+Cause
+   The buffers of PRE_N, WDEN and SE still carried an estimate of the
+   whole line's wire (20 fF and 10 fF), while the lines are drawn across
+   the columns and extracted with them, so the model's periphery bench
+   counted the wire once in the buffer and once in the columns' pin charge.
+
+Fix
+   Those buffers carry only the stub from the buffer to the first column,
+   2 fF. PRE_N fell to 98 fF (build/signoff/m3). The rest of the excess is
+   the lanes of the drawing, which section 8.4 takes up.
