@@ -16,10 +16,10 @@ PICTURE = ROOT / "doc" / "nosdl_column.png"
 # ============================================================================
 # Floorplan
 # ============================================================================
-# Lengths in um. Every periphery row has a channel of Metal3 tracks above it
-# for its drains and sources and one below it for its gates, so no two Metal2
-# risers of different rows ever share a channel. Metal4 lanes join the
-# tracks of a net in several channels.
+# Lengths in um. Every periphery row has a rail above it and its gate
+# contacts below it, and one channel of Metal3 tracks between two rows takes
+# the gates of the upper row and the drains and sources of the lower. Metal4
+# lanes join the tracks of a net in several channels.
 
 ROWS = 16
 PITCH = 5.6
@@ -28,15 +28,17 @@ TRACK = 0.42
 RISER = 0.2
 DEVICE_GAP = 0.21
 DEVICE_START = 0.85
+RAIL_START = 0.5
 LANE_START = 0.3
 LANES = 13
 HI_LANE = 4
 HI_LOAD = 4.1
 WELL_GAP = 1.85
+PERIPHERY_TOP = -0.9
 
 # Vertical Metal2 supply lanes (centre, width)
 VSS_LANE = (0.0, 0.24)
-VDD_LANE = (0.57, 0.24)
+VDD_LANE = (0.45, 0.24)
 VDDA_LANE = (1.24, 0.24)
 
 # ============================================================================
@@ -64,21 +66,21 @@ PERIPHERY = {**read_devices("nosdl_precharge", "pre", {"LINE": "DL"}),
              **read_devices("nosdl_sense", "sense"),
              **read_devices("nosdl_wdrv", "wdrv")}
 
-# Periphery rows from the array down: (supply rail, devices). A name ending in
-# /2 is one half of a split device, and "dummy" copies the row's first half.
-# The latch halves form a cross quad, PMOS and NMOS each in two rows with a
-# dummy at both ends, so both halves see the same neighbours.
+# Periphery rows from the array down: (supply rail, chains, first x). The
+# devices of a chain share diffusion where they meet, so a chain holds devices
+# of one width, and "dummy" copies the chain's first device with every
+# terminal on the rail. The latch pairs mirror about their middle, and the
+# NMOS pair has a dummy at both ends, so both halves see the same neighbours.
+# The VDD rows sit one row away from the VDDA row for the well spacing.
 PERIPHERY_ROWS = [
-    ("VDDA", ["pre.XP1", "hipre.XP1"]),
-    ("VDD",  ["wdrv.XPE1", "wdrv.XPE2", "wdrv.XPI", "wdrv.XPG1"]),
-    ("VDD",  ["wdrv.XPT1", "wdrv.XPT2", "wdrv.XPG2"]),
-    ("VSS",  ["wdrv.XND", "wdrv.XNG1", "wdrv.XNG2"]),
-    ("VSS",  ["wdrv.XNI", "wdrv.XNE1", "wdrv.XNE2"]),
-    ("VDD",  ["sense.XPX", "sense.XPY", "sense.XPO"]),
-    ("VDD",  ["sense.XPQ", "sense.XPQB"]),
-    ("VSS",  ["dummy", "sense.XNQ", "sense.XNQB", "dummy"]),
-    ("VSS",  ["sense.XNS", "sense.XNE", "sense.XNR"]),
-    ("VSS",  ["sense.XNX", "sense.XNY", "sense.XNO"]),
+    ("VDDA", [["pre.XP1", "hipre.XP1"]], 1.75),
+    ("VSS",  [["wdrv.XNI", "wdrv.XNG2", "wdrv.XNG1", "wdrv.XNE2", "wdrv.XNE1"], ["wdrv.XND"]], DEVICE_START),
+    ("VDD",  [["wdrv.XPG1", "wdrv.XPG2"],
+              ["wdrv.XPT2", "wdrv.XPT1", "wdrv.XPE1", "wdrv.XPE2", "wdrv.XPI"]], RAIL_START),
+    ("VDD",  [["sense.XPQ", "sense.XPQB"], ["sense.XPO"]], DEVICE_START),
+    ("VSS",  [["dummy", "sense.XNQ"], ["sense.XNQB", "dummy"], ["sense.XNS", "sense.XNR"]], RAIL_START),
+    ("VSS",  [["sense.XNX", "sense.XNY"], ["sense.XNE"], ["sense.XNO"]], DEVICE_START),
+    ("VDD",  [["sense.XPX"], ["sense.XPY"]], DEVICE_START),
 ]
 
 # Nets that cross the whole pitch, so that 16 columns abut into one line
@@ -309,45 +311,91 @@ def draw_bitcell():
 # Periphery plan
 # ============================================================================
 # Device x positions do not depend on the heights of the rows, so every pin's
-# x is known first. Channel 2r holds the drains and sources of row r and
-# channel 2r + 1 its gates. Lanes are given by channel index, and each
-# channel's tracks are then packed left to right before anything is drawn.
+# x is known first. Channel r holds the gates of row r - 1, whose risers come
+# down, and the drains and sources of row r, whose risers go up. Lanes are
+# given by channel index, and each channel's tracks are then packed before
+# anything is drawn.
 
-def row_devices(entries):
+def chain_devices(chain, rail):
     devices = []
-    for entry in entries:
+    for entry in chain:
         if entry == "dummy":
             devices.append(None)
             continue
-        name, half = entry.removesuffix("/2"), entry.endswith("/2")
-        device = dict(PERIPHERY[name])
-        device["w"] = round(device["w"] / 2, 3) if half else device["w"]
-        devices.append(device)
+        devices.append(dict(PERIPHERY[entry], name=entry))
     first = next(device for device in devices if device)
-    return [device or {"kind": first["kind"], "w": first["w"], "l": first["l"], "dummy": True} for device in devices]
+    return [device or {"kind": first["kind"], "w": first["w"], "l": first["l"], "dummy": True,
+                       "d": rail, "s": rail, "g": rail} for device in devices]
+
+
+def orient(devices):
+    """Nets of each device's left and right strip, so that neighbours meet on a shared net."""
+    ends = []
+    for index, device in enumerate(devices):
+        pair = (device["s"], device["d"])
+        if index == 0:
+            following = {devices[1]["s"], devices[1]["d"]} if len(devices) > 1 else set()
+            ends.append(pair if pair[1] in following or pair[0] not in following else pair[::-1])
+        elif pair[0] == ends[-1][1]:
+            ends.append(pair)
+        elif pair[1] == ends[-1][1]:
+            ends.append(pair[::-1])
+        else:
+            raise RuntimeError(f"{device.get('name')} shares no net with its left neighbour")
+    return ends
 
 
 def plan_rows(dl_x):
-    rows, channels = [], []
-    for index, (rail, entries) in enumerate(PERIPHERY_ROWS):
-        x = 1.75 if rail == "VDDA" else DEVICE_START
+    rows, gates, strips = [], [], []
+    for rail, chains, start in PERIPHERY_ROWS:
+        x = start
         placed, up, down = [], {}, {}
-        if index == 0:
-            up["DL"] = [dl_x]
-        for device in row_devices(entries):
-            _, active, gate, strips = pcell(device["kind"], device["w"], device["l"])
-            shift = x - active.left
-            placed.append((device, x))
-            if not device.get("dummy"):
-                for strip, end in zip(strips, "sd"):
-                    if device[end] != rail:
-                        up.setdefault(device[end], []).append(strip.center().x + shift)
-                down.setdefault(device["g"], []).append(gate.center().x + shift)
-            x += active.width() + DEVICE_GAP
-        assert x - DEVICE_GAP <= PITCH - 0.28, f"row {index} is {x - DEVICE_GAP:.2f} um wide"
+        for chain in chains:
+            devices = chain_devices(chain, rail)
+            if len(devices) > 1 and devices[-1].get("dummy"):
+                devices[-1]["last"] = True
+            previous = None
+            for device, (left, right) in zip(devices, orient(devices)):
+                _, active, gate, pins = pcell(device["kind"], device["w"], device["l"])
+                if previous:
+                    height, shared_x = previous
+                    assert abs(active.height() - height) < 1e-6, f"{device.get('name')} differs in width"
+                    x = shared_x - pins[0].center().x + active.left
+                shift = x - active.left
+                placed.append((device, x, left, right))
+                if not device.get("dummy"):
+                    for pin, net in zip(pins, (left, right)):
+                        if net != rail:
+                            xs = up.setdefault(net, [])
+                            position = round(pin.center().x + shift, 3)
+                            if position not in xs:
+                                xs.append(position)
+                    down.setdefault(device["g"], []).append(gate.center().x + shift)
+                x += active.width() + DEVICE_GAP
+                previous = (active.height(), pins[1].center().x + shift)
+        assert x - DEVICE_GAP <= PITCH - 0.28, f"row of {chains[0][0]} is {x - DEVICE_GAP:.2f} um wide"
         rows.append({"rail": rail, "placed": placed})
-        channels += [up, down]
-    return rows, channels
+        strips.append(up)
+        gates.append(down)
+
+    # Channel r: gates of row r - 1 from above, drains and sources of row r from below
+    channels = []
+    for index in range(len(rows) + 1):
+        above = gates[index - 1] if index else {"DL": [dl_x]}
+        below = strips[index] if index < len(rows) else {}
+        channels.append({net: {"above": above.get(net, []), "below": below.get(net, [])}
+                         for net in {**above, **below}})
+
+    # A net with one pin in the whole periphery stays in its diffusion
+    count = {}
+    for nets in channels:
+        for net, pins in nets.items():
+            count[net] = count.get(net, 0) + len(pins["above"]) + len(pins["below"])
+    local = {net for net, number in count.items() if number == 1 and net not in PORTS}
+    for nets in channels:
+        for net in local & set(nets):
+            del nets[net]
+    return rows, channels, local
 
 
 def lane_x(slot):
@@ -361,12 +409,11 @@ def plan_lanes(channels):
             first, last = seen.get(net, (index, index))
             seen[net] = (min(first, index), max(last, index))
     spans = {net: span for net, span in seen.items() if span[0] != span[1]}
-    spans["HI"] = (seen["HI"][0], len(channels))
 
     # Free slots are taken where the neighbouring lanes run beside this one
     # for the fewest channels, which keeps the latch nodes apart.
     def overlap(net, other):
-        return max(0, min(spans[net][1], spans[other][1]) - max(spans[net][0], spans[other][0]) + 2)
+        return max(0, min(spans[net][1], spans[other][1]) - max(spans[net][0], spans[other][0]) + 1)
 
     lanes = {"HI": HI_LANE}
     for net in sorted(spans, key=lambda net: spans[net][0] - spans[net][1]):
@@ -382,78 +429,124 @@ def plan_lanes(channels):
 
 
 def pack(nets, lanes, index, first_channel):
-    """Tracks of one channel by the left-edge rule: {net: (track, x1, x2)}."""
+    """Tracks of one channel, top first: {net: (track, x1, x2)}."""
     intervals = []
-    for net, xs in nets.items():
-        xs = list(xs) + ([lane_x(lanes[net])] if net in lanes else [])
+    for net, pins in nets.items():
+        xs = pins["above"] + pins["below"] + ([lane_x(lanes[net])] if net in lanes else [])
         x1, x2 = min(xs) - 0.145, max(xs) + 0.145
         if x2 - x1 < 0.75:
             x1, x2 = (x1 + x2) / 2 - 0.375, (x1 + x2) / 2 + 0.375
         if net in ACROSS and first_channel[net] == index:
             x1, x2 = 0, PITCH
-        intervals.append((x1, x2, net))
+        group = 0 if not pins["below"] else 1 if pins["above"] else 2
+        intervals.append((group, x1, x2, net))
 
-    # DL comes down from the array, so it alone may reach the top track from above
-    ends, placed = [], {}
-    for x1, x2, net in sorted(intervals, key=lambda item: (item[2] != "DL", item[0])):
-        for number, end in enumerate(ends):
-            if end + 0.25 <= x1:
-                ends[number] = x2
+    # A riser from above must end two tracks over any riser from below that
+    # runs within 0.435 um of it, or their Metal2 ends would be too close.
+    def clash(net, track, other, other_track):
+        for upper, lower, upper_track, lower_track in ((net, other, track, other_track),
+                                                       (other, net, other_track, track)):
+            near = any(abs(a - b) < 0.435 for a in nets[upper]["above"] for b in nets[lower]["below"])
+            if near and lower_track - upper_track < 2:
+                return True
+        return False
+
+    # Two nets with pins on both sides can each need to lie above the other's
+    # end, so a net that finds no track is moved ahead of the one that blocks it.
+    order = [(x1, x2, net) for _, x1, x2, net in sorted(intervals)]
+    for _ in range(len(order) ** 2 + 1):
+        placed, blocked = {}, None
+        for x1, x2, net in order:
+            track = 0
+            while blocked is None:
+                taken = [other for other, (other_track, other_x1, other_x2) in placed.items()
+                         if other_track == track and not (other_x2 + 0.25 <= x1 or x2 + 0.25 <= other_x1)
+                         or clash(net, track, other, other_track)]
+                if not taken:
+                    break
+                if track > 2 * len(order) + 2:
+                    blocked = (net, taken[0])
+                track += 1
+            if blocked:
                 break
-        else:
-            number = len(ends)
-            ends.append(x2)
-        placed[net] = (number, x1, x2)
-    return placed, len(ends)
+            placed[net] = (track, x1, x2)
+        if not blocked:
+            return placed, 1 + max((track for track, _, _ in placed.values()), default=-1)
+        names = [item[2] for item in order]
+        item = order.pop(names.index(blocked[0]))
+        order.insert(names.index(blocked[1]), item)
+    raise RuntimeError(f"channel {index} cannot be packed")
 
 
 # ============================================================================
 # Periphery rows
 # ============================================================================
 
-def riser(top, x, y_from, y_to):
+def riser(top, x, y_from, y_to, vias):
+    """Metal2 from a pin to its track, with one Via2 for pins closer than a riser pitch."""
     low, high = sorted((y_from, y_to))
-    rect(top, "Metal2", x - RISER / 2, low - 0.145, x + RISER / 2, high + 0.145)
-    centred(top, "Via2", x, y_to, 0.19)
+    length = high - low + 0.29
+    if length >= 0.6:
+        extra = max(0.0, 0.73 - length) / 2
+        rect(top, "Metal2", x - RISER / 2, low - 0.145 - extra, x + RISER / 2, high + 0.145 + extra)
+    else:
+        # A drain or source next to its track gets a wider stub for the Metal2
+        # area, grown upwards, away from the gate contacts under its row.
+        rect(top, "Metal2", x - 0.13, low - 0.145, x + 0.13, max(high + 0.145, low + 0.415))
+    near = [other for other in vias if abs(other - x) < 0.5]
+    if near:
+        rect(top, "Metal2", min(x, near[0]) - 0.13, y_to - 0.155, max(x, near[0]) + 0.13, y_to + 0.42)
+    else:
+        centred(top, "Via2", x, y_to, 0.19)
+        vias.append(x)
 
 
-def draw_channel(top, nets, lanes, index, first_channel, cursor, tracks):
+def draw_channel(top, nets, lanes, index, first_channel, top_y, tracks):
     placed, count = pack(nets, lanes, index, first_channel)
     ys = {}
     for net, (number, x1, x2) in placed.items():
-        y = cursor - 0.21 - TRACK * number
+        y = top_y - TRACK * (number + 1)
         ys[net] = y
         rect(top, "Metal3", x1, y - 0.1, x2, y + 0.1)
         if net in lanes:
             centred(top, "Via3", lane_x(lanes[net]), y, 0.19)
         if net in PORTS and first_channel[net] == index:
-            label(top, "Metal3", net, nets[net][0], y)
+            pins = nets[net]["above"] + nets[net]["below"]
+            label(top, "Metal3", net, pins[0], y)
         tracks.setdefault(net, []).append(y)
-    return ys, cursor - TRACK * count
+    return ys, top_y - TRACK * count
 
 
-def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel):
+def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
     tracks, rails, wells = {}, [], []
     dl_x = (dl_lane[0] + dl_lane[1]) / 2
-    cursor = -0.35
+    top_y = PERIPHERY_TOP
+    gate_pins = [("DL", dl_x, 0.0)]
     previous = None
-    for index, row in enumerate(rows):
+    for index in range(len(rows) + 1):
+        ys, last_y = draw_channel(top, channels[index], lanes, index, first_channel, top_y, tracks)
+        vias = {net: [] for net in ys}
+        for net, x, y in gate_pins:
+            if net in ys:
+                riser(top, x, y, ys[net], vias[net])
+        if index == 0:
+            rect(top, "Metal2", dl_lane[0], ys["DL"] - 0.145, dl_lane[1], 0)
+        if index == len(rows):
+            for well_top, well_bottom, _ in wells:
+                rect(top, "NWell", 0, well_bottom, PITCH, well_top)
+            return tracks, rails, last_y
+
+        row = rows[index]
         rail = row["rail"]
         pmos = rail != "VSS"
+        gap = 0.65 if pmos else 0.55
 
-        # Drain and source channel
-        up_y, cursor = draw_channel(top, channels[2 * index], lanes, 2 * index, first_channel, cursor, tracks)
-        if index == 0:
-            riser(top, dl_x, 0, up_y["DL"])
-            rect(top, "Metal2", dl_lane[0], up_y["DL"] - 0.145, dl_lane[1], 0)
-
-        # Rail, with room for the well rules at a change of well
-        rail_y = cursor - 0.3
-        if previous and previous != rail:
-            if pmos and wells:
-                rail_y = min(rail_y - 0.6, wells[-1][1] - (WELL_GAP if wells[-1][2] != rail else 0.7) - 0.39)
-            else:
-                rail_y -= 0.6
+        # Rail, under the tracks, the gate contacts above and any other well
+        pin_drop = min(pcell(device["kind"], device["w"], device["l"])[1].height()
+                       for device, *_ in row["placed"]) / 2
+        rail_y = min(last_y + gap + pin_drop, top_y - 0.51 if index else -1.2)
+        if pmos and wells and wells[-1][2] != rail:
+            rail_y = min(rail_y, wells[-1][1] - WELL_GAP - 0.39)
         rails.append((rail, rail_y))
         rect(top, "Metal1", -0.2, rail_y - 0.15, PITCH + 0.2, rail_y + 0.15)
         taps(top, "n" if pmos else "p", rail_y, 0.3, PITCH - 0.3)
@@ -461,12 +554,13 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel):
         centred(top, "Via1", lane, rail_y, 0.19)
 
         # Devices, active tops in line under the rail
-        row_top = rail_y - (0.65 if pmos else 0.55)
+        row_top = rail_y - gap
         placed = []
-        for device, x in row["placed"]:
+        for device, x, left, right in row["placed"]:
             active = pcell(device["kind"], device["w"], device["l"])[1]
-            placed.append((device, Mos(top, device["kind"], device["w"], device["l"], x, row_top - active.height())))
-        row_bottom = min(mos.active.bottom for _, mos in placed)
+            mos = Mos(top, device["kind"], device["w"], device["l"], x, row_top - active.height())
+            placed.append((device, mos, left, right))
+        row_bottom = min(mos.active.bottom for _, mos, _, _ in placed)
         gate_y = row_bottom - 0.42
 
         # Well over the row and its tap
@@ -476,71 +570,67 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel):
             else:
                 wells.append([rail_y + 0.39, row_bottom - 0.31, rail])
 
-        # Gate channel
-        down_y, cursor = draw_channel(top, channels[2 * index + 1], lanes, 2 * index + 1, first_channel,
-                                      gate_y - 0.25, tracks)
-        cursor -= 0.1
-
-        for device, mos in placed:
+        gate_pins = []
+        for device, mos, left, right in placed:
             gate_x = mos.gate.center().x
             rect(top, "GatPoly", mos.gate.left, gate_y, mos.gate.right, mos.gate.bottom + 0.05)
             poly_contact(top, gate_x, gate_y, mos.length)
 
-            # Dummy, every terminal on the rail
+            # Dummy, every terminal on the rail, the gate tied on the outer side
             if device.get("dummy"):
-                rect(top, "Metal1", mos.left.left, gate_y - 0.18, gate_x, gate_y + 0.18)
-                rect(top, "Metal1", mos.left.left, gate_y, mos.left.right, mos.left.bottom + 0.1)
+                outer = mos.right if device.get("last") else mos.left
+                rect(top, "Metal1", min(outer.left, gate_x), gate_y - 0.18, max(outer.right, gate_x), gate_y + 0.18)
+                rect(top, "Metal1", outer.left, gate_y, outer.right, outer.bottom + 0.1)
                 for strip in (mos.left, mos.right):
                     rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, rail_y)
                 continue
 
-            for strip, net in ((mos.left, device["s"]), (mos.right, device["d"])):
+            for strip, net in ((mos.left, left), (mos.right, right)):
                 if net == rail:
                     rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, rail_y)
                     continue
                 pin_x = strip.center().x
                 pin_y = strip.top - 0.145 if strip.height() >= 0.29 else strip.center().y
                 centred(top, "Metal1", pin_x, pin_y, 0.26, 0.36)
+                if net in local:
+                    continue
                 centred(top, "Via1", pin_x, pin_y, 0.19)
-                riser(top, pin_x, pin_y, up_y[net])
-            centred(top, "Via1", gate_x, gate_y, 0.19)
-            riser(top, gate_x, gate_y, down_y[device["g"]])
+                riser(top, pin_x, pin_y, ys[net], vias[net])
+            if device["g"] not in local:
+                centred(top, "Via1", gate_x, gate_y, 0.19)
+                gate_pins.append((device["g"], gate_x, gate_y))
+
+        top_y = gate_y
         previous = rail
 
-    for top_y, bottom_y, _ in wells:
-        rect(top, "NWell", 0, bottom_y, PITCH, top_y)
-    return tracks, rails, cursor
 
-
-def draw_lanes(top, tracks, lanes, foot):
+def draw_lanes(top, tracks, lanes):
     for net, slot in lanes.items():
-        ys = tracks[net] + ([foot] if net == "HI" else [])
+        ys = tracks[net]
         rect(top, "Metal4", lane_x(slot) - 0.1, min(ys) - 0.145, lane_x(slot) + 0.1, max(ys) + 0.145)
 
 
 # ============================================================================
 # HI load
 # ============================================================================
-# The MIM sits under the periphery. HI reaches its top plate from the foot of
-# its lane through TopMetal1, and its Metal5 plate reaches the VSS lane by a
-# via stack on a tab, clear of the MIM itself.
+# The MIM lies over the top rows, above the Metal4 lanes. Its Metal5 plate
+# reaches the VSS lane by a via stack above the first channel, and HI reaches
+# the top plate through TopMetal1 from a stack on its lane under the MIM.
 
-def draw_load(top, cursor, hi_index):
-    hi_x = LANE_START + TRACK * hi_index
-    foot = cursor - 0.6
+def draw_load(top):
+    hi_x = lane_x(HI_LANE)
+    tie_y = -0.3
+    via(top, VSS_LANE[0], tie_y, 2, 5, pads=(3, 4))
+    origin_x, origin_y = 0.3, tie_y - 4.7 + 0.1
+    rect(top, "Metal5", -0.3, origin_y + 4.6, 0.5, tie_y + 0.4)
+    mim = layout.create_cell("cmim", "SG13_dev", {"w": f"{HI_LOAD:g}u", "l": f"{HI_LOAD:g}u"})
+    top.insert(pya.DCellInstArray(mim.cell_index(), pya.DTrans(origin_x, origin_y)))
+
+    foot = origin_y - 1.51
     centred(top, "Via4", hi_x, foot, 0.19)
     centred(top, "Metal5", hi_x, foot, 0.62)
     centred(top, "TopVia1", hi_x, foot, 0.42)
-
-    origin_x, origin_y = 0.3, foot - 0.31 - 0.6 - 4.7
-    mim = layout.create_cell("cmim", "SG13_dev", {"w": f"{HI_LOAD:g}u", "l": f"{HI_LOAD:g}u"})
-    top.insert(pya.DCellInstArray(mim.cell_index(), pya.DTrans(origin_x, origin_y)))
-    rect(top, "TopMetal1", hi_x - 0.82, origin_y + 3.0, hi_x + 0.82, foot + 0.82)
-
-    tab_y = origin_y - 1.2
-    rect(top, "Metal5", -0.3, tab_y - 0.4, 1.0, origin_y - 0.5)
-    via(top, VSS_LANE[0], tab_y, 2, 5, pads=(3, 4))
-    return tab_y - 0.4
+    rect(top, "TopMetal1", hi_x - 0.82, foot - 0.82, hi_x + 0.82, origin_y + 1.0)
 
 
 # ============================================================================
@@ -572,15 +662,16 @@ def main():
         for name, y in word_lines.items():
             label(top, "Metal3", f"{name}{row}", PITCH / 2, trans.trans(pya.DPoint(PITCH / 2, y)).y)
 
-    rows, channels = plan_rows((dl_lane[0] + dl_lane[1]) / 2)
+    rows, channels, local = plan_rows((dl_lane[0] + dl_lane[1]) / 2)
     lanes, first_channel = plan_lanes(channels)
-    tracks, rails, cursor = draw_periphery(top, dl_lane, rows, channels, lanes, first_channel)
-    draw_lanes(top, tracks, lanes, cursor - 0.6)
-    bottom = draw_load(top, cursor, lanes["HI"])
+    tracks, rails, bottom = draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local)
+    draw_lanes(top, tracks, lanes)
+    draw_load(top)
 
     # Supply lanes through the periphery
     vdd = [y for net, y in rails if net == "VDD"]
-    rect(top, "Metal2", VSS_LANE[0] - VSS_LANE[1] / 2, bottom, VSS_LANE[0] + VSS_LANE[1] / 2, 0)
+    rect(top, "Metal2", VSS_LANE[0] - VSS_LANE[1] / 2, min(bottom, min(y for _, y in rails) - 0.15),
+         VSS_LANE[0] + VSS_LANE[1] / 2, 0)
     rect(top, "Metal2", VDD_LANE[0] - VDD_LANE[1] / 2, min(vdd) - 0.15, VDD_LANE[0] + VDD_LANE[1] / 2, max(vdd) + 0.15)
     vdda = next(y for net, y in rails if net == "VDDA")
     rect(top, "Metal2", VDDA_LANE[0] - VDDA_LANE[1] / 2, vdda - 0.15, VDDA_LANE[0] + VDDA_LANE[1] / 2, 0)
