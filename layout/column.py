@@ -68,19 +68,20 @@ PERIPHERY = {**read_devices("nosdl_precharge", "pre", {"LINE": "DL"}),
 
 # Periphery rows from the array down: (supply rail, chains, first x). The
 # devices of a chain share diffusion where they meet, so a chain holds devices
-# of one width, and "dummy" copies the chain's first device with every
-# terminal on the rail. The latch pairs mirror about their middle, and the
-# NMOS pair has a dummy at both ends, so both halves see the same neighbours.
-# The VDD rows sit one row away from the VDDA row for the well spacing.
+# of one width, and "dummy" copies its nearest device with every terminal on
+# the rail. The latch pairs mirror about their middle, and the NMOS pair has a
+# dummy at both ends, so both halves see the same neighbours. The VDD rows sit
+# one row away from the VDDA row for the well spacing, and x is driven in the
+# rows next to the gates that it drives, so that it spans one row.
 PERIPHERY_ROWS = [
     ("VDDA", [["pre.XP1", "hipre.XP1"]], 1.75),
     ("VSS",  [["wdrv.XNI", "wdrv.XNG2", "wdrv.XNG1", "wdrv.XNE2", "wdrv.XNE1"], ["wdrv.XND"]], DEVICE_START),
     ("VDD",  [["wdrv.XPG1", "wdrv.XPG2"],
               ["wdrv.XPT2", "wdrv.XPT1", "wdrv.XPE1", "wdrv.XPE2", "wdrv.XPI"]], RAIL_START),
-    ("VDD",  [["sense.XPQ", "sense.XPQB"], ["sense.XPO"]], DEVICE_START),
-    ("VSS",  [["dummy", "sense.XNQ"], ["sense.XNQB", "dummy"], ["sense.XNS", "sense.XNR"]], RAIL_START),
-    ("VSS",  [["sense.XNX", "sense.XNY"], ["sense.XNE"], ["sense.XNO"]], DEVICE_START),
-    ("VDD",  [["sense.XPX"], ["sense.XPY"]], DEVICE_START),
+    ("VSS",  [["sense.XNE"], ["sense.XNO", "dummy", "sense.XNQ"], ["sense.XNQB", "dummy"]], RAIL_START),
+    ("VDD",  [["sense.XPY"], ["sense.XPQB", "sense.XPQ"], ["sense.XPO"]], DEVICE_START),
+    ("VSS",  [["sense.XNX", "sense.XNY"], ["sense.XNS", "sense.XNR"]], DEVICE_START),
+    ("VDD",  [["sense.XPX"]], 2.2),
 ]
 
 # Nets that cross the whole pitch, so that 16 columns abut into one line
@@ -317,15 +318,15 @@ def draw_bitcell():
 # anything is drawn.
 
 def chain_devices(chain, rail):
-    devices = []
-    for entry in chain:
-        if entry == "dummy":
-            devices.append(None)
-            continue
-        devices.append(dict(PERIPHERY[entry], name=entry))
-    first = next(device for device in devices if device)
-    return [device or {"kind": first["kind"], "w": first["w"], "l": first["l"], "dummy": True,
-                       "d": rail, "s": rail, "g": rail} for device in devices]
+    devices = [dict(PERIPHERY[entry], name=entry) if entry != "dummy" else None for entry in chain]
+    for index, device in enumerate(devices):
+        if device is None:
+            model = next(devices[other] for other in sorted(range(len(devices)), key=lambda other: abs(other - index))
+                         if devices[other] and not devices[other].get("dummy"))
+            devices[index] = {"kind": model["kind"], "w": model["w"], "l": model["l"], "dummy": True,
+                              "d": rail, "s": rail, "g": rail, "last": index == len(devices) - 1 and index > 0,
+                              "inner": 0 < index < len(devices) - 1}
+    return devices
 
 
 def orient(devices):
@@ -352,8 +353,6 @@ def plan_rows(dl_x):
         placed, up, down = [], {}, {}
         for chain in chains:
             devices = chain_devices(chain, rail)
-            if len(devices) > 1 and devices[-1].get("dummy"):
-                devices[-1]["last"] = True
             previous = None
             for device, (left, right) in zip(devices, orient(devices)):
                 _, active, gate, pins = pcell(device["kind"], device["w"], device["l"])
@@ -403,15 +402,17 @@ def lane_x(slot):
 
 
 def plan_lanes(channels):
-    seen = {}
+    seen, pins = {}, {}
     for index, nets in enumerate(channels):
         for net in nets:
+            pins.setdefault(net, []).extend(nets[net]["above"] + nets[net]["below"])
             first, last = seen.get(net, (index, index))
             seen[net] = (min(first, index), max(last, index))
     spans = {net: span for net, span in seen.items() if span[0] != span[1]}
 
     # Free slots are taken where the neighbouring lanes run beside this one
-    # for the fewest channels, which keeps the latch nodes apart.
+    # for the fewest channels, which keeps the latch nodes apart, and then
+    # nearest to the net's pins.
     def overlap(net, other):
         return max(0, min(spans[net][1], spans[other][1]) - max(spans[net][0], spans[other][0]) + 1)
 
@@ -423,8 +424,10 @@ def plan_lanes(channels):
                 if all(lanes[other] != slot or not overlap(net, other) for other in lanes)]
         if not free:
             raise RuntimeError(f"no Metal4 lane left for {net}")
-        lanes[net] = min(free, key=lambda slot: sum(overlap(net, other) for other in lanes
-                                                    if abs(lanes[other] - slot) == 1))
+        centre = sum(pins[net]) / len(pins[net])
+        lanes[net] = min(free, key=lambda slot: (sum(overlap(net, other) for other in lanes
+                                                     if abs(lanes[other] - slot) == 1),
+                                                 abs(lane_x(slot) - centre)))
     return lanes, {net: span[0] for net, span in seen.items()}
 
 
@@ -561,7 +564,8 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
             mos = Mos(top, device["kind"], device["w"], device["l"], x, row_top - active.height())
             placed.append((device, mos, left, right))
         row_bottom = min(mos.active.bottom for _, mos, _, _ in placed)
-        gate_y = row_bottom - 0.42
+        inner_dummy = any(device.get("dummy") and device.get("inner") for device, *_ in placed)
+        gate_y = row_bottom - (0.62 if inner_dummy else 0.42)
 
         # Well over the row and its tap
         if pmos:
@@ -576,11 +580,21 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
             rect(top, "GatPoly", mos.gate.left, gate_y, mos.gate.right, mos.gate.bottom + 0.05)
             poly_contact(top, gate_x, gate_y, mos.length)
 
-            # Dummy, every terminal on the rail, the gate tied on the outer side
+            # Dummy, every terminal on the rail, the gate tied on the outer side.
+            # A dummy between two devices has no outer side, so its tie runs
+            # just under the row, and the row's gate contacts are lowered to
+            # clear it.
             if device.get("dummy"):
-                outer = mos.right if device.get("last") else mos.left
-                rect(top, "Metal1", min(outer.left, gate_x), gate_y - 0.18, max(outer.right, gate_x), gate_y + 0.18)
-                rect(top, "Metal1", outer.left, gate_y, outer.right, outer.bottom + 0.1)
+                if device.get("inner"):
+                    jog_y = row_bottom - 0.16
+                    rect(top, "Metal1", mos.left.left, jog_y - 0.08, gate_x + 0.13, jog_y + 0.08)
+                    rect(top, "Metal1", mos.left.left, jog_y - 0.08, mos.left.right, mos.left.bottom + 0.1)
+                    rect(top, "Metal1", gate_x - 0.13, gate_y, gate_x + 0.13, jog_y + 0.08)
+                else:
+                    outer = mos.right if device.get("last") else mos.left
+                    rect(top, "Metal1", min(outer.left, gate_x), gate_y - 0.18, max(outer.right, gate_x),
+                         gate_y + 0.18)
+                    rect(top, "Metal1", outer.left, gate_y, outer.right, outer.bottom + 0.1)
                 for strip in (mos.left, mos.right):
                     rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, rail_y)
                 continue
