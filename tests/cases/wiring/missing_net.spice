@@ -1,0 +1,10 @@
+* nosdl_column, extracted by Magic
+.subckt nosdl_column DL HI SE DOUT VDD
++ VSS
+X0 xsense_x DL HI VDD sg13_lv_pmos w=0.4u l=0.15u
+X1 xsense_x DL VSS VSS sg13_lv_nmos w=0.15u l=1u
+X3 xsense_foot SE VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+Cw0 xsense_x VSS 0.6f
+Cw1 HI xsense_x 4e-16
+Cw4 DL HI 9.9f
+.ends nosdl_column
