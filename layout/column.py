@@ -78,11 +78,15 @@ PERIPHERY_ROWS = [
     ("VSS",  [["wdrv.XNI", "wdrv.XNG2", "wdrv.XNG1", "wdrv.XNE2", "wdrv.XNE1"], ["wdrv.XND"]], DEVICE_START),
     ("VDD",  [["wdrv.XPG1", "wdrv.XPG2"],
               ["wdrv.XPT2", "wdrv.XPT1", "wdrv.XPE1", "wdrv.XPE2", "wdrv.XPI"]], RAIL_START),
-    ("VSS",  [["sense.XNE"], ["sense.XNO", "dummy", "sense.XNQ"], ["sense.XNQB", "dummy"]], RAIL_START),
+    ("VSS",  [["dummy", "sense.XNQ"], ["sense.XNQB", "dummy", "sense.XNO"], ["sense.XNE"]], RAIL_START),
     ("VDD",  [["sense.XPY"], ["sense.XPQB", "sense.XPQ"], ["sense.XPO"]], DEVICE_START),
     ("VSS",  [["sense.XNX", "sense.XNY"], ["sense.XNS", "sense.XNR"]], DEVICE_START),
     ("VDD",  [["sense.XPX"]], 2.2),
 ]
+
+# Inner nodes of the sense amplifier, whose wiring is budgeted, take their
+# Metal4 lanes first
+SENSE_NODES = {"x", "xb", "q", "qb", "foot"}
 
 # Nets that cross the whole pitch, so that 16 columns abut into one line
 ACROSS = {"HI", "PRE_N", "SE", "WDEN"}
@@ -402,32 +406,34 @@ def lane_x(slot):
 
 
 def plan_lanes(channels):
-    seen, pins = {}, {}
+    seen = {}
     for index, nets in enumerate(channels):
         for net in nets:
-            pins.setdefault(net, []).extend(nets[net]["above"] + nets[net]["below"])
             first, last = seen.get(net, (index, index))
             seen[net] = (min(first, index), max(last, index))
     spans = {net: span for net, span in seen.items() if span[0] != span[1]}
 
-    # Free slots are taken where the neighbouring lanes run beside this one
-    # for the fewest channels, which keeps the latch nodes apart, and then
-    # nearest to the net's pins.
     def overlap(net, other):
         return max(0, min(spans[net][1], spans[other][1]) - max(spans[net][0], spans[other][0]) + 1)
 
+    # A lane costs the Metal3 that it adds in each of its channels, and each
+    # channel that it runs beside another lane, which keeps the latch nodes
+    # apart.
+    def track_length(net, slot):
+        return sum(max(0.0, min(xs) - lane_x(slot), lane_x(slot) - max(xs))
+                   for xs in (channel[net]["above"] + channel[net]["below"]
+                              for channel in channels if net in channel))
+
     lanes = {"HI": HI_LANE}
-    for net in sorted(spans, key=lambda net: spans[net][0] - spans[net][1]):
+    for net in sorted(spans, key=lambda net: (net not in SENSE_NODES, spans[net][0] - spans[net][1])):
         if net in lanes:
             continue
         free = [slot for slot in range(LANES)
                 if all(lanes[other] != slot or not overlap(net, other) for other in lanes)]
         if not free:
             raise RuntimeError(f"no Metal4 lane left for {net}")
-        centre = sum(pins[net]) / len(pins[net])
-        lanes[net] = min(free, key=lambda slot: (sum(overlap(net, other) for other in lanes
-                                                     if abs(lanes[other] - slot) == 1),
-                                                 abs(lane_x(slot) - centre)))
+        lanes[net] = min(free, key=lambda slot: track_length(net, slot) + PITCH / 4 * sum(
+            overlap(net, other) for other in lanes if abs(lanes[other] - slot) == 1))
     return lanes, {net: span[0] for net, span in seen.items()}
 
 
