@@ -78,9 +78,9 @@ PERIPHERY_ROWS = [
     ("VSS",  [["wdrv.XNI", "wdrv.XNG2", "wdrv.XNG1", "wdrv.XNE2", "wdrv.XNE1"], ["wdrv.XND"]], DEVICE_START),
     ("VDD",  [["wdrv.XPG1", "wdrv.XPG2"],
               ["wdrv.XPT2", "wdrv.XPT1", "wdrv.XPE1", "wdrv.XPE2", "wdrv.XPI"]], RAIL_START),
-    ("VSS",  [["dummy", "sense.XNQ"], ["sense.XNQB", "dummy", "sense.XNO"], ["sense.XNE"]], RAIL_START),
-    ("VDD",  [["sense.XPY"], ["sense.XPQB", "sense.XPQ"], ["sense.XPO"]], DEVICE_START),
-    ("VSS",  [["sense.XNX", "sense.XNY"], ["sense.XNS", "sense.XNR"]], DEVICE_START),
+    ("VSS",  [["sense.XNE"], ["dummy", "sense.XNQ"], ["sense.XNQB", "dummy", "sense.XNO"]], RAIL_START),
+    ("VDD",  [["sense.XPQB", "sense.XPQ"], ["sense.XPO"], ["sense.XPY"]], DEVICE_START),
+    ("VSS",  [["sense.XNR", "sense.XNS"], ["sense.XNY", "sense.XNX"]], DEVICE_START),
     ("VDD",  [["sense.XPX"]], 2.2),
 ]
 
