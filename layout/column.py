@@ -78,10 +78,10 @@ PERIPHERY_ROWS = [
     ("VSS",  [["wdrv.XNI", "wdrv.XNG2", "wdrv.XNG1", "wdrv.XNE2", "wdrv.XNE1"], ["wdrv.XND"]], DEVICE_START),
     ("VDD",  [["wdrv.XPG1", "wdrv.XPG2"],
               ["wdrv.XPT2", "wdrv.XPT1", "wdrv.XPE1", "wdrv.XPE2", "wdrv.XPI"]], RAIL_START),
-    ("VSS",  [["sense.XNE"], ["dummy", "sense.XNQ"], ["sense.XNQB", "dummy", "sense.XNO"]], RAIL_START),
-    ("VDD",  [["sense.XPQB", "sense.XPQ"], ["sense.XPO"], ["sense.XPY"]], DEVICE_START),
-    ("VSS",  [["sense.XNR", "sense.XNS"], ["sense.XNY", "sense.XNX"]], DEVICE_START),
-    ("VDD",  [["sense.XPX"]], 2.2),
+    ("VDD",  "latch", RAIL_START),
+    ("VSS",  [["sense.XNR", "sense.XNS"], ["sense.XNE"], ["sense.XNY"]], DEVICE_START),
+    ("VDD",  [["sense.XPX"], ["sense.XPY"]], DEVICE_START),
+    ("VSS",  [["sense.XNX"]], DEVICE_START),
 ]
 
 # Inner nodes of the sense amplifier, whose wiring is budgeted, take their
@@ -350,9 +350,60 @@ def orient(devices):
     return ends
 
 
+def plan_latch(x0):
+    """The output latch and driver as one CMOS pair of rows, from x0: x of each device, and its pins."""
+    device = {name: dict(PERIPHERY[f"sense.{name}"], name=f"sense.{name}")
+              for name in ("XPQ", "XNQ", "XPQB", "XNQB", "XPO", "XNO")}
+    for pmos, nmos in (("XPQ", "XNQ"), ("XPQB", "XNQB"), ("XPO", "XNO")):
+        assert device[pmos]["g"] == device[nmos]["g"] and device[pmos]["d"] == device[nmos]["d"], \
+            f"{pmos} and {nmos} are no inverter"
+    q, qb = device["XNQ"]["d"], device["XNQB"]["d"]
+    assert device["XNQ"]["g"] == qb and device["XNQB"]["g"] == q and device["XNO"]["g"] == qb
+
+    def geometry(name):
+        _, active, gate, pins = pcell(device[name]["kind"], device[name]["w"], device[name]["l"])
+        return active, gate.center().x - active.left, [pin.center().x - active.left for pin in pins]
+
+    # Gate columns: one inverter's gate, drain on its right; the other mirrored
+    nq, nq_gate, nq_pins = geometry("XNQ")
+    pq, pq_gate, _ = geometry("XPQ")
+    dummy_x = x0
+    first = dummy_x + nq_pins[1] - nq_pins[0] + nq_gate
+    gap = max(nq.width() - nq_gate + DEVICE_GAP + nq_gate, pq.width() - pq_gate + DEVICE_GAP + pq_gate)
+    second = first + gap
+    po, po_gate, _ = geometry("XPO")
+    no, no_gate, _ = geometry("XNO")
+    right_dummy = second - nq_gate + nq_pins[1] - nq_pins[0]
+    third = max(second - pq_gate + pq.width(), right_dummy + nq.width()) + DEVICE_GAP + max(po_gate, no_gate)
+
+    dummy = {"kind": "nmos", "w": device["XNQ"]["w"], "l": device["XNQ"]["l"], "dummy": True}
+    placed = [
+        ("n", dict(dummy, g="VSS", s="VSS", d="VSS"), dummy_x, "VSS", "VSS"),
+        ("n", device["XNQ"], first - nq_gate, "VSS", q),
+        ("n", device["XNQB"], second - nq_gate, qb, "VSS"),
+        ("n", dict(dummy, g="VSS", s="VSS", d="VSS", last=True), right_dummy, "VSS", "VSS"),
+        ("n", device["XNO"], third - no_gate, "VSS", device["XNO"]["d"]),
+        ("p", device["XPQ"], first - pq_gate, "VDD", q),
+        ("p", device["XPQB"], second - pq_gate, qb, "VDD"),
+        ("p", device["XPO"], third - po_gate, "VDD", device["XPO"]["d"]),
+    ]
+    right = max(x + pcell(d["kind"], d["w"], d["l"])[1].width() for _, d, x, _, _ in placed)
+    assert right <= PITCH - 0.28, f"the latch is {right - x0:.2f} um wide"
+
+    up = {device["XPO"]["d"]: [third - po_gate + geometry("XPO")[2][1]]}
+    down = {q: [first - nq_gate + nq_pins[1]], qb: [second - nq_gate + nq_pins[0]]}
+    return {"rail": "VDD", "latch": placed, "gates": (first, second, third)}, up, down
+
+
 def plan_rows(dl_x):
     rows, gates, strips = [], [], []
     for rail, chains, start in PERIPHERY_ROWS:
+        if chains == "latch":
+            row, up, down = plan_latch(start)
+            rows.append(row)
+            strips.append(up)
+            gates.append(down)
+            continue
         x = start
         placed, up, down = [], {}, {}
         for chain in chains:
@@ -551,8 +602,10 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
         gap = 0.65 if pmos else 0.55
 
         # Rail, under the tracks, the gate contacts above and any other well
+        members = row["placed"] if "placed" in row else [(device, x) for _, device, x, *_ in row["latch"]
+                                                         if device["kind"] == "pmos"]
         pin_drop = min(pcell(device["kind"], device["w"], device["l"])[1].height()
-                       for device, *_ in row["placed"]) / 2
+                       for device, *_ in members) / 2
         rail_y = min(last_y + gap + pin_drop, top_y - 0.51 if index else -1.2)
         if pmos and wells and wells[-1][2] != rail:
             rail_y = min(rail_y, wells[-1][1] - WELL_GAP - 0.39)
@@ -561,6 +614,16 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
         taps(top, "n" if pmos else "p", rail_y, 0.3, PITCH - 0.3)
         lane = {"VSS": VSS_LANE, "VDD": VDD_LANE, "VDDA": VDDA_LANE}[rail][0]
         centred(top, "Via1", lane, rail_y, 0.19)
+
+        if "latch" in row:
+            gate_pins, top_y, well_bottom, vss_y = draw_latch(top, row, rail_y, ys, vias)
+            rails.append(("VSS", vss_y))
+            if wells and previous == rail:
+                wells[-1][1] = well_bottom
+            else:
+                wells.append([rail_y + 0.39, well_bottom, rail])
+            previous = "VSS"
+            continue
 
         # Devices, active tops in line under the rail
         row_top = rail_y - gap
@@ -628,6 +691,106 @@ def draw_lanes(top, tracks, lanes):
     for net, slot in lanes.items():
         ys = tracks[net]
         rect(top, "Metal4", lane_x(slot) - 0.1, min(ys) - 0.145, lane_x(slot) + 0.1, max(ys) + 0.145)
+
+
+# ============================================================================
+# Output latch
+# ============================================================================
+# The latch and its output driver form a CMOS pair of rows: PMOS under the VDD
+# rail, NMOS over a VSS rail, and the gates of each inverter joined in poly
+# between them, as in a standard cell. Drains are joined by Metal1 bars, and
+# the cross-coupling runs in Metal2, so q and qb leave the pair only once,
+# down to the set and reset stacks.
+
+def draw_latch(top, row, rail_y, ys, vias):
+    placed = []
+    p_top = rail_y - 0.65
+    for side, device, x, left, right in row["latch"]:
+        if side == "p":
+            active = pcell(device["kind"], device["w"], device["l"])[1]
+            placed.append((side, device, Mos(top, device["kind"], device["w"], device["l"], x,
+                                             p_top - active.height()), left, right))
+    p_bottom = min(mos.active.bottom for side, _, mos, _, _ in placed)
+    upper_y = p_bottom - 0.38
+    lower_y = upper_y - 0.46
+    dummy_y = lower_y - 0.56
+    n_top = dummy_y - 0.25
+    for side, device, x, left, right in row["latch"]:
+        if side == "n":
+            active = pcell(device["kind"], device["w"], device["l"])[1]
+            placed.append((side, device, Mos(top, device["kind"], device["w"], device["l"], x,
+                                             n_top - active.height()), left, right))
+    n_bottom = min(mos.active.bottom for side, _, mos, _, _ in placed if side == "n")
+    vss_y = n_bottom - 0.55
+
+    # VSS rail under the NMOS
+    rect(top, "Metal1", -0.2, vss_y - 0.15, PITCH + 0.2, vss_y + 0.15)
+    taps(top, "p", vss_y, 0.3, PITCH - 0.3)
+    centred(top, "Via1", VSS_LANE[0], vss_y, 0.19)
+
+    # Strips on the rails, pins of DOUT above and of q and qb below
+    gate_pins, bars = [], {}
+    for side, device, mos, left, right in placed:
+        for strip, net in ((mos.left, left), (mos.right, right)):
+            if side == "p" and net == "VDD":
+                rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, rail_y)
+            elif side == "n" and net == "VSS":
+                rect(top, "Metal1", strip.left, vss_y, strip.right, strip.bottom + 0.1)
+            else:
+                bars.setdefault(net, []).append((side, strip))
+    for net, strips in bars.items():
+        upper = next(strip for side, strip in strips if side == "p")
+        lower = next(strip for side, strip in strips if side == "n")
+        rect(top, "Metal1", min(upper.left, lower.left), lower.top - 0.1, max(upper.right, lower.right),
+             upper.bottom + 0.1)
+        bars[net] = (min(upper.left, lower.left), max(upper.right, lower.right))
+        if net in ys:
+            pin_y = upper.top - 0.145 if upper.height() >= 0.29 else upper.center().y
+            centred(top, "Metal1", upper.center().x, pin_y, 0.26, 0.36)
+            centred(top, "Via1", upper.center().x, pin_y, 0.19)
+            riser(top, upper.center().x, pin_y, ys[net], vias[net])
+        else:
+            pin_y = lower.bottom + 0.145 if lower.height() >= 0.29 else lower.center().y
+            centred(top, "Metal1", lower.center().x, pin_y, 0.26, 0.36)
+            centred(top, "Via1", lower.center().x, pin_y, 0.19)
+            gate_pins.append((net, lower.center().x, pin_y))
+
+    # Gates: poly from each NMOS up to its PMOS, and a contact beside the drain bar
+    devices = {device["name"]: mos for _, device, mos, _, _ in placed if not device.get("dummy")}
+    contacts = {}
+    for pmos, nmos, level in (("sense.XPQ", "sense.XNQ", upper_y), ("sense.XPQB", "sense.XNQB", lower_y),
+                              ("sense.XPO", "sense.XNO", upper_y)):
+        upper, lower = devices[pmos], devices[nmos]
+        gate = PERIPHERY[nmos]["g"]
+        gate_x = lower.gate.center().x
+        half = min(upper.gate.width(), lower.gate.width()) / 2
+        rect(top, "GatPoly", gate_x - half, lower.gate.top - 0.05, gate_x + half, upper.gate.bottom + 0.05)
+        bar = bars[PERIPHERY[nmos]["d"]]
+        contact_x = bar[0] - 0.45 if bar[0] > gate_x else bar[1] + 0.45
+        rect(top, "GatPoly", min(gate_x - half, contact_x - 0.15), level - 0.15,
+             max(gate_x + half, contact_x + 0.15), level + 0.15)
+        poly_contact(top, contact_x, level)
+        centred(top, "Via1", contact_x, level, 0.19)
+        contacts.setdefault(gate, []).append((contact_x, level))
+
+    # Cross-coupling in Metal2, each node from its bar to the gates it drives
+    for net, points in contacts.items():
+        level = points[0][1]
+        bar_x = sum(bars[net]) / 2
+        centred(top, "Via1", bar_x, level, 0.19)
+        xs = [x for x, _ in points] + [bar_x]
+        rect(top, "Metal2", min(xs) - 0.145, level - 0.1, max(xs) + 0.145, level + 0.1)
+
+    # Dummies, gate up to a contact tied to both strips
+    for side, device, mos, _, _ in placed:
+        if device.get("dummy"):
+            gate_x = mos.gate.center().x
+            rect(top, "GatPoly", mos.gate.left, mos.gate.top - 0.05, mos.gate.right, dummy_y)
+            poly_contact(top, gate_x, dummy_y, mos.length)
+            rect(top, "Metal1", mos.left.left, dummy_y - 0.18, mos.right.right, dummy_y + 0.18)
+            for strip in (mos.left, mos.right):
+                rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, dummy_y)
+    return gate_pins, vss_y, p_bottom - 0.31, vss_y
 
 
 # ============================================================================
