@@ -79,9 +79,8 @@ PERIPHERY_ROWS = [
     ("VDD",  [["wdrv.XPG1", "wdrv.XPG2"],
               ["wdrv.XPT2", "wdrv.XPT1", "wdrv.XPE1", "wdrv.XPE2", "wdrv.XPI"]], RAIL_START),
     ("VDD",  "latch", RAIL_START),
-    ("VSS",  [["sense.XNR", "sense.XNS"], ["sense.XNE"], ["sense.XNY"]], DEVICE_START),
-    ("VDD",  [["sense.XPX"], ["sense.XPY"]], DEVICE_START),
-    ("VSS",  [["sense.XNX"]], DEVICE_START),
+    ("VSS",  [["sense.XNS", "sense.XNR"], ["sense.XNE"]], DEVICE_START),
+    ("VDD",  "decision", 0.65),
 ]
 
 # Inner nodes of the sense amplifier, whose wiring is budgeted, take their
@@ -359,6 +358,8 @@ def plan_latch(x0):
             f"{pmos} and {nmos} are no inverter"
     q, qb = device["XNQ"]["d"], device["XNQB"]["d"]
     assert device["XNQ"]["g"] == qb and device["XNQB"]["g"] == q and device["XNO"]["g"] == qb
+    for half in ("XNQ", "XPQ"):
+        assert all(device[half][key] == device[half + "B"][key] for key in ("w", "l")), f"{half} pair unmatched"
 
     def geometry(name):
         _, active, gate, pins = pcell(device[name]["kind"], device[name]["w"], device[name]["l"])
@@ -379,27 +380,68 @@ def plan_latch(x0):
     dummy = {"kind": "nmos", "w": device["XNQ"]["w"], "l": device["XNQ"]["l"], "dummy": True}
     placed = [
         ("n", dict(dummy, g="VSS", s="VSS", d="VSS"), dummy_x, "VSS", "VSS"),
-        ("n", device["XNQ"], first - nq_gate, "VSS", q),
-        ("n", device["XNQB"], second - nq_gate, qb, "VSS"),
+        ("n", device["XNQB"], first - nq_gate, "VSS", qb),
+        ("n", device["XNQ"], second - nq_gate, q, "VSS"),
         ("n", dict(dummy, g="VSS", s="VSS", d="VSS", last=True), right_dummy, "VSS", "VSS"),
         ("n", device["XNO"], third - no_gate, "VSS", device["XNO"]["d"]),
-        ("p", device["XPQ"], first - pq_gate, "VDD", q),
-        ("p", device["XPQB"], second - pq_gate, qb, "VDD"),
+        ("p", device["XPQB"], first - pq_gate, "VDD", qb),
+        ("p", device["XPQ"], second - pq_gate, q, "VDD"),
         ("p", device["XPO"], third - po_gate, "VDD", device["XPO"]["d"]),
     ]
     right = max(x + pcell(d["kind"], d["w"], d["l"])[1].width() for _, d, x, _, _ in placed)
     assert right <= PITCH - 0.28, f"the latch is {right - x0:.2f} um wide"
 
     up = {device["XPO"]["d"]: [third - po_gate + geometry("XPO")[2][1]]}
-    down = {q: [first - nq_gate + nq_pins[1]], qb: [second - nq_gate + nq_pins[0]]}
-    return {"rail": "VDD", "latch": placed, "gates": (first, second, third)}, up, down
+    down = {qb: [first - nq_gate + nq_pins[1]], q: [second - nq_gate + nq_pins[0]]}
+    pairs = [("sense.XPQB", "sense.XNQB", "lower"), ("sense.XPQ", "sense.XNQ", "upper"),
+             ("sense.XPO", "sense.XNO", "upper")]
+    return {"rail": "VDD", "pair": placed, "pairs": pairs}, up, down
+
+
+def plan_decision(x0):
+    """The deciding gate and its complement as one CMOS pair of rows, from x0."""
+    device = {name: dict(PERIPHERY[f"sense.{name}"], name=f"sense.{name}")
+              for name in ("XPX", "XNX", "XPY", "XNY")}
+    for pmos, nmos in (("XPX", "XNX"), ("XPY", "XNY")):
+        assert device[pmos]["g"] == device[nmos]["g"] and device[pmos]["d"] == device[nmos]["d"], \
+            f"{pmos} and {nmos} are no inverter"
+    x, xb = device["XNX"]["d"], device["XNY"]["d"]
+    assert device["XNY"]["g"] == x
+
+    def geometry(name):
+        _, active, gate, pins = pcell(device[name]["kind"], device[name]["w"], device[name]["l"])
+        return active, gate.center().x - active.left, [pin.center().x - active.left for pin in pins]
+
+    nx, nx_gate, nx_pins = geometry("XNX")
+    px, px_gate, px_pins = geometry("XPX")
+    ny, ny_gate, ny_pins = geometry("XNY")
+    py, py_gate, py_pins = geometry("XPY")
+    first = x0 + max(nx_gate, px_gate)
+    second = max(first - nx_gate + nx.width() + DEVICE_GAP + ny_gate,
+                 first - px_gate + px.width() + DEVICE_GAP + py_gate)
+    placed = [
+        ("n", device["XNX"], first - nx_gate, x, device["XNX"]["s"]),
+        ("n", device["XNY"], second - ny_gate, device["XNY"]["s"], xb),
+        ("p", device["XPX"], first - px_gate, x, device["XPX"]["s"]),
+        ("p", device["XPY"], second - py_gate, device["XPY"]["s"], xb),
+    ]
+    right = max(x + pcell(d["kind"], d["w"], d["l"])[1].width() for _, d, x, _, _ in placed)
+    assert right <= PITCH - 0.28, f"the deciding gate is {right - x0:.2f} um wide"
+
+    # The input's contact sits right of the drain bar, 0.45 um from its edge
+    bar_right = max(first - nx_gate + nx_pins[0], first - px_gate + px_pins[0]) + 0.08
+    up = {x: [first - px_gate + px_pins[0]], xb: [second - py_gate + py_pins[1]],
+          device["XPX"]["s"]: [first - px_gate + px_pins[1]]}
+    down = {device["XNX"]["g"]: [bar_right + 0.45]}
+    pairs = [("sense.XPX", "sense.XNX", "lower"), ("sense.XPY", "sense.XNY", "upper")]
+    return {"rail": "VDD", "pair": placed, "pairs": pairs}, up, down
 
 
 def plan_rows(dl_x):
     rows, gates, strips = [], [], []
     for rail, chains, start in PERIPHERY_ROWS:
-        if chains == "latch":
-            row, up, down = plan_latch(start)
+        if chains in ("latch", "decision"):
+            row, up, down = (plan_latch if chains == "latch" else plan_decision)(start)
             rows.append(row)
             strips.append(up)
             gates.append(down)
@@ -602,7 +644,7 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
         gap = 0.65 if pmos else 0.55
 
         # Rail, under the tracks, the gate contacts above and any other well
-        members = row["placed"] if "placed" in row else [(device, x) for _, device, x, *_ in row["latch"]
+        members = row["placed"] if "placed" in row else [(device, x) for _, device, x, *_ in row["pair"]
                                                          if device["kind"] == "pmos"]
         pin_drop = min(pcell(device["kind"], device["w"], device["l"])[1].height()
                        for device, *_ in members) / 2
@@ -615,8 +657,8 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
         lane = {"VSS": VSS_LANE, "VDD": VDD_LANE, "VDDA": VDDA_LANE}[rail][0]
         centred(top, "Via1", lane, rail_y, 0.19)
 
-        if "latch" in row:
-            gate_pins, top_y, well_bottom, vss_y = draw_latch(top, row, rail_y, ys, vias)
+        if "pair" in row:
+            gate_pins, top_y, well_bottom, vss_y = draw_pair(top, row, rail_y, ys, vias)
             rails.append(("VSS", vss_y))
             if wells and previous == rail:
                 wells[-1][1] = well_bottom
@@ -694,28 +736,32 @@ def draw_lanes(top, tracks, lanes):
 
 
 # ============================================================================
-# Output latch
+# CMOS pairs of rows
 # ============================================================================
-# The latch and its output driver form a CMOS pair of rows: PMOS under the VDD
-# rail, NMOS over a VSS rail, and the gates of each inverter joined in poly
-# between them, as in a standard cell. Drains are joined by Metal1 bars, and
-# the cross-coupling runs in Metal2, so q and qb leave the pair only once,
-# down to the set and reset stacks.
+# The deciding gate with its complement, and the latch with its output driver,
+# each form a CMOS pair of rows: PMOS under a VDD rail, NMOS over a VSS rail,
+# and the gates of each inverter joined in poly between them, as in a
+# standard cell. Drains are joined by Metal1 bars and drive the gates in the
+# pair through Metal2, so x and the latch nodes leave the pair only once.
 
-def draw_latch(top, row, rail_y, ys, vias):
+def draw_pair(top, row, rail_y, ys, vias):
     placed = []
     p_top = rail_y - 0.65
-    for side, device, x, left, right in row["latch"]:
+    for side, device, x, left, right in row["pair"]:
         if side == "p":
             active = pcell(device["kind"], device["w"], device["l"])[1]
             placed.append((side, device, Mos(top, device["kind"], device["w"], device["l"], x,
                                              p_top - active.height()), left, right))
     p_bottom = min(mos.active.bottom for side, _, mos, _, _ in placed)
-    upper_y = p_bottom - 0.38
-    lower_y = upper_y - 0.46
-    dummy_y = lower_y - 0.56
+    p_left = min(mos.active.left for side, _, mos, _, _ in placed)
+    p_right = max(mos.active.right for side, _, mos, _, _ in placed)
+    # One pSD over all PMOS, for the notches between PMOS of unequal width
+    rect(top, "pSD", p_left - 0.18, p_bottom - 0.225, p_right + 0.18, p_top + 0.225)
+    levels = {"upper": p_bottom - 0.38}
+    levels["lower"] = levels["upper"] - 0.5
+    dummy_y = levels["lower"] - 0.56
     n_top = dummy_y - 0.25
-    for side, device, x, left, right in row["latch"]:
+    for side, device, x, left, right in row["pair"]:
         if side == "n":
             active = pcell(device["kind"], device["w"], device["l"])[1]
             placed.append((side, device, Mos(top, device["kind"], device["w"], device["l"], x,
@@ -728,8 +774,9 @@ def draw_latch(top, row, rail_y, ys, vias):
     taps(top, "p", vss_y, 0.3, PITCH - 0.3)
     centred(top, "Via1", VSS_LANE[0], vss_y, 0.19)
 
-    # Strips on the rails, pins of DOUT above and of q and qb below
-    gate_pins, bars = [], {}
+    # Strips on the rails, drain bars, and pins up through the VDD rail or
+    # down through the VSS rail
+    gate_pins, bars, nets = [], {}, {}
     for side, device, mos, left, right in placed:
         for strip, net in ((mos.left, left), (mos.right, right)):
             if side == "p" and net == "VDD":
@@ -737,13 +784,13 @@ def draw_latch(top, row, rail_y, ys, vias):
             elif side == "n" and net == "VSS":
                 rect(top, "Metal1", strip.left, vss_y, strip.right, strip.bottom + 0.1)
             else:
-                bars.setdefault(net, []).append((side, strip))
-    for net, strips in bars.items():
-        upper = next(strip for side, strip in strips if side == "p")
-        lower = next(strip for side, strip in strips if side == "n")
-        rect(top, "Metal1", min(upper.left, lower.left), lower.top - 0.1, max(upper.right, lower.right),
-             upper.bottom + 0.1)
-        bars[net] = (min(upper.left, lower.left), max(upper.right, lower.right))
+                nets.setdefault(net, []).append((side, strip))
+    for net, strips in nets.items():
+        upper = next((strip for side, strip in strips if side == "p"), None)
+        lower = next((strip for side, strip in strips if side == "n"), None)
+        if upper and lower:
+            bars[net] = (min(upper.left, lower.left), max(upper.right, lower.right))
+            rect(top, "Metal1", bars[net][0], lower.top - 0.1, bars[net][1], upper.bottom + 0.1)
         if net in ys:
             pin_y = upper.top - 0.145 if upper.height() >= 0.29 else upper.center().y
             centred(top, "Metal1", upper.center().x, pin_y, 0.26, 0.36)
@@ -758,23 +805,24 @@ def draw_latch(top, row, rail_y, ys, vias):
     # Gates: poly from each NMOS up to its PMOS, and a contact beside the drain bar
     devices = {device["name"]: mos for _, device, mos, _, _ in placed if not device.get("dummy")}
     contacts = {}
-    for pmos, nmos, level in (("sense.XPQ", "sense.XNQ", upper_y), ("sense.XPQB", "sense.XNQB", lower_y),
-                              ("sense.XPO", "sense.XNO", upper_y)):
+    for pmos, nmos, level in row["pairs"]:
         upper, lower = devices[pmos], devices[nmos]
-        gate = PERIPHERY[nmos]["g"]
         gate_x = lower.gate.center().x
         half = min(upper.gate.width(), lower.gate.width()) / 2
         rect(top, "GatPoly", gate_x - half, lower.gate.top - 0.05, gate_x + half, upper.gate.bottom + 0.05)
         bar = bars[PERIPHERY[nmos]["d"]]
         contact_x = bar[0] - 0.45 if bar[0] > gate_x else bar[1] + 0.45
-        rect(top, "GatPoly", min(gate_x - half, contact_x - 0.15), level - 0.15,
-             max(gate_x + half, contact_x + 0.15), level + 0.15)
-        poly_contact(top, contact_x, level)
-        centred(top, "Via1", contact_x, level, 0.19)
-        contacts.setdefault(gate, []).append((contact_x, level))
+        rect(top, "GatPoly", min(gate_x - half, contact_x - 0.15), levels[level] - 0.15,
+             max(gate_x + half, contact_x + 0.15), levels[level] + 0.15)
+        poly_contact(top, contact_x, levels[level])
+        centred(top, "Via1", contact_x, levels[level], 0.19)
+        contacts.setdefault(PERIPHERY[nmos]["g"], []).append((contact_x, levels[level]))
 
-    # Cross-coupling in Metal2, each node from its bar to the gates it drives
+    # Inputs from outside leave downwards, the rest are driven by a bar in Metal2
     for net, points in contacts.items():
+        if net not in bars:
+            gate_pins += [(net, x, y) for x, y in points]
+            continue
         level = points[0][1]
         bar_x = sum(bars[net]) / 2
         centred(top, "Via1", bar_x, level, 0.19)
