@@ -530,10 +530,27 @@ def plan_lanes(channels):
     return lanes, {net: span[0] for net, span in seen.items()}
 
 
+def straight(nets, lanes, index, first_channel):
+    """Nets with one pin from above right over one from below, joined by Metal2 alone: {net: x}."""
+    found = {}
+    for net, pins in nets.items():
+        if (len(pins["above"]) != 1 or len(pins["below"]) != 1 or abs(pins["above"][0] - pins["below"][0]) > 0.005
+                or net in lanes or net in PORTS and first_channel[net] == index):
+            continue
+        x = pins["above"][0]
+        if all(abs(x - other_x) >= 0.435 for other, other_pins in nets.items() if other != net
+               for other_x in other_pins["above"] + other_pins["below"]):
+            found[net] = x
+    return found
+
+
 def pack(nets, lanes, index, first_channel):
     """Tracks of one channel, top first: {net: (track, x1, x2)}."""
     intervals = []
+    skip = straight(nets, lanes, index, first_channel)
     for net, pins in nets.items():
+        if net in skip:
+            continue
         xs = pins["above"] + pins["below"] + ([lane_x(lanes[net])] if net in lanes else [])
         x1, x2 = min(xs) - 0.145, max(xs) + 0.145
         if x2 - x1 < 0.75:
@@ -604,6 +621,7 @@ def riser(top, x, y_from, y_to, vias):
 
 
 def draw_channel(top, nets, lanes, index, first_channel, top_y, tracks):
+    """Tracks of one channel; also returns the nets that cross it in Metal2 alone."""
     placed, count = pack(nets, lanes, index, first_channel)
     ys = {}
     for net, (number, x1, x2) in placed.items():
@@ -616,7 +634,7 @@ def draw_channel(top, nets, lanes, index, first_channel, top_y, tracks):
             pins = nets[net]["above"] + nets[net]["below"]
             label(top, "Metal3", net, pins[0], y)
         tracks.setdefault(net, []).append(y)
-    return ys, top_y - TRACK * count
+    return ys, top_y - TRACK * count, straight(nets, lanes, index, first_channel)
 
 
 def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
@@ -626,11 +644,19 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
     gate_pins = [("DL", dl_x, 0.0)]
     previous = None
     for index in range(len(rows) + 1):
-        ys, last_y = draw_channel(top, channels[index], lanes, index, first_channel, top_y, tracks)
+        ys, last_y, direct = draw_channel(top, channels[index], lanes, index, first_channel, top_y, tracks)
         vias = {net: [] for net in ys}
         for net, x, y in gate_pins:
-            if net in ys:
+            if net in direct:
+                direct[net] = y
+            elif net in ys:
                 riser(top, x, y, ys[net], vias[net])
+
+        def climb(x, pin_y, net):
+            if net in direct:
+                rect(top, "Metal2", x - RISER / 2, pin_y - 0.145, x + RISER / 2, direct[net] + 0.145)
+            else:
+                riser(top, x, pin_y, ys[net], vias[net])
         if index == 0:
             rect(top, "Metal2", dl_lane[0], ys["DL"] - 0.145, dl_lane[1], 0)
         if index == len(rows):
@@ -658,7 +684,7 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
         centred(top, "Via1", lane, rail_y, 0.19)
 
         if "pair" in row:
-            gate_pins, top_y, well_bottom, vss_y = draw_pair(top, row, rail_y, ys, vias)
+            gate_pins, top_y, well_bottom, vss_y = draw_pair(top, row, rail_y, set(ys) | set(direct), climb)
             rails.append(("VSS", vss_y))
             if wells and previous == rail:
                 wells[-1][1] = well_bottom
@@ -720,7 +746,7 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
                 if net in local:
                     continue
                 centred(top, "Via1", pin_x, pin_y, 0.19)
-                riser(top, pin_x, pin_y, ys[net], vias[net])
+                climb(pin_x, pin_y, net)
             if device["g"] not in local:
                 centred(top, "Via1", gate_x, gate_y, 0.19)
                 gate_pins.append((device["g"], gate_x, gate_y))
@@ -744,7 +770,7 @@ def draw_lanes(top, tracks, lanes):
 # standard cell. Drains are joined by Metal1 bars and drive the gates in the
 # pair through Metal2, so x and the latch nodes leave the pair only once.
 
-def draw_pair(top, row, rail_y, ys, vias):
+def draw_pair(top, row, rail_y, above, climb):
     placed = []
     p_top = rail_y - 0.65
     for side, device, x, left, right in row["pair"]:
@@ -777,6 +803,7 @@ def draw_pair(top, row, rail_y, ys, vias):
     # Strips on the rails, drain bars, and pins up through the VDD rail or
     # down through the VSS rail
     gate_pins, bars, nets = [], {}, {}
+    drives = {PERIPHERY[nmos]["g"]: levels[level] for _, nmos, level in row["pairs"]}
     for side, device, mos, left, right in placed:
         for strip, net in ((mos.left, left), (mos.right, right)):
             if side == "p" and net == "VDD":
@@ -790,12 +817,20 @@ def draw_pair(top, row, rail_y, ys, vias):
         lower = next((strip for side, strip in strips if side == "n"), None)
         if upper and lower:
             bars[net] = (min(upper.left, lower.left), max(upper.right, lower.right))
-            rect(top, "Metal1", bars[net][0], lower.top - 0.1, bars[net][1], upper.bottom + 0.1)
-        if net in ys:
+            if abs(upper.center().x - lower.center().x) < 0.2:
+                rect(top, "Metal1", bars[net][0], lower.top - 0.1, bars[net][1], upper.bottom + 0.1)
+            else:
+                # Drains far apart get a bar with one step, at the height of
+                # the Metal2 that it drives, rather than a plate
+                jog_y = drives.get(net, (levels["upper"] + levels["lower"]) / 2)
+                rect(top, "Metal1", lower.left, lower.top - 0.1, lower.right, jog_y)
+                rect(top, "Metal1", bars[net][0], jog_y - 0.13, bars[net][1], jog_y + 0.13)
+                rect(top, "Metal1", upper.left, jog_y, upper.right, upper.bottom + 0.1)
+        if net in above:
             pin_y = upper.top - 0.145 if upper.height() >= 0.29 else upper.center().y
             centred(top, "Metal1", upper.center().x, pin_y, 0.26, 0.36)
             centred(top, "Via1", upper.center().x, pin_y, 0.19)
-            riser(top, upper.center().x, pin_y, ys[net], vias[net])
+            climb(upper.center().x, pin_y, net)
         else:
             pin_y = lower.bottom + 0.145 if lower.height() >= 0.29 else lower.center().y
             centred(top, "Metal1", lower.center().x, pin_y, 0.26, 0.36)
