@@ -16,10 +16,10 @@ PICTURE = ROOT / "doc" / "nosdl_column.png"
 # ============================================================================
 # Floorplan
 # ============================================================================
-# Lengths in um. Every periphery row has a channel of Metal3 tracks above it
-# for its drains and sources and one below it for its gates, so no two Metal2
-# risers of different rows ever share a channel. Metal4 lanes join the
-# tracks of a net in several channels.
+# Lengths in um. Every periphery row has a rail above it and its gate
+# contacts below it, and one channel of Metal3 tracks between two rows takes
+# the gates of the upper row and the drains and sources of the lower. Metal4
+# lanes join the tracks of a net in several channels.
 
 ROWS = 16
 PITCH = 5.6
@@ -28,15 +28,17 @@ TRACK = 0.42
 RISER = 0.2
 DEVICE_GAP = 0.21
 DEVICE_START = 0.85
+RAIL_START = 0.5
 LANE_START = 0.3
 LANES = 13
 HI_LANE = 4
 HI_LOAD = 4.1
 WELL_GAP = 1.85
+PERIPHERY_TOP = -0.9
 
 # Vertical Metal2 supply lanes (centre, width)
 VSS_LANE = (0.0, 0.24)
-VDD_LANE = (0.57, 0.24)
+VDD_LANE = (0.45, 0.24)
 VDDA_LANE = (1.24, 0.24)
 
 # ============================================================================
@@ -64,22 +66,26 @@ PERIPHERY = {**read_devices("nosdl_precharge", "pre", {"LINE": "DL"}),
              **read_devices("nosdl_sense", "sense"),
              **read_devices("nosdl_wdrv", "wdrv")}
 
-# Periphery rows from the array down: (supply rail, devices). A name ending in
-# /2 is one half of a split device, and "dummy" copies the row's first half.
-# The latch halves form a cross quad, PMOS and NMOS each in two rows with a
-# dummy at both ends, so both halves see the same neighbours.
+# Periphery rows from the array down: (supply rail, chains, first x). The
+# devices of a chain share diffusion where they meet, so a chain holds devices
+# of one width, and "dummy" copies its nearest device with every terminal on
+# the rail. The latch pairs mirror about their middle, and the NMOS pair has a
+# dummy at both ends, so both halves see the same neighbours. The VDD rows sit
+# one row away from the VDDA row for the well spacing, and x is driven in the
+# rows next to the gates that it drives, so that it spans one row.
 PERIPHERY_ROWS = [
-    ("VDDA", ["pre.XP1", "hipre.XP1"]),
-    ("VDD",  ["wdrv.XPE1", "wdrv.XPE2", "wdrv.XPI", "wdrv.XPG1"]),
-    ("VDD",  ["wdrv.XPT1", "wdrv.XPT2", "wdrv.XPG2"]),
-    ("VSS",  ["wdrv.XND", "wdrv.XNG1", "wdrv.XNG2"]),
-    ("VSS",  ["wdrv.XNI", "wdrv.XNE1", "wdrv.XNE2"]),
-    ("VDD",  ["sense.XPX", "sense.XPY", "sense.XPZ", "sense.XPO"]),
-    ("VDD",  ["sense.XPQ", "sense.XPQB"]),
-    ("VSS",  ["dummy", "sense.XNQ", "sense.XNQB", "dummy"]),
-    ("VSS",  ["sense.XNS", "sense.XNE", "sense.XNR", "sense.XNZ"]),
-    ("VSS",  ["sense.XNX", "sense.XNY", "sense.XNO"]),
+    ("VDDA", [["pre.XP1", "hipre.XP1"]], 1.75),
+    ("VSS",  [["wdrv.XNI", "wdrv.XNG2", "wdrv.XNG1", "wdrv.XNE2", "wdrv.XNE1"], ["wdrv.XND"]], DEVICE_START),
+    ("VDD",  [["wdrv.XPG1", "wdrv.XPG2"],
+              ["wdrv.XPT2", "wdrv.XPT1", "wdrv.XPE1", "wdrv.XPE2", "wdrv.XPI"]], RAIL_START),
+    ("VDD",  "latch", RAIL_START),
+    ("VSS",  [["sense.XNS", "sense.XNR"], ["sense.XNE"]], DEVICE_START),
+    ("VDD",  "decision", 0.65),
 ]
+
+# Inner nodes of the sense amplifier, whose wiring is budgeted, take their
+# Metal4 lanes first
+SENSE_NODES = {"x", "xb", "xx", "q", "qb", "foot"}
 
 # Nets that cross the whole pitch, so that 16 columns abut into one line
 ACROSS = {"HI", "PRE_N", "SE", "WDEN"}
@@ -309,45 +315,193 @@ def draw_bitcell():
 # Periphery plan
 # ============================================================================
 # Device x positions do not depend on the heights of the rows, so every pin's
-# x is known first. Channel 2r holds the drains and sources of row r and
-# channel 2r + 1 its gates. Lanes are given by channel index, and each
-# channel's tracks are then packed left to right before anything is drawn.
+# x is known first. Channel r holds the gates of row r - 1, whose risers come
+# down, and the drains and sources of row r, whose risers go up. Lanes are
+# given by channel index, and each channel's tracks are then packed before
+# anything is drawn.
 
-def row_devices(entries):
-    devices = []
-    for entry in entries:
-        if entry == "dummy":
-            devices.append(None)
-            continue
-        name, half = entry.removesuffix("/2"), entry.endswith("/2")
-        device = dict(PERIPHERY[name])
-        device["w"] = round(device["w"] / 2, 3) if half else device["w"]
-        devices.append(device)
-    first = next(device for device in devices if device)
-    return [device or {"kind": first["kind"], "w": first["w"], "l": first["l"], "dummy": True} for device in devices]
+def chain_devices(chain, rail):
+    devices = [dict(PERIPHERY[entry], name=entry) if entry != "dummy" else None for entry in chain]
+    for index, device in enumerate(devices):
+        if device is None:
+            model = next(devices[other] for other in sorted(range(len(devices)), key=lambda other: abs(other - index))
+                         if devices[other] and not devices[other].get("dummy"))
+            devices[index] = {"kind": model["kind"], "w": model["w"], "l": model["l"], "dummy": True,
+                              "d": rail, "s": rail, "g": rail, "last": index == len(devices) - 1 and index > 0,
+                              "inner": 0 < index < len(devices) - 1}
+    return devices
+
+
+def orient(devices):
+    """Nets of each device's left and right strip, so that neighbours meet on a shared net."""
+    ends = []
+    for index, device in enumerate(devices):
+        pair = (device["s"], device["d"])
+        if index == 0:
+            following = {devices[1]["s"], devices[1]["d"]} if len(devices) > 1 else set()
+            ends.append(pair if pair[1] in following or pair[0] not in following else pair[::-1])
+        elif pair[0] == ends[-1][1]:
+            ends.append(pair)
+        elif pair[1] == ends[-1][1]:
+            ends.append(pair[::-1])
+        else:
+            raise RuntimeError(f"{device.get('name')} shares no net with its left neighbour")
+    return ends
+
+
+def plan_latch(x0):
+    """The output latch and driver as one CMOS pair of rows, from x0: x of each device, and its pins."""
+    device = {name: dict(PERIPHERY[f"sense.{name}"], name=f"sense.{name}")
+              for name in ("XPQ", "XNQ", "XPQB", "XNQB", "XPO", "XNO")}
+    for pmos, nmos in (("XPQ", "XNQ"), ("XPQB", "XNQB"), ("XPO", "XNO")):
+        assert device[pmos]["g"] == device[nmos]["g"] and device[pmos]["d"] == device[nmos]["d"], \
+            f"{pmos} and {nmos} are no inverter"
+    q, qb = device["XNQ"]["d"], device["XNQB"]["d"]
+    assert device["XNQ"]["g"] == qb and device["XNQB"]["g"] == q and device["XNO"]["g"] == qb
+    for half in ("XNQ", "XPQ"):
+        assert all(device[half][key] == device[half + "B"][key] for key in ("w", "l")), f"{half} pair unmatched"
+
+    def geometry(name):
+        _, active, gate, pins = pcell(device[name]["kind"], device[name]["w"], device[name]["l"])
+        return active, gate.center().x - active.left, [pin.center().x - active.left for pin in pins]
+
+    # Gate columns: one inverter's gate, drain on its right; the other mirrored
+    nq, nq_gate, nq_pins = geometry("XNQ")
+    pq, pq_gate, _ = geometry("XPQ")
+    dummy_x = x0
+    first = dummy_x + nq_pins[1] - nq_pins[0] + nq_gate
+    gap = max(nq.width() - nq_gate + DEVICE_GAP + nq_gate, pq.width() - pq_gate + DEVICE_GAP + pq_gate)
+    second = first + gap
+    po, po_gate, _ = geometry("XPO")
+    no, no_gate, _ = geometry("XNO")
+    right_dummy = second - nq_gate + nq_pins[1] - nq_pins[0]
+    third = max(second - pq_gate + pq.width(), right_dummy + nq.width()) + DEVICE_GAP + max(po_gate, no_gate)
+
+    dummy = {"kind": "nmos", "w": device["XNQ"]["w"], "l": device["XNQ"]["l"], "dummy": True}
+    placed = [
+        ("n", dict(dummy, g="VSS", s="VSS", d="VSS"), dummy_x, "VSS", "VSS"),
+        ("n", device["XNQB"], first - nq_gate, "VSS", qb),
+        ("n", device["XNQ"], second - nq_gate, q, "VSS"),
+        ("n", dict(dummy, g="VSS", s="VSS", d="VSS", last=True), right_dummy, "VSS", "VSS"),
+        ("n", device["XNO"], third - no_gate, "VSS", device["XNO"]["d"]),
+        ("p", device["XPQB"], first - pq_gate, "VDD", qb),
+        ("p", device["XPQ"], second - pq_gate, q, "VDD"),
+        ("p", device["XPO"], third - po_gate, "VDD", device["XPO"]["d"]),
+    ]
+    right = max(x + pcell(d["kind"], d["w"], d["l"])[1].width() for _, d, x, _, _ in placed)
+    assert right <= PITCH - 0.28, f"the latch is {right - x0:.2f} um wide"
+
+    up = {device["XPO"]["d"]: [third - po_gate + geometry("XPO")[2][1]]}
+    down = {qb: [first - nq_gate + nq_pins[1]], q: [second - nq_gate + nq_pins[0]]}
+    pairs = [("sense.XPQB", "sense.XNQB", "lower"), ("sense.XPQ", "sense.XNQ", "upper"),
+             ("sense.XPO", "sense.XNO", "upper")]
+    return {"rail": "VDD", "pair": placed, "pairs": pairs}, up, down
+
+
+def plan_decision(x0):
+    """The deciding gate and its two restoring inverters as one CMOS pair of rows, from x0."""
+    device = {name: dict(PERIPHERY[f"sense.{name}"], name=f"sense.{name}")
+              for name in ("XPX", "XNX", "XPY", "XNY", "XPZ", "XNZ")}
+    for pmos, nmos in (("XPX", "XNX"), ("XPY", "XNY"), ("XPZ", "XNZ")):
+        assert device[pmos]["g"] == device[nmos]["g"] and device[pmos]["d"] == device[nmos]["d"], \
+            f"{pmos} and {nmos} are no inverter"
+    x, xb, xx = device["XNX"]["d"], device["XNY"]["d"], device["XNZ"]["d"]
+    assert device["XNY"]["g"] == x and device["XNZ"]["g"] == xb
+
+    def geometry(name):
+        _, active, gate, pins = pcell(device[name]["kind"], device[name]["w"], device[name]["l"])
+        return active, gate.center().x - active.left, [pin.center().x - active.left for pin in pins]
+
+    nx, nx_gate, nx_pins = geometry("XNX")
+    px, px_gate, px_pins = geometry("XPX")
+    ny, ny_gate, ny_pins = geometry("XNY")
+    py, py_gate, py_pins = geometry("XPY")
+    nz, nz_gate, nz_pins = geometry("XNZ")
+    pz, pz_gate, pz_pins = geometry("XPZ")
+    first = x0 + max(nx_gate, px_gate)
+    second = max(first - nx_gate + nx.width() + DEVICE_GAP + ny_gate,
+                 first - px_gate + px.width() + DEVICE_GAP + py_gate)
+    # The second inverter's output xb is on its right, so the third one's
+    # source strip faces it across a device gap; its gate contact goes left of
+    # its own drain bar, next to the xb bar that drives it.
+    third = max(second - ny_gate + ny.width() + DEVICE_GAP + nz_gate,
+                second - py_gate + py.width() + DEVICE_GAP + pz_gate) + 0.45
+    placed = [
+        ("n", device["XNX"], first - nx_gate, x, device["XNX"]["s"]),
+        ("n", device["XNY"], second - ny_gate, device["XNY"]["s"], xb),
+        ("n", device["XNZ"], third - nz_gate, device["XNZ"]["s"], xx),
+        ("p", device["XPX"], first - px_gate, x, device["XPX"]["s"]),
+        ("p", device["XPY"], second - py_gate, device["XPY"]["s"], xb),
+        ("p", device["XPZ"], third - pz_gate, device["XPZ"]["s"], xx),
+    ]
+    right = max(x + pcell(d["kind"], d["w"], d["l"])[1].width() for _, d, x, _, _ in placed)
+    assert right <= PITCH - 0.28, f"the deciding gate is {right - x0:.2f} um wide"
+
+    # The input's contact sits right of the drain bar, 0.45 um from its edge
+    bar_right = max(first - nx_gate + nx_pins[0], first - px_gate + px_pins[0]) + 0.08
+    up = {xb: [second - py_gate + py_pins[1]], xx: [third - pz_gate + pz_pins[1]],
+          device["XPX"]["s"]: [first - px_gate + px_pins[1]]}
+    down = {device["XNX"]["g"]: [bar_right + 0.45]}
+    pairs = [("sense.XPX", "sense.XNX", "lower"), ("sense.XPY", "sense.XNY", "upper"),
+             ("sense.XPZ", "sense.XNZ", "lower")]
+    return {"rail": "VDD", "pair": placed, "pairs": pairs}, up, down
 
 
 def plan_rows(dl_x):
-    rows, channels = [], []
-    for index, (rail, entries) in enumerate(PERIPHERY_ROWS):
-        x = 1.75 if rail == "VDDA" else DEVICE_START
+    rows, gates, strips = [], [], []
+    for rail, chains, start in PERIPHERY_ROWS:
+        if chains in ("latch", "decision"):
+            row, up, down = (plan_latch if chains == "latch" else plan_decision)(start)
+            rows.append(row)
+            strips.append(up)
+            gates.append(down)
+            continue
+        x = start
         placed, up, down = [], {}, {}
-        if index == 0:
-            up["DL"] = [dl_x]
-        for device in row_devices(entries):
-            _, active, gate, strips = pcell(device["kind"], device["w"], device["l"])
-            shift = x - active.left
-            placed.append((device, x))
-            if not device.get("dummy"):
-                for strip, end in zip(strips, "sd"):
-                    if device[end] != rail:
-                        up.setdefault(device[end], []).append(strip.center().x + shift)
-                down.setdefault(device["g"], []).append(gate.center().x + shift)
-            x += active.width() + DEVICE_GAP
-        assert x - DEVICE_GAP <= PITCH - 0.28, f"row {index} is {x - DEVICE_GAP:.2f} um wide"
+        for chain in chains:
+            devices = chain_devices(chain, rail)
+            previous = None
+            for device, (left, right) in zip(devices, orient(devices)):
+                _, active, gate, pins = pcell(device["kind"], device["w"], device["l"])
+                if previous:
+                    height, shared_x = previous
+                    assert abs(active.height() - height) < 1e-6, f"{device.get('name')} differs in width"
+                    x = shared_x - pins[0].center().x + active.left
+                shift = x - active.left
+                placed.append((device, x, left, right))
+                if not device.get("dummy"):
+                    for pin, net in zip(pins, (left, right)):
+                        if net != rail:
+                            xs = up.setdefault(net, [])
+                            position = round(pin.center().x + shift, 3)
+                            if position not in xs:
+                                xs.append(position)
+                    down.setdefault(device["g"], []).append(gate.center().x + shift)
+                x += active.width() + DEVICE_GAP
+                previous = (active.height(), pins[1].center().x + shift)
+        assert x - DEVICE_GAP <= PITCH - 0.28, f"row of {chains[0][0]} is {x - DEVICE_GAP:.2f} um wide"
         rows.append({"rail": rail, "placed": placed})
-        channels += [up, down]
-    return rows, channels
+        strips.append(up)
+        gates.append(down)
+
+    # Channel r: gates of row r - 1 from above, drains and sources of row r from below
+    channels = []
+    for index in range(len(rows) + 1):
+        above = gates[index - 1] if index else {"DL": [dl_x]}
+        below = strips[index] if index < len(rows) else {}
+        channels.append({net: {"above": above.get(net, []), "below": below.get(net, [])}
+                         for net in {**above, **below}})
+
+    # A net with one pin in the whole periphery stays in its diffusion
+    count = {}
+    for nets in channels:
+        for net, pins in nets.items():
+            count[net] = count.get(net, 0) + len(pins["above"]) + len(pins["below"])
+    local = {net for net, number in count.items() if number == 1 and net not in PORTS}
+    for nets in channels:
+        for net in local & set(nets):
+            del nets[net]
+    return rows, channels, local
 
 
 def lane_x(slot):
@@ -361,113 +515,205 @@ def plan_lanes(channels):
             first, last = seen.get(net, (index, index))
             seen[net] = (min(first, index), max(last, index))
     spans = {net: span for net, span in seen.items() if span[0] != span[1]}
-    spans["HI"] = (seen["HI"][0], len(channels))
 
-    # Free slots are taken where the neighbouring lanes run beside this one
-    # for the fewest channels, which keeps the latch nodes apart.
     def overlap(net, other):
-        return max(0, min(spans[net][1], spans[other][1]) - max(spans[net][0], spans[other][0]) + 2)
+        return max(0, min(spans[net][1], spans[other][1]) - max(spans[net][0], spans[other][0]) + 1)
+
+    # A lane costs the Metal3 that it adds in each of its channels, and each
+    # channel that it runs beside another lane, which keeps the latch nodes
+    # apart.
+    def track_length(net, slot):
+        return sum(max(0.0, min(xs) - lane_x(slot), lane_x(slot) - max(xs))
+                   for xs in (channel[net]["above"] + channel[net]["below"]
+                              for channel in channels if net in channel))
 
     lanes = {"HI": HI_LANE}
-    for net in sorted(spans, key=lambda net: spans[net][0] - spans[net][1]):
+    for net in sorted(spans, key=lambda net: (net not in SENSE_NODES, spans[net][0] - spans[net][1])):
         if net in lanes:
             continue
         free = [slot for slot in range(LANES)
                 if all(lanes[other] != slot or not overlap(net, other) for other in lanes)]
         if not free:
             raise RuntimeError(f"no Metal4 lane left for {net}")
-        lanes[net] = min(free, key=lambda slot: sum(overlap(net, other) for other in lanes
-                                                    if abs(lanes[other] - slot) == 1))
+        lanes[net] = min(free, key=lambda slot: track_length(net, slot) + PITCH / 4 * sum(
+            overlap(net, other) for other in lanes if abs(lanes[other] - slot) == 1))
     return lanes, {net: span[0] for net, span in seen.items()}
 
 
+def straight(nets, lanes, index, first_channel):
+    """Nets with one pin from above right over one from below, joined by Metal2 alone: {net: x}."""
+    found = {}
+    for net, pins in nets.items():
+        if (len(pins["above"]) != 1 or len(pins["below"]) != 1 or abs(pins["above"][0] - pins["below"][0]) > 0.005
+                or net in lanes or net in PORTS and first_channel[net] == index):
+            continue
+        x = pins["above"][0]
+        if all(abs(x - other_x) >= 0.435 for other, other_pins in nets.items() if other != net
+               for other_x in other_pins["above"] + other_pins["below"]):
+            found[net] = x
+    return found
+
+
 def pack(nets, lanes, index, first_channel):
-    """Tracks of one channel by the left-edge rule: {net: (track, x1, x2)}."""
+    """Tracks of one channel, top first: {net: (track, x1, x2)}."""
     intervals = []
-    for net, xs in nets.items():
-        xs = list(xs) + ([lane_x(lanes[net])] if net in lanes else [])
+    skip = straight(nets, lanes, index, first_channel)
+    for net, pins in nets.items():
+        if net in skip:
+            continue
+        xs = pins["above"] + pins["below"] + ([lane_x(lanes[net])] if net in lanes else [])
         x1, x2 = min(xs) - 0.145, max(xs) + 0.145
         if x2 - x1 < 0.75:
             x1, x2 = (x1 + x2) / 2 - 0.375, (x1 + x2) / 2 + 0.375
         if net in ACROSS and first_channel[net] == index:
             x1, x2 = 0, PITCH
-        intervals.append((x1, x2, net))
+        group = 0 if not pins["below"] else 1 if pins["above"] else 2
+        intervals.append((group, x1, x2, net))
 
-    # DL comes down from the array, so it alone may reach the top track from above
-    ends, placed = [], {}
-    for x1, x2, net in sorted(intervals, key=lambda item: (item[2] != "DL", item[0])):
-        for number, end in enumerate(ends):
-            if end + 0.25 <= x1:
-                ends[number] = x2
+    # A riser from above must end two tracks over any riser from below that
+    # runs within 0.435 um of it, or their Metal2 ends would be too close.
+    def clash(net, track, other, other_track):
+        for upper, lower, upper_track, lower_track in ((net, other, track, other_track),
+                                                       (other, net, other_track, track)):
+            near = any(abs(a - b) < 0.435 for a in nets[upper]["above"] for b in nets[lower]["below"])
+            if near and lower_track - upper_track < 2:
+                return True
+        return False
+
+    # Two nets with pins on both sides can each need to lie above the other's
+    # end, so a net that finds no track is moved ahead of the one that blocks it.
+    order = [(x1, x2, net) for _, x1, x2, net in sorted(intervals)]
+    for _ in range(len(order) ** 2 + 1):
+        placed, blocked = {}, None
+        for x1, x2, net in order:
+            track = 0
+            while blocked is None:
+                taken = [other for other, (other_track, other_x1, other_x2) in placed.items()
+                         if other_track == track and not (other_x2 + 0.25 <= x1 or x2 + 0.25 <= other_x1)
+                         or clash(net, track, other, other_track)]
+                if not taken:
+                    break
+                if track > 2 * len(order) + 2:
+                    blocked = (net, taken[0])
+                track += 1
+            if blocked:
                 break
-        else:
-            number = len(ends)
-            ends.append(x2)
-        placed[net] = (number, x1, x2)
-    return placed, len(ends)
+            placed[net] = (track, x1, x2)
+        if not blocked:
+            return placed, 1 + max((track for track, _, _ in placed.values()), default=-1)
+        names = [item[2] for item in order]
+        item = order.pop(names.index(blocked[0]))
+        order.insert(names.index(blocked[1]), item)
+    raise RuntimeError(f"channel {index} cannot be packed")
 
 
 # ============================================================================
 # Periphery rows
 # ============================================================================
 
-def riser(top, x, y_from, y_to):
+def riser(top, x, y_from, y_to, vias):
+    """Metal2 from a pin to its track, with one Via2 for pins closer than a riser pitch."""
     low, high = sorted((y_from, y_to))
-    rect(top, "Metal2", x - RISER / 2, low - 0.145, x + RISER / 2, high + 0.145)
-    centred(top, "Via2", x, y_to, 0.19)
+    length = high - low + 0.29
+    if length >= 0.6:
+        extra = max(0.0, 0.73 - length) / 2
+        rect(top, "Metal2", x - RISER / 2, low - 0.145 - extra, x + RISER / 2, high + 0.145 + extra)
+    else:
+        # A drain or source next to its track gets a wider stub for the Metal2
+        # area, grown upwards, away from the gate contacts under its row.
+        rect(top, "Metal2", x - 0.13, low - 0.145, x + 0.13, max(high + 0.145, low + 0.415))
+    near = [other for other in vias if abs(other - x) < 0.5]
+    if near:
+        rect(top, "Metal2", min(x, near[0]) - 0.13, y_to - 0.155, max(x, near[0]) + 0.13, y_to + 0.42)
+    else:
+        centred(top, "Via2", x, y_to, 0.19)
+        vias.append(x)
 
 
-def draw_channel(top, nets, lanes, index, first_channel, cursor, tracks):
+def draw_channel(top, nets, lanes, index, first_channel, top_y, tracks):
+    """Tracks of one channel; also returns the nets that cross it in Metal2 alone."""
     placed, count = pack(nets, lanes, index, first_channel)
     ys = {}
     for net, (number, x1, x2) in placed.items():
-        y = cursor - 0.21 - TRACK * number
+        y = top_y - TRACK * (number + 1)
         ys[net] = y
         rect(top, "Metal3", x1, y - 0.1, x2, y + 0.1)
         if net in lanes:
             centred(top, "Via3", lane_x(lanes[net]), y, 0.19)
         if net in PORTS and first_channel[net] == index:
-            label(top, "Metal3", net, nets[net][0], y)
+            pins = nets[net]["above"] + nets[net]["below"]
+            label(top, "Metal3", net, pins[0], y)
         tracks.setdefault(net, []).append(y)
-    return ys, cursor - TRACK * count
+    return ys, top_y - TRACK * count, straight(nets, lanes, index, first_channel)
 
 
-def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel):
+def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
     tracks, rails, wells = {}, [], []
     dl_x = (dl_lane[0] + dl_lane[1]) / 2
-    cursor = -0.35
+    top_y = PERIPHERY_TOP
+    gate_pins = [("DL", dl_x, 0.0)]
     previous = None
-    for index, row in enumerate(rows):
+    for index in range(len(rows) + 1):
+        ys, last_y, direct = draw_channel(top, channels[index], lanes, index, first_channel, top_y, tracks)
+        vias = {net: [] for net in ys}
+        for net, x, y in gate_pins:
+            if net in direct:
+                direct[net] = y
+            elif net in ys:
+                riser(top, x, y, ys[net], vias[net])
+
+        def climb(x, pin_y, net):
+            if net in direct:
+                rect(top, "Metal2", x - RISER / 2, pin_y - 0.145, x + RISER / 2, direct[net] + 0.145)
+            else:
+                riser(top, x, pin_y, ys[net], vias[net])
+        if index == 0:
+            rect(top, "Metal2", dl_lane[0], ys["DL"] - 0.145, dl_lane[1], 0)
+        if index == len(rows):
+            for well_top, well_bottom, _ in wells:
+                rect(top, "NWell", 0, well_bottom, PITCH, well_top)
+            return tracks, rails, last_y
+
+        row = rows[index]
         rail = row["rail"]
         pmos = rail != "VSS"
+        gap = 0.65 if pmos else 0.55
 
-        # Drain and source channel
-        up_y, cursor = draw_channel(top, channels[2 * index], lanes, 2 * index, first_channel, cursor, tracks)
-        if index == 0:
-            riser(top, dl_x, 0, up_y["DL"])
-            rect(top, "Metal2", dl_lane[0], up_y["DL"] - 0.145, dl_lane[1], 0)
-
-        # Rail, with room for the well rules at a change of well
-        rail_y = cursor - 0.3
-        if previous and previous != rail:
-            if pmos and wells:
-                rail_y = min(rail_y - 0.6, wells[-1][1] - (WELL_GAP if wells[-1][2] != rail else 0.7) - 0.39)
-            else:
-                rail_y -= 0.6
+        # Rail, under the tracks, the gate contacts above and any other well
+        members = row["placed"] if "placed" in row else [(device, x) for _, device, x, *_ in row["pair"]
+                                                         if device["kind"] == "pmos"]
+        pin_drop = min(pcell(device["kind"], device["w"], device["l"])[1].height()
+                       for device, *_ in members) / 2
+        rail_y = min(last_y + gap + pin_drop, top_y - 0.51 if index else -1.2)
+        if pmos and wells and wells[-1][2] != rail:
+            rail_y = min(rail_y, wells[-1][1] - WELL_GAP - 0.39)
         rails.append((rail, rail_y))
         rect(top, "Metal1", -0.2, rail_y - 0.15, PITCH + 0.2, rail_y + 0.15)
         taps(top, "n" if pmos else "p", rail_y, 0.3, PITCH - 0.3)
         lane = {"VSS": VSS_LANE, "VDD": VDD_LANE, "VDDA": VDDA_LANE}[rail][0]
         centred(top, "Via1", lane, rail_y, 0.19)
 
+        if "pair" in row:
+            gate_pins, top_y, well_bottom, vss_y = draw_pair(top, row, rail_y, set(ys) | set(direct),
+                                                              set(channels[index + 1]), climb)
+            rails.append(("VSS", vss_y))
+            if wells and previous == rail:
+                wells[-1][1] = well_bottom
+            else:
+                wells.append([rail_y + 0.39, well_bottom, rail])
+            previous = "VSS"
+            continue
+
         # Devices, active tops in line under the rail
-        row_top = rail_y - (0.65 if pmos else 0.55)
+        row_top = rail_y - gap
         placed = []
-        for device, x in row["placed"]:
+        for device, x, left, right in row["placed"]:
             active = pcell(device["kind"], device["w"], device["l"])[1]
-            placed.append((device, Mos(top, device["kind"], device["w"], device["l"], x, row_top - active.height())))
-        row_bottom = min(mos.active.bottom for _, mos in placed)
-        gate_y = row_bottom - 0.42
+            mos = Mos(top, device["kind"], device["w"], device["l"], x, row_top - active.height())
+            placed.append((device, mos, left, right))
+        row_bottom = min(mos.active.bottom for _, mos, _, _ in placed)
+        inner_dummy = any(device.get("dummy") and device.get("inner") for device, *_ in placed)
+        gate_y = row_bottom - (0.62 if inner_dummy else 0.42)
 
         # Well over the row and its tap
         if pmos:
@@ -476,71 +722,196 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel):
             else:
                 wells.append([rail_y + 0.39, row_bottom - 0.31, rail])
 
-        # Gate channel
-        down_y, cursor = draw_channel(top, channels[2 * index + 1], lanes, 2 * index + 1, first_channel,
-                                      gate_y - 0.25, tracks)
-        cursor -= 0.1
-
-        for device, mos in placed:
+        gate_pins = []
+        for device, mos, left, right in placed:
             gate_x = mos.gate.center().x
             rect(top, "GatPoly", mos.gate.left, gate_y, mos.gate.right, mos.gate.bottom + 0.05)
             poly_contact(top, gate_x, gate_y, mos.length)
 
-            # Dummy, every terminal on the rail
+            # Dummy, every terminal on the rail, the gate tied on the outer side.
+            # A dummy between two devices has no outer side, so its tie runs
+            # just under the row, and the row's gate contacts are lowered to
+            # clear it.
             if device.get("dummy"):
-                rect(top, "Metal1", mos.left.left, gate_y - 0.18, gate_x, gate_y + 0.18)
-                rect(top, "Metal1", mos.left.left, gate_y, mos.left.right, mos.left.bottom + 0.1)
+                if device.get("inner"):
+                    jog_y = row_bottom - 0.16
+                    rect(top, "Metal1", mos.left.left, jog_y - 0.08, gate_x + 0.13, jog_y + 0.08)
+                    rect(top, "Metal1", mos.left.left, jog_y - 0.08, mos.left.right, mos.left.bottom + 0.1)
+                    rect(top, "Metal1", gate_x - 0.13, gate_y, gate_x + 0.13, jog_y + 0.08)
+                else:
+                    outer = mos.right if device.get("last") else mos.left
+                    rect(top, "Metal1", min(outer.left, gate_x), gate_y - 0.18, max(outer.right, gate_x),
+                         gate_y + 0.18)
+                    rect(top, "Metal1", outer.left, gate_y, outer.right, outer.bottom + 0.1)
                 for strip in (mos.left, mos.right):
                     rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, rail_y)
                 continue
 
-            for strip, net in ((mos.left, device["s"]), (mos.right, device["d"])):
+            for strip, net in ((mos.left, left), (mos.right, right)):
                 if net == rail:
                     rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, rail_y)
                     continue
                 pin_x = strip.center().x
                 pin_y = strip.top - 0.145 if strip.height() >= 0.29 else strip.center().y
                 centred(top, "Metal1", pin_x, pin_y, 0.26, 0.36)
+                if net in local:
+                    continue
                 centred(top, "Via1", pin_x, pin_y, 0.19)
-                riser(top, pin_x, pin_y, up_y[net])
-            centred(top, "Via1", gate_x, gate_y, 0.19)
-            riser(top, gate_x, gate_y, down_y[device["g"]])
+                climb(pin_x, pin_y, net)
+            if device["g"] not in local:
+                centred(top, "Via1", gate_x, gate_y, 0.19)
+                gate_pins.append((device["g"], gate_x, gate_y))
+
+        top_y = gate_y
         previous = rail
 
-    for top_y, bottom_y, _ in wells:
-        rect(top, "NWell", 0, bottom_y, PITCH, top_y)
-    return tracks, rails, cursor
 
-
-def draw_lanes(top, tracks, lanes, foot):
+def draw_lanes(top, tracks, lanes):
     for net, slot in lanes.items():
-        ys = tracks[net] + ([foot] if net == "HI" else [])
+        ys = tracks[net]
         rect(top, "Metal4", lane_x(slot) - 0.1, min(ys) - 0.145, lane_x(slot) + 0.1, max(ys) + 0.145)
+
+
+# ============================================================================
+# CMOS pairs of rows
+# ============================================================================
+# The deciding gate with its complement, and the latch with its output driver,
+# each form a CMOS pair of rows: PMOS under a VDD rail, NMOS over a VSS rail,
+# and the gates of each inverter joined in poly between them, as in a
+# standard cell. Drains are joined by Metal1 bars and drive the gates in the
+# pair through Metal2, so x and the latch nodes leave the pair only once.
+
+def draw_pair(top, row, rail_y, above, below, climb):
+    placed = []
+    p_top = rail_y - 0.65
+    for side, device, x, left, right in row["pair"]:
+        if side == "p":
+            active = pcell(device["kind"], device["w"], device["l"])[1]
+            placed.append((side, device, Mos(top, device["kind"], device["w"], device["l"], x,
+                                             p_top - active.height()), left, right))
+    p_bottom = min(mos.active.bottom for side, _, mos, _, _ in placed)
+    p_left = min(mos.active.left for side, _, mos, _, _ in placed)
+    p_right = max(mos.active.right for side, _, mos, _, _ in placed)
+    # One pSD over all PMOS, for the notches between PMOS of unequal width
+    rect(top, "pSD", p_left - 0.18, p_bottom - 0.225, p_right + 0.18, p_top + 0.225)
+    levels = {"upper": p_bottom - 0.38}
+    levels["lower"] = levels["upper"] - 0.5
+    dummy_y = levels["lower"] - 0.56
+    n_top = dummy_y - 0.25
+    for side, device, x, left, right in row["pair"]:
+        if side == "n":
+            active = pcell(device["kind"], device["w"], device["l"])[1]
+            placed.append((side, device, Mos(top, device["kind"], device["w"], device["l"], x,
+                                             n_top - active.height()), left, right))
+    n_bottom = min(mos.active.bottom for side, _, mos, _, _ in placed if side == "n")
+    vss_y = n_bottom - 0.55
+
+    # VSS rail under the NMOS
+    rect(top, "Metal1", -0.2, vss_y - 0.15, PITCH + 0.2, vss_y + 0.15)
+    taps(top, "p", vss_y, 0.3, PITCH - 0.3)
+    centred(top, "Via1", VSS_LANE[0], vss_y, 0.19)
+
+    # Strips on the rails, drain bars, and pins up through the VDD rail or
+    # down through the VSS rail
+    gate_pins, bars, nets, jogs = [], {}, {}, set()
+    drives = {PERIPHERY[nmos]["g"]: levels[level] for _, nmos, level in row["pairs"]}
+    for side, device, mos, left, right in placed:
+        for strip, net in ((mos.left, left), (mos.right, right)):
+            if side == "p" and net == "VDD":
+                rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, rail_y)
+            elif side == "n" and net == "VSS":
+                rect(top, "Metal1", strip.left, vss_y, strip.right, strip.bottom + 0.1)
+            else:
+                nets.setdefault(net, []).append((side, strip))
+    for net, strips in nets.items():
+        upper = next((strip for side, strip in strips if side == "p"), None)
+        lower = next((strip for side, strip in strips if side == "n"), None)
+        if upper and lower:
+            bars[net] = (min(upper.left, lower.left), max(upper.right, lower.right))
+            if abs(upper.center().x - lower.center().x) < 0.2:
+                rect(top, "Metal1", bars[net][0], lower.top - 0.1, bars[net][1], upper.bottom + 0.1)
+            else:
+                # Drains far apart get a bar with one step, at the height of
+                # the Metal2 that it drives, rather than a plate
+                jog_y = drives.get(net, (levels["upper"] + levels["lower"]) / 2)
+                jogs.add(net)
+                rect(top, "Metal1", lower.left, lower.top - 0.1, lower.right, jog_y)
+                rect(top, "Metal1", bars[net][0], jog_y - 0.13, bars[net][1], jog_y + 0.13)
+                rect(top, "Metal1", upper.left, jog_y, upper.right, upper.bottom + 0.1)
+        if net in above:
+            pin_y = upper.top - 0.145 if upper.height() >= 0.29 else upper.center().y
+            centred(top, "Metal1", upper.center().x, pin_y, 0.26, 0.36)
+            centred(top, "Via1", upper.center().x, pin_y, 0.19)
+            climb(upper.center().x, pin_y, net)
+        elif net in below:
+            pin_y = lower.bottom + 0.145 if lower.height() >= 0.29 else lower.center().y
+            centred(top, "Metal1", lower.center().x, pin_y, 0.26, 0.36)
+            centred(top, "Via1", lower.center().x, pin_y, 0.19)
+            gate_pins.append((net, lower.center().x, pin_y))
+
+    # Gates: poly from each NMOS up to its PMOS, and a contact beside the drain bar
+    devices = {device["name"]: mos for _, device, mos, _, _ in placed if not device.get("dummy")}
+    contacts = {}
+    for pmos, nmos, level in row["pairs"]:
+        upper, lower = devices[pmos], devices[nmos]
+        gate_x = lower.gate.center().x
+        half = min(upper.gate.width(), lower.gate.width()) / 2
+        rect(top, "GatPoly", gate_x - half, lower.gate.top - 0.05, gate_x + half, upper.gate.bottom + 0.05)
+        bar = bars[PERIPHERY[nmos]["d"]]
+        contact_x = bar[0] - 0.45 if bar[0] > gate_x else bar[1] + 0.45
+        rect(top, "GatPoly", min(gate_x - half, contact_x - 0.15), levels[level] - 0.15,
+             max(gate_x + half, contact_x + 0.15), levels[level] + 0.15)
+        poly_contact(top, contact_x, levels[level])
+        centred(top, "Via1", contact_x, levels[level], 0.19)
+        contacts.setdefault(PERIPHERY[nmos]["g"], []).append((contact_x, levels[level]))
+
+    # Inputs from outside leave downwards, the rest are driven by a bar in Metal2
+    for net, points in contacts.items():
+        if net not in bars:
+            gate_pins += [(net, x, y) for x, y in points]
+            continue
+        level = points[0][1]
+        bar_x = snap(sum(bars[net]) / 2)
+        if net not in jogs:
+            # A plain drain bar is narrower than a via's Metal1 enclosure
+            centred(top, "Metal1", bar_x, level, 0.26, 0.36)
+        centred(top, "Via1", bar_x, level, 0.19)
+        xs = [x for x, _ in points] + [bar_x]
+        rect(top, "Metal2", min(xs) - 0.145, level - 0.1, max(xs) + 0.145, level + 0.1)
+
+    # Dummies, gate up to a contact tied to both strips
+    for side, device, mos, _, _ in placed:
+        if device.get("dummy"):
+            gate_x = mos.gate.center().x
+            rect(top, "GatPoly", mos.gate.left, mos.gate.top - 0.05, mos.gate.right, dummy_y)
+            poly_contact(top, gate_x, dummy_y, mos.length)
+            rect(top, "Metal1", mos.left.left, dummy_y - 0.18, mos.right.right, dummy_y + 0.18)
+            for strip in (mos.left, mos.right):
+                rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, dummy_y)
+    return gate_pins, vss_y, p_bottom - 0.31, vss_y
 
 
 # ============================================================================
 # HI load
 # ============================================================================
-# The MIM sits under the periphery. HI reaches its top plate from the foot of
-# its lane through TopMetal1, and its Metal5 plate reaches the VSS lane by a
-# via stack on a tab, clear of the MIM itself.
+# The MIM lies over the top rows, above the Metal4 lanes. Its Metal5 plate
+# reaches the VSS lane by a via stack above the first channel, and HI reaches
+# the top plate through TopMetal1 from a stack on its lane under the MIM.
 
-def draw_load(top, cursor, hi_index):
-    hi_x = LANE_START + TRACK * hi_index
-    foot = cursor - 0.6
+def draw_load(top):
+    hi_x = lane_x(HI_LANE)
+    tie_y = -0.3
+    via(top, VSS_LANE[0], tie_y, 2, 5, pads=(3, 4))
+    origin_x, origin_y = 0.3, tie_y - 4.7 + 0.1
+    rect(top, "Metal5", -0.3, origin_y + 4.6, 0.5, tie_y + 0.4)
+    mim = layout.create_cell("cmim", "SG13_dev", {"w": f"{HI_LOAD:g}u", "l": f"{HI_LOAD:g}u"})
+    top.insert(pya.DCellInstArray(mim.cell_index(), pya.DTrans(origin_x, origin_y)))
+
+    foot = origin_y - 1.51
     centred(top, "Via4", hi_x, foot, 0.19)
     centred(top, "Metal5", hi_x, foot, 0.62)
     centred(top, "TopVia1", hi_x, foot, 0.42)
-
-    origin_x, origin_y = 0.3, foot - 0.31 - 0.6 - 4.7
-    mim = layout.create_cell("cmim", "SG13_dev", {"w": f"{HI_LOAD:g}u", "l": f"{HI_LOAD:g}u"})
-    top.insert(pya.DCellInstArray(mim.cell_index(), pya.DTrans(origin_x, origin_y)))
-    rect(top, "TopMetal1", hi_x - 0.82, origin_y + 3.0, hi_x + 0.82, foot + 0.82)
-
-    tab_y = origin_y - 1.2
-    rect(top, "Metal5", -0.3, tab_y - 0.4, 1.0, origin_y - 0.5)
-    via(top, VSS_LANE[0], tab_y, 2, 5, pads=(3, 4))
-    return tab_y - 0.4
+    rect(top, "TopMetal1", hi_x - 0.82, foot - 0.82, hi_x + 0.82, origin_y + 1.0)
 
 
 # ============================================================================
@@ -572,15 +943,16 @@ def main():
         for name, y in word_lines.items():
             label(top, "Metal3", f"{name}{row}", PITCH / 2, trans.trans(pya.DPoint(PITCH / 2, y)).y)
 
-    rows, channels = plan_rows((dl_lane[0] + dl_lane[1]) / 2)
+    rows, channels, local = plan_rows((dl_lane[0] + dl_lane[1]) / 2)
     lanes, first_channel = plan_lanes(channels)
-    tracks, rails, cursor = draw_periphery(top, dl_lane, rows, channels, lanes, first_channel)
-    draw_lanes(top, tracks, lanes, cursor - 0.6)
-    bottom = draw_load(top, cursor, lanes["HI"])
+    tracks, rails, bottom = draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local)
+    draw_lanes(top, tracks, lanes)
+    draw_load(top)
 
     # Supply lanes through the periphery
     vdd = [y for net, y in rails if net == "VDD"]
-    rect(top, "Metal2", VSS_LANE[0] - VSS_LANE[1] / 2, bottom, VSS_LANE[0] + VSS_LANE[1] / 2, 0)
+    rect(top, "Metal2", VSS_LANE[0] - VSS_LANE[1] / 2, min(bottom, min(y for _, y in rails) - 0.15),
+         VSS_LANE[0] + VSS_LANE[1] / 2, 0)
     rect(top, "Metal2", VDD_LANE[0] - VDD_LANE[1] / 2, min(vdd) - 0.15, VDD_LANE[0] + VDD_LANE[1] / 2, max(vdd) + 0.15)
     vdda = next(y for net, y in rails if net == "VDDA")
     rect(top, "Metal2", VDDA_LANE[0] - VDDA_LANE[1] / 2, vdda - 0.15, VDDA_LANE[0] + VDDA_LANE[1] / 2, 0)
