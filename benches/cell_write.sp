@@ -29,9 +29,10 @@ VWWL  wwlsupply 0 {level}
 * ----------------------------------------------------------------------------
 * Idle precharge to 5 ns, then P0 5 ns, P1 10 ns, P2 15 ns, P3 20 ns. WSB is
 * low from the middle of P0 to the end of P3, WWL is high over P1 and P2, and
-* the cell is read at 29 ns, after the tail has returned.
+* the cell is read at 29 ns, after the tail has returned. WDEN_N, the
+* drivers' enable, is low over P0 to P2 as the line buffer makes it.
 VINPRE  inpre  0 pwl(0 0 5n 0 5.1n {vdd} 20n {vdd} 20.1n 0)
-VINWDEN inwden 0 pwl(0 0 5n 0 5.1n {vdd} 20n {vdd} 20.1n 0)
+VINWDEN inwden 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 20n 0 20.1n {vdd})
 VINDINB indinb 0 pwl(0 {vdd} 4n {vdd} 4.1n {datab})
 VINWSB  inwsb  0 pwl(0 {vdd} 7.5n {vdd} 7.6n 0 25n 0 25.1n {vdd})
 VINWWL  inwwl  0 pwl(0 0 10n 0 10.1n {level} 20n {level} 20.1n 0)
@@ -41,14 +42,14 @@ VINWWL  inwwl  0 pwl(0 0 10n 0 10.1n {level} 20n {level} 20.1n 0)
 * ----------------------------------------------------------------------------
 * The WWL buffer runs from the level under test, as a row driver would.
 XPRE  pre_n inpre  bench     0 sg13g2_buf_4
-XWDEN wden  inwden bench     0 sg13g2_buf_2
+XWDEN wden_n inwden bench    0 sg13g2_buf_2
 XDINB dinb  indinb bench     0 sg13g2_buf_1
 XWSB  wsb   inwsb  bench     0 sg13g2_buf_1
 XWWL  wwl   inwwl  wwlsupply 0 sg13g2_buf_1
 XRWL  rwl   0      bench     0 sg13g2_buf_1
 
 * DL as in the column, driven by its own write driver and precharge
-XDRV  dl dinb wden pre_n vdd 0 nosdl_wdrv
+XDRV  dl dinb wden_n vdd 0 nosdl_wdrv
 XPCH  dl pre_n vdda nosdl_precharge
 
 * DL of 16 cells and 60 um of Metal2, RWL, WSB and WWL over 16 cells

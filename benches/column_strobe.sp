@@ -37,7 +37,7 @@ xcol
 + rwl0 rwl1 low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low
 + high high high high high high high high high high high high high high high high
-+ hi pre_n se low low dout vdd vdda 0
++ hi pre_n se high low dout vdd vdda 0
 + nosdl_column
 xload   load dout vb 0 sg13g2_inv_1
 

@@ -20,14 +20,15 @@ vbench  vb    0 {vdd}
 *   2     25 ns   3   0->0, after a write of 1
 *   3     45 ns   0   1->0
 *   4     65 ns   2   0->0, after a write of 0
-* Each access has PRE_N, WDEN and DINB from P0, WSB of its row low from the
-* middle of P0 to the end of P3, WWL over P1 and P2, and precharge in P3.
+* Each access has PRE_N and DINB from P0 and WDEN_N low over P0 to P2, WSB
+* of its row low from the middle of P0 to the end of P3, WWL over P1 and P2,
+* and precharge in P3.
 vpre   pre_in  0 pwl(0 0  5n 0  5.1n {vdd}  20n {vdd}  20.1n 0  25n 0  25.1n {vdd}
 +                     40n {vdd}  40.1n 0  45n 0  45.1n {vdd}  60n {vdd}  60.1n 0
 +                     65n 0  65.1n {vdd}  80n {vdd}  80.1n 0)
-vwden  wden_in 0 pwl(0 0  5n 0  5.1n {vdd}  20n {vdd}  20.1n 0  25n 0  25.1n {vdd}
-+                     40n {vdd}  40.1n 0  45n 0  45.1n {vdd}  60n {vdd}  60.1n 0
-+                     65n 0  65.1n {vdd}  80n {vdd}  80.1n 0)
+vwden  wden_in 0 pwl(0 {vdd}  5n {vdd}  5.1n 0  20n 0  20.1n {vdd}  25n {vdd}  25.1n 0
++                     40n 0  40.1n {vdd}  45n {vdd}  45.1n 0  60n 0  60.1n {vdd}
++                     65n {vdd}  65.1n 0  80n 0  80.1n {vdd})
 vdinb  dinb_in 0 pwl(0 {vdd}  5n {vdd}  5.1n 0  25n 0  25.1n {vdd})
 vwwl0  wwl0_in 0 pwl(0 0  10n 0  10.1n {vdd}  20n {vdd}  20.1n 0
 +                     50n 0  50.1n {vdd}  60n {vdd}  60.1n 0)
@@ -42,7 +43,7 @@ vwsb3  wsb3_in 0 pwl(0 {vdd}  27.5n {vdd}  27.6n 0  45n 0  45.1n {vdd})
 * Drivers on the bench supply
 * ----------------------------------------------------------------------------
 xbpre   pre_n pre_in  vb 0 sg13g2_buf_4
-xbwden  wden  wden_in vb 0 sg13g2_buf_2
+xbwden  wden_n wden_in vb 0 sg13g2_buf_2
 xbdinb  dinb  dinb_in vb 0 sg13g2_buf_2
 xbwwl0  wwl0  wwl0_in vb 0 sg13g2_buf_2
 xbwwl2  wwl2  wwl2_in vb 0 sg13g2_buf_2
@@ -60,7 +61,7 @@ xcol
 + low low low low low low low low low low low low low low low low
 + wwl0 low wwl2 wwl3 low low low low low low low low low low low low
 + wsb0 high wsb2 wsb3 high high high high high high high high high high high high
-+ hi pre_n low wden dinb dout vdd vdda 0
++ hi pre_n low wden_n dinb dout vdd vdda 0
 + nosdl_column
 xload   load dout vb 0 sg13g2_inv_1
 

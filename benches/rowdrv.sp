@@ -184,17 +184,18 @@ CWSB15 wsb15 0 65.7f
 * ----------------------------------------------------------------------------
 
 * Gate loads of the column blocks at 1.7 fF per um of gate width. The wire
-* of PRE_N and WDEN is in their buffers.
-*   PRE_N  16 x (0.15 um DL precharge + 0.15 um HI precharge + 0.3 um enable)
-*   SE     16 sense amplifiers at about 3 fF each
-*   WDEN   16 write driver enables of 0.3 um
-*   DINB   one write driver input of 0.6 um
+* of PRE_N and WDEN_N is drawn in the columns and left out here, as this
+* bench judges the rows.
+*   PRE_N   16 x (0.15 um DL precharge + 0.15 um HI precharge)
+*   SE      16 sense amplifiers at about 3 fF each
+*   WDEN_N  16 x three write driver enable gates of 0.15 um
+*   DINB    one write driver input of 0.6 um
 XCPRE pre_pin  pre_n vpre  0 nosdl_ctrlbuf_columns
 XCSE  se_pin   se    vse   0 nosdl_ctrlbuf_strong
-XCWD  wden_pin wden  vdata 0 nosdl_ctrlbuf_columns
-CPRE  pre_n 0 16f
-CSE   se    0 48f
-CWDEN wden  0 8f
+XCWD  wden_pin pre_pin wden_n vdata 0 nosdl_ctrlbuf_wden
+CPRE   pre_n  0 8f
+CSE    se     0 48f
+CWDEN  wden_n 0 12f
 
 XDIN0  din0  dinb0  vdata 0 nosdl_datainv
 CDIN0  dinb0  0 1f

@@ -2,8 +2,8 @@
 * nosdl_ctrlbuf_columns.spice    buffer of a line across the columns
 * ============================================================================
 
-* Serves PRE_N (per column two 0.15 um precharge gates and the write driver's
-* 0.3 um enable, about 1 fF) and WDEN (the 0.3 um enable, about 0.5 fF). The
+* Serves PRE_N, per column the two 0.15 um precharge gates (about 0.5 fF).
+* The write drivers take their enable from nosdl_ctrlbuf_wden instead. The
 * line itself is drawn in the columns and extracted with them, so only the
 * stub from the buffer to the first column is placed here.
 

@@ -134,10 +134,11 @@ figure would be wrong) or M (a budget or a margin would be off).
    * - 13
      - The write driver fights the precharge at the start of P1
      - M
-     - The driver is enabled by WDEN together with the buffered precharge
-       signal
+     - The drivers are enabled by WDEN_N, which the WDEN line buffer makes
+       as a NAND of WDEN and PRE_N, so it is off whenever the precharge is
+       on
      - column_write
-     - column_write at typical and slow: write_state_errors = 0 (signoff sim, schematic)
+     - column_write at slow, fast, sf and fs on the extracted column: write_state_errors = 0 (signoff sim in build/signoff/cw_all)
    * - 14
      - The energy table undercounted the SE, PRE_N and address-change
        energy

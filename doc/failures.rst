@@ -488,7 +488,9 @@ Fix
    with the SE line, the precharge line and the wordline still to pay. A
    sense amplifier whose read of 0 leaves both latch nodes high, or a
    larger array whose DL swing outweighs the latch, is needed. The row
-   stands in signoff/pending with its best figure.
+   stood in signoff/pending with its best figure until the sense amplifier
+   was rebuilt in its zero-switching form (section 8), whose read of 0
+   switches 0.1 fF a column.
 
 4.7 Read bench's request after its last access
 ----------------------------------------------
@@ -881,3 +883,53 @@ Fix
    Those buffers carry only the stub from the buffer to the first column,
    2 fF. PRE_N fell to 98 fF (build/signoff/m3). The rest of the excess is
    the lanes of the drawing, which section 8.4 takes up.
+
+8.4 Energy per access over 1 pJ on the drawn periphery
+------------------------------------------------------
+
+Symptom
+   With the new sense amplifier and the lighter lines on the first drawing
+   of the periphery, the model at typical gave an energy per access of
+   1.096 pJ, the mean write, against the limit of 1 pJ
+   (build/signoff/m3). The new drawing of seven rows brought it to
+   0.999 pJ (build/signoff/m4), met by 0.15%. The model's events showed a
+   write of 0->0 at 8.4 fF a column (budget 4 fF), the WDEN line at 76 fF
+   (budget 30 fF) and the PRE_N line at 106 fF (budget 90 fF).
+
+Cause
+   Each write driver made its own enable, a NAND of WDEN and PRE_N, so a
+   write of 0 with DIN unchanged still switched that node in every column.
+   Its wire ran between the two driver rows (5.8 fF extracted), and PRE_N
+   and WDEN each came down to both rows as well as the precharge row (5.7 fF
+   and 4.9 fF of wire a column).
+
+Fix
+   The NAND moved out of the columns into the WDEN line buffer
+   (nosdl_ctrlbuf_wden), whose line WDEN_N, active low, drives the three
+   enable gates of each driver. PRE_N now serves the precharge row alone
+   (1.7 fF of wire a column). The model gave 0.713 pJ an access, a write of
+   0->0 at 0.66 fF a column and PRE_N at 36 fF (build/signoff/m5).
+
+8.5 WDEN line and DIN toggle over their budgets
+-----------------------------------------------
+
+Symptom
+   The model at typical gives the WDEN_N line with its buffer at 82.7 fF
+   against the budget's 30 fF for WDEN, and a DIN toggle at 8.04 fF
+   against 8 fF (build/signoff/m5).
+
+Cause
+   The budget split the driver's enable between the line (30 fF) and the
+   column's write of 0->0 (4 fF a column, 64 fF for 16). With the enable
+   made once in the buffer, the line carries 16 times three enable gates
+   and its wire, which has to reach the PMOS row and the NMOS row of the
+   driver (4.2 fF extracted a column), while the 0->0 write falls to
+   0.66 fF a column. DINB likewise reaches both driver rows (3.4 fF of wire
+   a column, and 4.0 fF on the driver's din node).
+
+Fix
+   None taken. The line and the 0->0 writes of 16 columns together come to
+   93 fF against the budget's 94 fF for the two, and the energy per access
+   stands at 0.713 pJ against its limit of 1 pJ. Drawing the driver as a
+   CMOS pair of rows with joined gates, as the sense amplifier is, would
+   take both lines into one channel.

@@ -75,9 +75,8 @@ PERIPHERY = {**read_devices("nosdl_precharge", "pre", {"LINE": "DL"}),
 # rows next to the gates that it drives, so that it spans one row.
 PERIPHERY_ROWS = [
     ("VDDA", [["pre.XP1", "hipre.XP1"]], 1.75),
-    ("VSS",  [["wdrv.XNI", "wdrv.XNG2", "wdrv.XNG1", "wdrv.XNE2", "wdrv.XNE1"], ["wdrv.XND"]], DEVICE_START),
-    ("VDD",  [["wdrv.XPG1", "wdrv.XPG2"],
-              ["wdrv.XPT2", "wdrv.XPT1", "wdrv.XPE1", "wdrv.XPE2", "wdrv.XPI"]], RAIL_START),
+    ("VSS",  [["wdrv.XNI", "wdrv.XNG2", "wdrv.XNG1"], ["wdrv.XND"]], DEVICE_START),
+    ("VDD",  [["wdrv.XPG1", "wdrv.XPG2"], ["wdrv.XPT2", "wdrv.XPT1", "wdrv.XPI"]], RAIL_START),
     ("VDD",  "latch", RAIL_START),
     ("VSS",  [["sense.XNS", "sense.XNR"], ["sense.XNE"]], DEVICE_START),
     ("VDD",  "decision", 0.65),
@@ -88,8 +87,8 @@ PERIPHERY_ROWS = [
 SENSE_NODES = {"x", "xb", "xx", "q", "qb", "foot"}
 
 # Nets that cross the whole pitch, so that 16 columns abut into one line
-ACROSS = {"HI", "PRE_N", "SE", "WDEN"}
-PORTS = ["HI", "PRE_N", "SE", "WDEN", "DINB", "DOUT"]
+ACROSS = {"HI", "PRE_N", "SE", "WDEN_N"}
+PORTS = ["HI", "PRE_N", "SE", "WDEN_N", "DINB", "DOUT"]
 
 # ============================================================================
 # Layers and drawing helpers

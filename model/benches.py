@@ -99,7 +99,7 @@ COLUMN_STEPS = (
     ("read0_fall",  Step(False, 0)),
 )
 
-COLUMN_PINS = ("PRE_N", "SE", "WDEN", "DINB", "RWL0", "WWL0", "WSB0",
+COLUMN_PINS = ("PRE_N", "SE", "WDEN_N", "DINB", "RWL0", "WWL0", "WSB0",
                "RWL1", "WWL1", "WSB1")
 
 
@@ -128,7 +128,7 @@ def column_deck(header, netlist):
     pins = [row_pin("RWL", row) for row in range(WORDS)]
     pins += [row_pin("WWL", row) for row in range(WORDS)]
     pins += [row_pin("WSB", row) for row in range(WORDS)]
-    pins += ["hi", "pre_n", "se", "wden", "dinb", "dout", "vdd", "vdda", "0"]
+    pins += ["hi", "pre_n", "se", "wden_n", "dinb", "dout", "vdd", "vdda", "0"]
     lines.append("XCOL " + " ".join(pins) + " nosdl_column")
     lines.append("XLOAD q dout vbench 0 sg13g2_buf_1")
     for row in range(WORDS):
@@ -153,7 +153,7 @@ def column_deck(header, netlist):
         "PRE_N": (read + PHASE_NS, read + 3 * PHASE_NS),
         "RWL0": (read + PHASE_NS, read + 2 * PHASE_NS),
         "SE": (read + 2 * PHASE_NS, read + 3 * PHASE_NS),
-        "WDEN": (write, write + 3 * PHASE_NS),
+        "WDEN_N": (write + 2 * PHASE_NS, write + ACCESS_NS),
         "WWL0": (write + PHASE_NS, write + 3 * PHASE_NS),
         "WSB0": (write + ACCESS_NS, write + ACCESS_NS + PHASE_NS),
         "DINB": (fall, fall + PHASE_NS),
@@ -220,7 +220,7 @@ def periphery_subckt(macro_text, loads_ff):
     # Column pin loads
     lines.append(f"CPRE_N PRE_N_BUF VSS {WORDS * loads_ff['pre_n']:.4g}f")
     lines.append(f"CSE    SE_BUF    VSS {WORDS * loads_ff['se']:.4g}f")
-    lines.append(f"CWDEN  WDEN_BUF  VSS {WORDS * loads_ff['wden']:.4g}f")
+    lines.append(f"CWDEN_N WDEN_N_BUF VSS {WORDS * loads_ff['wden_n']:.4g}f")
     for row in range(WORDS):
         for kind in ("RWL", "WWL", "WSB"):
             value = BITS * loads_ff[kind.lower()]
@@ -376,7 +376,7 @@ def column_parameters(values, vdd):
                "write00", "write01", "write10", "write11")}
     events["din_rise"] = access("write01_din") - access("write01")
     events["din_fall"] = access("write10_din") - access("write10")
-    loads = {pin: values[f"pin_{pin}"] / vdd for pin in ("pre_n", "se", "wden", "dinb")}
+    loads = {pin: values[f"pin_{pin}"] / vdd for pin in ("pre_n", "se", "wden_n", "dinb")}
     loads.update({kind: values[f"pin_{kind}0"] / vdd for kind in ("rwl", "wwl", "wsb")})
     return events, loads, values["dl_ff"]
 

@@ -31,7 +31,7 @@ def start_ns(index):
 
 def pin_levels(steps, rows=16):
     """(time in ns, level 0 or 1) lists, one for each column pin."""
-    levels = {name: [] for name in ("PRE_N", "SE", "WDEN", "DINB")}
+    levels = {name: [] for name in ("PRE_N", "SE", "WDEN_N", "DINB")}
     for row in range(rows):
         for name in ("RWL", "WWL", "WSB"):
             levels[f"{name}{row}"] = []
@@ -44,7 +44,7 @@ def pin_levels(steps, rows=16):
         t0 = start_ns(index)
         if step.write:
             pulse("PRE_N", t0, t0 + 3 * PHASE_NS)
-            pulse("WDEN", t0, t0 + 3 * PHASE_NS)
+            pulse("WDEN_N", t0, t0 + 3 * PHASE_NS, idle=1)
             pulse(f"WSB{step.row}", t0 + PHASE_NS / 2, t0 + ACCESS_NS, idle=1)
             pulse(f"WWL{step.row}", t0 + PHASE_NS, t0 + 3 * PHASE_NS)
             levels["DINB"].append((t0, 1 - step.data))
@@ -56,8 +56,9 @@ def pin_levels(steps, rows=16):
 
 
 def initial_level(name):
-    """Idle levels: DINB high for DIN at 0, WSB high with the tail on."""
-    return 1 if name == "DINB" or name.startswith("WSB") else 0
+    """Idle levels: DINB high for DIN at 0, WSB high with the tail on, and
+    WDEN_N high with the write drivers off."""
+    return 1 if name in ("DINB", "WDEN_N") or name.startswith("WSB") else 0
 
 
 def pwl(name, changes, supply="{vdd}"):

@@ -20,7 +20,7 @@ def netlist(rows=ROWS):
         [f"RWL{i}" for i in range(rows)]
         + [f"WWL{i}" for i in range(rows)]
         + [f"WSB{i}" for i in range(rows)]
-        + ["HI", "PRE_N", "SE", "WDEN", "DINB", "DOUT", "VDD", "VDDA", "VSS"]
+        + ["HI", "PRE_N", "SE", "WDEN_N", "DINB", "DOUT", "VDD", "VDDA", "VSS"]
     )
     lines = [
         "* " + "=" * 76,
@@ -46,7 +46,7 @@ def netlist(rows=ROWS):
         "",
         "* Sense amplifier and write driver",
         "xsense   DL HI SE DOUT VDD VSS nosdl_sense",
-        "xwdrv    DL DINB WDEN PRE_N VDD VSS nosdl_wdrv",
+        "xwdrv    DL DINB WDEN_N VDD VSS nosdl_wdrv",
         ".ends nosdl_column",
     ]
     return "\n".join(lines) + "\n"

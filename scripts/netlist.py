@@ -13,10 +13,12 @@ ADDRESS_BITS = 4
 
 CONTROLS = ["PRE_N", "RWLEN", "SE", "WSEN", "WWLEN", "WDEN"]
 
-# Line buffer of each control input. PRE_N and WDEN cross the columns, SE
-# keeps the strong buffer, and the row enables run along the row drivers.
+# Line buffer of each control input. PRE_N crosses the columns, SE keeps the
+# strong buffer, and the row enables run along the row drivers. WDEN is gated
+# by PRE_N in its buffer, whose line WDEN_N_BUF is the write drivers' enable,
+# active low.
 BUFFERS = {"PRE_N": "nosdl_ctrlbuf_columns", "SE": "nosdl_ctrlbuf_strong",
-           "WDEN": "nosdl_ctrlbuf_columns"}
+           "WDEN": "nosdl_ctrlbuf_wden"}
 
 # Every leaf carries the estimated wire load of the line that it drives,
 # so this level adds none.
@@ -51,7 +53,10 @@ def macro():
     lines += ["* control buffers"]
     for control in CONTROLS:
         buffer = BUFFERS.get(control, "nosdl_ctrlbuf")
-        lines.append(f"XB{control} {control} {control}_BUF VDD VSS {buffer}")
+        if control == "WDEN":
+            lines.append(f"XB{control} WDEN PRE_N WDEN_N_BUF VDD VSS {buffer}")
+        else:
+            lines.append(f"XB{control} {control} {control}_BUF VDD VSS {buffer}")
     lines.append("")
 
     lines += ["* address buffers"]
@@ -74,7 +79,7 @@ def macro():
     lines += ["* columns"]
     rows = " ".join(row_lines("RWL") + row_lines("WWL") + row_lines("WSB"))
     for bit in range(BITS):
-        lines.append(f"XC{bit} {rows} HI PRE_N_BUF SE_BUF WDEN_BUF DINB{bit} DOUT{bit} "
+        lines.append(f"XC{bit} {rows} HI PRE_N_BUF SE_BUF WDEN_N_BUF DINB{bit} DOUT{bit} "
                      f"VDD VDDA VSS nosdl_column")
     lines += ["", ".ends nosdl_macro"]
     return lines

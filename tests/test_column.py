@@ -29,7 +29,7 @@ def test_port_order():
         [f"RWL{i}" for i in range(16)]
         + [f"WWL{i}" for i in range(16)]
         + [f"WSB{i}" for i in range(16)]
-        + ["HI", "PRE_N", "SE", "WDEN", "DINB", "DOUT", "VDD", "VDDA", "VSS"]
+        + ["HI", "PRE_N", "SE", "WDEN_N", "DINB", "DOUT", "VDD", "VDDA", "VSS"]
     )
     assert ports == expected
 

@@ -214,7 +214,7 @@ def test_column_charges_to_events():
     values.update({"q_write01_vdd": 24.0, "q_write01_din_vdd": 36.0,
                    "q_read1_hold_vdda": 60.0, "dl_ff": 61.0})
     values.update({f"pin_{pin}": 12.0 for pin in
-                   ("pre_n", "se", "wden", "dinb", "rwl0", "wwl0", "wsb0")})
+                   ("pre_n", "se", "wden_n", "dinb", "rwl0", "wwl0", "wsb0")})
     events, loads, dl_ff = benches.column_parameters(values, VDD)
     assert events["write01"] == pytest.approx(20.0)
     assert events["din_rise"] == pytest.approx(10.0)
