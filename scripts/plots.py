@@ -341,7 +341,7 @@ def read_waveform(run, label, out):
 # ============================================================================
 
 # Periphery rows from the array down, as placed by layout/column.py
-BLOCK_ROWS = [("precharge", 1), ("write driver", 4), ("sense amplifier", 11)]
+BLOCK_ROWS = [("precharge", 1), ("write driver", 2), ("sense amplifier", 5)]
 LAYERS = [
     ((31, 0), "NWell", "#d8d8a0", 0.35),
     ((1, 0), "Activ", "#2e8b57", 0.8),
@@ -395,8 +395,8 @@ def column_layout(gds, label, out):
     if len(cells) != 16 or len(loads) != 1:
         raise PlotError(f"{gds}: {len(cells)} cells and {len(loads)} HI loads, expected 16 and 1")
     blocks = [("16 cells", max(cell.top for cell in cells), min(cell.bottom for cell in cells))]
-    blocks += periphery_blocks(top)
-    blocks.append(("HI load", loads[0].top, loads[0].bottom))
+    periphery = periphery_blocks(top)
+    blocks += periphery[:2] + [("HI load", loads[0].top, loads[0].bottom)] + periphery[2:]
 
     # The column is turned on its side and split under the array
     split = min(cell.bottom for cell in cells) - 0.3
@@ -418,17 +418,22 @@ def column_layout(gds, label, out):
                                            edgecolor="none", alpha=alpha))
         axes.add_patch(plt.Rectangle((0, box.left), high - low, box.width(), fill=False,
                                      edgecolor="0.2", linewidth=0.6))
+        # The periphery's blocks are short and the HI load lies over them,
+        # so each label of a strip takes a height of its own
+        shown = 0
         for name, block_top, block_bottom in blocks:
             start, stop = high - min(block_top, high), high - max(block_bottom, low)
             if stop <= start:
                 continue
-            axes.annotate("", xy=(start, box.right + 0.5), xytext=(stop, box.right + 0.5),
+            lift = 1.8 * shown
+            shown += 1
+            axes.annotate("", xy=(start, box.right + 0.5 + lift), xytext=(stop, box.right + 0.5 + lift),
                           arrowprops=dict(arrowstyle="|-|", color="0.25", linewidth=0.6,
                                           mutation_scale=2))
-            axes.text((start + stop) / 2, box.right + 1.0, name, ha="center", va="bottom",
+            axes.text((start + stop) / 2, box.right + 1.0 + lift, name, ha="center", va="bottom",
                       fontsize=7)
         axes.set_xlim(-0.5, length + 0.5)
-        axes.set_ylim(box.left - 0.5, box.right + 3.2)
+        axes.set_ylim(box.left - 0.5, box.right + 8.6)
         axes.set_aspect("equal")
         axes.set_yticks([])
         axes.tick_params(labelsize=7)
