@@ -348,21 +348,29 @@ def orient(devices):
     return ends
 
 
-def plan_latch(x0):
-    """The output latch and driver as one CMOS pair of rows, from x0: x of each device, and its pins."""
+def inverters(pairs):
+    """The sense amplifier's devices of a CMOS pair of rows, each PMOS checked
+    to share its gate and drain with its NMOS, and a geometry of each device:
+    its active box, its gate's x and its pins' x from the active's left edge."""
     device = {name: dict(PERIPHERY[f"sense.{name}"], name=f"sense.{name}")
-              for name in ("XPQ", "XNQ", "XPQB", "XNQB", "XPO", "XNO")}
-    for pmos, nmos in (("XPQ", "XNQ"), ("XPQB", "XNQB"), ("XPO", "XNO")):
+              for pair in pairs for name in pair}
+    for pmos, nmos in pairs:
         assert device[pmos]["g"] == device[nmos]["g"] and device[pmos]["d"] == device[nmos]["d"], \
             f"{pmos} and {nmos} are no inverter"
-    q, qb = device["XNQ"]["d"], device["XNQB"]["d"]
-    assert device["XNQ"]["g"] == qb and device["XNQB"]["g"] == q and device["XNO"]["g"] == qb
-    for half in ("XNQ", "XPQ"):
-        assert all(device[half][key] == device[half + "B"][key] for key in ("w", "l")), f"{half} pair unmatched"
 
     def geometry(name):
         _, active, gate, pins = pcell(device[name]["kind"], device[name]["w"], device[name]["l"])
         return active, gate.center().x - active.left, [pin.center().x - active.left for pin in pins]
+    return device, geometry
+
+
+def plan_latch(x0):
+    """The output latch and driver as one CMOS pair of rows, from x0: x of each device, and its pins."""
+    device, geometry = inverters((("XPQ", "XNQ"), ("XPQB", "XNQB"), ("XPO", "XNO")))
+    q, qb = device["XNQ"]["d"], device["XNQB"]["d"]
+    assert device["XNQ"]["g"] == qb and device["XNQB"]["g"] == q and device["XNO"]["g"] == qb
+    for half in ("XNQ", "XPQ"):
+        assert all(device[half][key] == device[half + "B"][key] for key in ("w", "l")), f"{half} pair unmatched"
 
     # Gate columns: one inverter's gate, drain on its right; the other mirrored
     nq, nq_gate, nq_pins = geometry("XNQ")
@@ -399,17 +407,9 @@ def plan_latch(x0):
 
 def plan_decision(x0):
     """The deciding gate and its two restoring inverters as one CMOS pair of rows, from x0."""
-    device = {name: dict(PERIPHERY[f"sense.{name}"], name=f"sense.{name}")
-              for name in ("XPX", "XNX", "XPY", "XNY", "XPZ", "XNZ")}
-    for pmos, nmos in (("XPX", "XNX"), ("XPY", "XNY"), ("XPZ", "XNZ")):
-        assert device[pmos]["g"] == device[nmos]["g"] and device[pmos]["d"] == device[nmos]["d"], \
-            f"{pmos} and {nmos} are no inverter"
+    device, geometry = inverters((("XPX", "XNX"), ("XPY", "XNY"), ("XPZ", "XNZ")))
     x, xb, xx = device["XNX"]["d"], device["XNY"]["d"], device["XNZ"]["d"]
     assert device["XNY"]["g"] == x and device["XNZ"]["g"] == xb
-
-    def geometry(name):
-        _, active, gate, pins = pcell(device[name]["kind"], device[name]["w"], device[name]["l"])
-        return active, gate.center().x - active.left, [pin.center().x - active.left for pin in pins]
 
     nx, nx_gate, nx_pins = geometry("XNX")
     px, px_gate, px_pins = geometry("XPX")
@@ -782,12 +782,17 @@ def draw_lanes(top, tracks, lanes):
 
 def draw_pair(top, row, rail_y, above, below, climb):
     placed = []
+
+    def place(kind, top_y):
+        """The pair's devices of one side, their actives hanging from top_y."""
+        for side, device, x, left, right in row["pair"]:
+            if side == kind:
+                active = pcell(device["kind"], device["w"], device["l"])[1]
+                placed.append((side, device, Mos(top, device["kind"], device["w"], device["l"], x,
+                                                 top_y - active.height()), left, right))
+
     p_top = rail_y - 0.65
-    for side, device, x, left, right in row["pair"]:
-        if side == "p":
-            active = pcell(device["kind"], device["w"], device["l"])[1]
-            placed.append((side, device, Mos(top, device["kind"], device["w"], device["l"], x,
-                                             p_top - active.height()), left, right))
+    place("p", p_top)
     p_bottom = min(mos.active.bottom for side, _, mos, _, _ in placed)
     p_left = min(mos.active.left for side, _, mos, _, _ in placed)
     p_right = max(mos.active.right for side, _, mos, _, _ in placed)
@@ -797,11 +802,7 @@ def draw_pair(top, row, rail_y, above, below, climb):
     levels["lower"] = levels["upper"] - 0.5
     dummy_y = levels["lower"] - 0.56
     n_top = dummy_y - 0.25
-    for side, device, x, left, right in row["pair"]:
-        if side == "n":
-            active = pcell(device["kind"], device["w"], device["l"])[1]
-            placed.append((side, device, Mos(top, device["kind"], device["w"], device["l"], x,
-                                             n_top - active.height()), left, right))
+    place("n", n_top)
     n_bottom = min(mos.active.bottom for side, _, mos, _, _ in placed if side == "n")
     vss_y = n_bottom - 0.55
 
