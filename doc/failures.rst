@@ -933,3 +933,31 @@ Fix
    stands at 0.713 pJ against its limit of 1 pJ. Drawing the driver as a
    CMOS pair of rows with joined gates, as the sense amplifier is, would
    take both lines into one channel.
+
+8.6 Whole-macro pattern stopped at slow
+---------------------------------------
+
+Symptom
+   macro_pattern at slow stopped at 998.06 ns of its 1,320 ns with
+   "Timestep too small", a step of 6.25e-22 s, on the internal node of the
+   bench's kit buffer that drives PRE_N (signoff sim at slow on commit
+   7aa7aab, run again with the stop's nodes saved in build/signoff/mpt_stop).
+   The same bench at the same tolerances had run at every corner on the
+   stage-3 periphery.
+
+Cause
+   The stop came 0.45 ns after a fall of the clock, in a precharge with
+   PRE_N low and steady, and no node of the macro was moving. A step of
+   6.25e-22 s is below the resolution of the time itself at 1 us (about
+   2e-22 s in double precision), so the step could no longer be taken.
+   The bench ran at ngspice's default relative tolerance of 1e-3 with the
+   truncation tolerance of 7, loose enough that the clock buffer's output
+   overshot to 1.27 V in the saved points. The tolerances set where the
+   time points fall, and the new periphery moved them onto this stall.
+
+Fix
+   The bench's relative tolerance was halved to 5e-4, which runs the
+   pattern at slow in 1,494 s of CPU with 0 bit errors
+   (build/signoff/mpt_5e-4). A truncation tolerance of 3 at 1e-3 also ran
+   it, in 1,599 s (build/signoff/mpt_xtrtol3). The halved tolerance was
+   then run at the other four corners (build/signoff/mpt_5e-4_rest).
