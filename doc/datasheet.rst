@@ -27,10 +27,12 @@ Item                         Value                                Netlist or bas
 Organisation                 16 words of 16 bits, one word a row
 Supply and temperature       1.08 to 1.32 V, -40 to 85 C
 Access cycle                 20 ns, read or write
-Access time, RWL to DOUT     6.87 ns at slow (at most 7 ns)       extracted column
+Access time, RWL to DOUT     5.37 ns at slow (at most 7 ns)       extracted column
 Read SNM, goal of section 6  112.3 mV (at least 80 mV)            cell schematic
-Column                       6.10 um by 156.98 um, 957.6 um2      layout
-Macro                        about 21,700 um2                     estimate, periphery not drawn
+Energy per access            0.713 pJ at typical (at most 1 pJ)   model, extracted column
+All-0 over all-1 read        15.8% at typical (at most 60%)       extracted column
+Column                       6.10 um by 89.51 um, 546.0 um2       layout
+Macro                        about 11,300 um2                     estimate, periphery not drawn
 ===========================  ===================================  =============================
 
 .. code-block:: text
@@ -44,7 +46,7 @@ Macro                        about 21,700 um2                     estimate, peri
         |      |      |      |      |      |      |      |
      +--v------v------v------v------v------v------v------v----+
      | nosdl_macro                                  VDD VDDA  |
-     |  nosdl_ctrlbuf x 6     16 x nosdl_column               |
+     |  6 line buffers        16 x nosdl_column               |
      |  nosdl_addrbuf x 4     +----------------------------+  |
      |  nosdl_rowdrv x 16 --->| 16 x nosdl_cell   (DL)     |  |
      |  nosdl_datainv x 16    | nosdl_precharge   DL, HI   |  |
@@ -56,24 +58,29 @@ Macro                        about 21,700 um2                     estimate, peri
 
 The blocks of the macro are listed in the following table.
 
-===============  ======================  ==================================================
-Block            Subcircuit              Function
-===============  ======================  ==================================================
-Cell             nosdl_cell              7T zero-sensitive cell, stores 1 with node A high
-Row driver       nosdl_rowdrv            NAND4 row select, RWL, WWL and WSB drivers
-Address buffer   nosdl_addrbuf           true and complement of one address bit
-Control buffer   nosdl_ctrlbuf(_strong)  the macro's own buffer on each control input
-Data input       nosdl_datainv           one inverter on each DIN bit (DL = NOT data)
-Precharge        nosdl_precharge         one PMOS from VDDA to DL or HI
-Sense amplifier  nosdl_sense             zero-sensitive latch with an output hold latch
-Write driver     nosdl_wdrv              inverter pair, second stage tri-stated
-Column           nosdl_column            16 cells, precharge, sense amplifier, write driver
-Controller       nosdl_ctrl              phase sequencer and input registers
-===============  ======================  ==================================================
+===============  =====================  ====================================================
+Block            Subcircuit             Function
+===============  =====================  ====================================================
+Cell             nosdl_cell             7T zero-sensitive cell, stores 1 with node A high
+Row driver       nosdl_rowdrv           NAND4 row select, RWL, WWL and WSB drivers
+Address buffer   nosdl_addrbuf          true and complement of one address bit
+Row enable       nosdl_ctrlbuf          buffer of RWLEN, WSEN and WWLEN along the rows
+PRE_N buffer     nosdl_ctrlbuf_columns  buffer of PRE_N across the columns
+SE buffer        nosdl_ctrlbuf_strong   buffer of SE across the columns
+WDEN buffer      nosdl_ctrlbuf_wden     NAND of WDEN and PRE_N, the drivers' enable WDEN_N
+Data input       nosdl_datainv          one inverter on each DIN bit (DL = NOT data)
+Precharge        nosdl_precharge        one PMOS from VDDA to DL or HI
+Sense amplifier  nosdl_sense            zero-switching deciding gate on DL against HI,
+                                        held output latch
+Write driver     nosdl_wdrv             inverter pair, second stage tri-stated, pull-down
+                                        gated by a NOR of WDEN_N and DINB
+Column           nosdl_column           16 cells, precharge, sense amplifier, write driver
+Controller       nosdl_ctrl             phase sequencer and input registers
+===============  =====================  ====================================================
 
-The figures in this datasheet come from the CI run on commit a06dd23 unless
-another run is named, and only those of section 5 that say so come from the
-model. Every bench that uses the
+The figures in this datasheet come from the CI run on commit f3665e9 (CI
+f3665e9) unless another run is named, and only those of section 5 that say so
+come from the model. Every bench that uses the
 column simulates it as extracted from its layout (capacitance only), with the
 other blocks as schematics carrying junction areas and estimated wire loads.
 The cell benches simulate the cell's schematic alone.
@@ -158,31 +165,37 @@ DL and HI high.
 
 The access time runs from RWL at 50% to DOUT at 50%. The events of a read at
 typical are given in the following table, from the read waveform run
-(``signoff sim doc/plots.toml read_waveform --corner typical --samples 0
---out build/signoff/ds_read`` on commit 87cc778, extracted column in the
-whole macro, driven by the controller in d_cosim).
+(``signoff sim doc/plots.toml read_waveform --corner typical,slow,fast
+--samples 0 -j 3 --out build/signoff/ds_read`` on commit f3665e9, extracted
+column in the whole macro, driven by the controller in d_cosim).
 
 =========================================  ==============  ==============
 Event, from RWL at 50%                     Read of 0       Read of 1
 =========================================  ==============  ==============
-RWL at 50%, after the clock edge of P1     1.52 ns         1.52 ns
-DL at 50%                                  stays high      0.40 ns
-RWL fall at 50%                            5.07 ns         5.06 ns
-SE at 50% at the columns                   5.38 ns         5.42 ns
-DOUT at 50%                                6.05 ns         6.07 ns
-SE fall at 50%                             10.32 ns        10.32 ns
+RWL at 50%, after the clock edge of P1     1.57 ns         1.57 ns
+DL at 50%                                  stays high      0.29 ns
+SE at 50% at its buffer                    4.85 ns         4.84 ns
+RWL fall at 50%                            5.11 ns         5.11 ns
+DOUT at 50%                                5.21 ns         5.04 ns
+SE fall at 50%                             9.87 ns         9.87 ns
 =========================================  ==============  ==============
 
 .. figure:: read_waveform.png
 
-   Read of 0 and read of 1 of word 0, bit 0, at typical, aligned on the RWL
-   rise. Extracted column in the whole macro, run read_waveform in
-   build/signoff/ds_read (signoff sim on commit 87cc778).
+   Read of 0 and read of 1 of word 0, bit 0, at slow and at fast, aligned on
+   the RWL rise: the control lines, the lines that the deciding gate watches
+   with its decision x and xb, and the output latch q and qb with DOUT. In
+   a read of 0 no node of the column switches but the SE gate: HI, shared by
+   the 16 columns, droops by the charge that the deciding gates of the
+   columns reading 1 draw, and SE picks up a bump of about 0.2 V at the RWL
+   rise, below the threshold of the foot. Extracted column in the whole
+   macro, run read_waveform in build/signoff/ds_read (signoff sim on commit
+   f3665e9).
 
 The drawn column's own configuration holds two links of this chain on the
 extracted column alone, with RWL and SE from kit buffers in the bench. At
-slow, DL of a read 1 falls to 50% 0.52 ns after RWL and DOUT follows SE by
-0.83 ns, against that configuration's own limits of 1.5 ns and 1.0 ns.
+slow, DL of a read 1 falls to 50% 0.36 ns after RWL and DOUT follows SE by
+0.47 ns, against that configuration's own limits of 1.5 ns and 1.0 ns.
 
 A reset in write P1 or P2 turns the precharge on while WWL is still falling,
 so the word being written is left undefined.
@@ -200,15 +213,18 @@ met at every corner.
 =========  ===========  ===========  ===========  =================
 Corner     Read of 0    Read of 1    Access time  SE after RWL
 =========  ===========  ===========  ===========  =================
-typical    6.05 ns      6.07 ns      6.07 ns      5.38 ns
-slow       6.81 ns      6.87 ns      6.87 ns      5.34 ns
-fast       5.66 ns      5.67 ns      5.67 ns      5.32 ns
-sf         6.27 ns      6.29 ns      6.29 ns      5.22 ns
-fs         6.37 ns      6.44 ns      6.44 ns      5.60 ns
+typical    5.21 ns      5.04 ns      5.21 ns      4.84 ns
+slow       5.37 ns      5.11 ns      5.37 ns      4.71 ns
+fast       5.13 ns      5.02 ns      5.13 ns      4.90 ns
+sf         5.27 ns      5.10 ns      5.27 ns      4.79 ns
+fs         5.28 ns      5.04 ns      5.28 ns      4.81 ns
 =========  ===========  ===========  ===========  =================
 
-RWL reaches 50% 1.4 to 1.7 ns after the clock edge that starts P1, so DOUT is
-valid 12.1 to 13.6 ns after the start of the access, within its 20 ns.
+The access time is set by the controller's strobe in P2: SE reaches the
+columns 4.7 to 4.9 ns after RWL, and DOUT follows it by 0.1 to 0.7 ns. RWL
+reaches 50% 1.4 to 1.9 ns after the clock edge that starts P1 (read waveform
+run above), so DOUT is valid 11.5 to 12.3 ns after the start of the access,
+within its 20 ns.
 
 5 Energy
 ========
@@ -219,55 +235,82 @@ reads. Every other energy comes from the model at the same corner. The model
 counts the charge that each event of an access draws from VDD and VDDA,
 with parameters from its own column, periphery, decoder and leakage benches
 (extracted column, schematic periphery), run by ``signoff sim
-signoff/nosdl.toml model`` in build/signoff/m_typ3 at typical and
-build/signoff/m_fast3 at fast. The energies are given in the following
-table. The write energies are for a whole word of one transition with DIN
-unchanged.
+signoff/nosdl.toml model`` in build/signoff/m5 at typical and
+build/signoff/m5_fast at fast, both on commit 250594e, whose circuits are
+those of CI f3665e9, and whose model run in CI f3665e9 gave the same
+figures at typical to six digits. The energies are given in the following table. The write
+energies are for a whole word of one transition with DIN unchanged.
 
 ================================  ==========  ==========  ==============================
 Access                            typical     fast        Source
 ================================  ==========  ==========  ==============================
-Read, all-0 word                  3.17 pJ                 macro_energy, CI on a06dd23
-Read, all-1 word                  3.80 pJ                 macro_energy, CI on a06dd23
-Read, all-0 word                  3.25 pJ     4.13 pJ     model
-Read, all-1 word                  3.84 pJ     4.80 pJ     model
-Write, 0->0                       1.18 pJ     1.49 pJ     model
-Write, 0->1                       2.80 pJ     3.62 pJ     model
-Write, 1->0                       1.48 pJ     1.86 pJ     model
-Write, 1->1                       2.44 pJ     3.13 pJ     model
-Mean read, published mix          3.56 pJ     4.50 pJ     model
-Mean write, published mix         1.55 pJ     1.97 pJ     model
+Read, all-0 word                  0.182 pJ                macro_energy, CI f3665e9
+Read, all-1 word                  1.154 pJ                macro_energy, CI f3665e9
+Read, all-0 word                  0.186 pJ    0.264 pJ    model
+Read, all-1 word                  1.105 pJ    1.451 pJ    model
+Write, 0->0                       0.405 pJ    0.531 pJ    model
+Write, 0->1                       1.749 pJ    2.262 pJ    model
+Write, 1->0                       0.707 pJ    0.916 pJ    model
+Write, 1->1                       1.395 pJ    1.807 pJ    model
+Mean read, published mix          0.442 pJ    0.588 pJ    model
+Mean write, published mix         0.713 pJ    0.922 pJ    model
 ================================  ==========  ==========  ==============================
 
 The published mix is that of an instruction cache (Value-Conscious Cache:
 Simple Technique for Reducing Cache Access Power, section 5.1, Table 3).
 The model plays a seeded stream of 10,000 reads and 10,000 writes whose bits
 follow it, and the energy per access is the larger of the mean read and the
-mean write, so that it holds for any mix of the two. Both energy rows of the
-specification are unmet, as given in the following table.
+mean write, so that it holds for any mix of the two. The energy rows of the
+specification are given in the following table.
 
-==========================================  =========  ============  ===================
-Row                                         Limit      Figure        Status
-==========================================  =========  ============  ===================
-All-0 read over all-1 read (transistors)    60%        83.4%         unmet
-Energy per access (model)                   1 pJ       3.56 pJ       unmet
-0->0 over 0->1 write, one column (stretch)  20%        21.7% at fs   unmet (stretch)
-==========================================  =========  ============  ===================
+==========================================  =========  ==============  ==============
+Row                                         Limit      Figure          Status
+==========================================  =========  ==============  ==============
+All-0 read over all-1 read (transistors)    60%        15.8%           met
+Energy per access (model, typical)          1 pJ       0.713 pJ        met
+0->0 over 0->1 write, one column (stretch)  20%        5.34% (fast)    met (stretch)
+==========================================  =========  ==============  ==============
 
-An all-0 read costs most of an all-1 read because the latch sense amplifier
-drops one of its two nodes on every read, whatever the data, and the SE line
-with its 16 sense amplifiers takes 0.68 pJ of every read. The model puts the
-sense amplifiers and column restores of an all-0 read at 99.3 fF a column,
-against 25.8 fF more for a read of 1. Three attempts to cut this, on edited
-copies of the extracted column, are described in the failure notes (section
-4.6). The best kept every read correct and reached 79.5% and 2.32 pJ an
-access, so both rows stand open.
+The energy of each event of an access is given in the following table, as
+the model's parameter benches measure it at typical (build/signoff/m5): the
+charge drawn from VDD and VDDA over the supply, in fF (an event of C costs
+C x 1.44 V^2 at 1.2 V). The budget is that of the plan for this design
+(architecture, section 4), and the stage-3 figures are the plan's, from the
+same benches on the design before.
+
+=================================================  ==========  ==========  ==========
+Event                                              Stage 3     Budget      Now
+=================================================  ==========  ==========  ==========
+Column, read 0 with DOUT unchanged, a column       99.3 fF     10 fF       0.09 fF
+SE line with 16 sense amplifiers and its buffer    471 fF      80 fF       43.8 fF
+PRE_N line, read or write                          134 fF      90 fF       36.3 fF
+RWLEN line and the selected RWL                    62 fF       50 fF       47.7 fF
+DOUT toggle, added to a read, a column             30.7 fF     15 fF       13.1 fF
+Column, write 0->0 with DIN unchanged, a column    21.2 fF     4 fF        0.66 fF
+WDEN line with 16 write drivers                    162 fF      30 fF       82.7 fF
+WSEN and WWLEN lines                               55 fF       50 fF       46.5 fF
+Selected WWL and WSB                               133 fF      135 fF      105.0 fF
+DIN toggle, a bit                                  10.8 fF     8 fF        8.04 fF
+Address line and decoder, a bit changed            16.9 fF     17 fF       16.9 fF
+DL with the sense amplifier's DL-side node         61.6 fF     45 fF       24.8 fF
+=================================================  ==========  ==========  ==========
+
+Two lines leave their budgets. The write drivers' enable is made once in
+the WDEN line buffer, as a NAND of WDEN and PRE_N, rather than in each
+column, so the WDEN_N line carries the three enable gates of 16 drivers and
+its wire down to both rows of the driver, while a column's write of 0->0
+falls to 0.66 fF. The line and 16 such writes come to 93 fF, against 94 fF
+for the two budget lines together. DINB also reaches both rows of the driver,
+and a DIN toggle is 0.5% over its budget. The failure notes give both
+(section 8.5). A read of 0 switches no node of the sense amplifier: its
+deciding gate runs from HI, which the same precharge holds at DL's level, so
+only the SE gate of the foot and the leakage of a read of 0 remain.
 
 .. figure:: energy_zeros.png
 
    Mean read and mean write energy against the share of 0 bits in every
    word read, stored and written, from the model's parameters at typical
-   (build/signoff/m_typ3).
+   (build/signoff/m5).
 
 The model is held to the transistors on two patterns at typical, as given in
 the following table. The 64-access checkerboard is the specification's
@@ -277,18 +320,16 @@ words and data.
 ========================  ===========  ===========  ======  ======  ==========================
 Pattern                   Model        Transistors  Error   Limit   Transistor run
 ========================  ===========  ===========  ======  ======  ==========================
-64-access checkerboard    212.41 pJ    209.87 pJ    1.2%    10%     macro_pattern, CI on a06dd23
-8-access mixed            23.96 pJ     23.77 pJ     0.8%    10%     macro_mixed, build/signoff/mx8
+64-access checkerboard    75.59 pJ     79.27 pJ     4.6%    10%     macro_pattern, CI f3665e9
+8-access mixed            7.81 pJ      8.13 pJ      3.9%    10%     macro_mixed, CI f3665e9
 ========================  ===========  ===========  ======  ======  ==========================
 
 The model also gives the droop of a read-0 DL over P1 with the 15 other
 cells holding 1, from the leakage of one cell holding 1 into a precharged DL
 (0.015 nA at typical, 2.12 nA at fast) and the DL capacitance with the
-sense amplifier's DL-side node (61.6 fF and 63.2 fF). The droop is 0.018 mV
-at typical and 2.51 mV at fast. On the transistors, column_sense finds the
-read-0 DL 8.6 mV at typical and 4.6 mV at fast above HI at strobe (means of
-20 samples, CI on a06dd23), so the leakage droop is small beside the edges
-that couple onto both lines.
+sense amplifier's DL-side node (24.8 fF and 25.8 fF). The droop is 0.045 mV
+at typical and 6.16 mV at fast, small beside the read-0 distance of the
+deciding gate, 585 mV or more at every corner (section 6).
 
 6 Margins
 =========
@@ -303,11 +344,12 @@ margins are defined as follows.
 - The 1->0 and 0->1 write margins are VDD less the lowest WWL level at which
   the write succeeds, with DL driven through the write driver and the tail
   off as in the macro's write.
-- The sense margin is the smaller distance from the trip point to the DL-side
-  latch node at strobe, on a read of 0 with the 15 other cells holding 1 and
-  on a read of 1, with HI loaded as in the whole macro.
-- The read-1 distance is the trip point less that node's level on a read
-  of 1.
+- The sense margin is the smaller distance from the trip point of the
+  deciding gate, found by a DC sweep of DL against HI, to DL itself at
+  strobe, on a read of 0 with the 15 other cells holding 1 and on a read of
+  1, with HI loaded as in the whole macro.
+- The read-0 distance is DL's level on a read of 0 less the trip point, and
+  the read-1 distance is the trip point less DL's level on a read of 1.
 
 The mean, sigma and mean less 4 sigma at each corner are given in the
 following table, in mV.
@@ -321,58 +363,65 @@ following table, in mV.
 +-----------------+-------------------+---------+-------+-------+-------+-------+
 |                 | mean less 4 sigma | 193.1   | 221.2 | 147.0 | 212.5 | 119.8 |
 +-----------------+-------------------+---------+-------+-------+-------+-------+
-| 1->0 write      | mean              | 473.7   | 182.0 | 804.8 | 224.5 | 529.0 |
+| 1->0 write      | mean              | 471.7   | 179.9 | 803.0 | 222.2 | 527.0 |
 +-----------------+-------------------+---------+-------+-------+-------+-------+
-|                 | sigma             | 15.51   | 15.50 | 15.92 | 15.47 | 14.28 |
+|                 | sigma             | 15.69   | 15.90 | 15.31 | 16.00 | 14.76 |
 +-----------------+-------------------+---------+-------+-------+-------+-------+
-|                 | mean less 4 sigma | 411.7   | 120.0 | 741.1 | 162.6 | 471.9 |
+|                 | mean less 4 sigma | 408.9   | 116.3 | 741.8 | 158.2 | 468.0 |
 +-----------------+-------------------+---------+-------+-------+-------+-------+
-| 0->1 write      | mean              | 425.8   | 260.5 | 568.0 | 252.6 | 448.4 |
+| 0->1 write      | mean              | 445.4   | 280.2 | 594.4 | 276.7 | 463.6 |
 +-----------------+-------------------+---------+-------+-------+-------+-------+
-|                 | sigma             | 14.72   | 14.40 | 16.23 | 14.91 | 14.56 |
+|                 | sigma             | 18.18   | 18.52 | 19.12 | 18.75 | 17.92 |
 +-----------------+-------------------+---------+-------+-------+-------+-------+
-|                 | mean less 4 sigma | 366.9   | 202.9 | 503.1 | 192.9 | 390.2 |
+|                 | mean less 4 sigma | 372.6   | 206.1 | 517.9 | 201.7 | 392.0 |
 +-----------------+-------------------+---------+-------+-------+-------+-------+
-| Sense margin    | mean              | 256.8   | 144.6 | 329.3 | 155.3 | 247.0 |
+| Sense margin    | mean              | 581.5   | 483.0 | 600.2 | 528.8 | 488.2 |
 +-----------------+-------------------+---------+-------+-------+-------+-------+
-|                 | sigma             | 8.73    | 7.61  | 8.41  | 8.54  | 6.37  |
+|                 | sigma             | 7.01    | 6.40  | 7.54  | 6.62  | 6.74  |
 +-----------------+-------------------+---------+-------+-------+-------+-------+
-|                 | mean less 4 sigma | 221.9   | 114.1 | 295.7 | 121.1 | 221.5 |
+|                 | mean less 4 sigma | 553.5   | 457.4 | 570.1 | 502.3 | 461.2 |
 +-----------------+-------------------+---------+-------+-------+-------+-------+
-| Read-1 distance | mean              | 356.6   | 271.3 | 499.9 | 319.9 | 260.0 |
+| Read-0 distance | mean              | 613.4   | 594.2 | 600.2 | 547.7 | 585.1 |
 +-----------------+-------------------+---------+-------+-------+-------+-------+
-|                 | sigma             | 9.76    | 8.12  | 9.65  | 10.36 | 9.13  |
+|                 | sigma             | 7.06    | 6.66  | 7.54  | 6.78  | 6.87  |
 +-----------------+-------------------+---------+-------+-------+-------+-------+
-|                 | mean less 4 sigma | 317.6   | 238.8 | 461.3 | 278.5 | 223.5 |
+|                 | mean less 4 sigma | 585.2   | 567.5 | 570.1 | 520.5 | 557.6 |
++-----------------+-------------------+---------+-------+-------+-------+-------+
+| Read-1 distance | mean              | 581.5   | 483.0 | 703.2 | 528.9 | 488.2 |
++-----------------+-------------------+---------+-------+-------+-------+-------+
+|                 | sigma             | 7.01    | 6.40  | 7.60  | 6.77  | 6.74  |
++-----------------+-------------------+---------+-------+-------+-------+-------+
+|                 | mean less 4 sigma | 553.5   | 457.4 | 672.8 | 501.8 | 461.2 |
 +-----------------+-------------------+---------+-------+-------+-------+-------+
 
 The figures held to the limits are given in the following table, in mV.
 The goal is the lowest mean less four times the largest sigma, and every
-goal is met. The 0->1 write margin and the read-1 distance are rows of the
-project's own configuration, with the limits of the specification's 1->0 write
-margin and sense margin.
+goal is met. The 0->1 write margin and the two sense distances are rows of
+the project's own configuration, with the limits of the specification's 1->0
+write margin and sense margin.
 
 ===============  ============  ==============  =====  =====  ===============================
 Margin           Lowest mean   Largest sigma   Goal   Limit  Netlist
 ===============  ============  ==============  =====  =====  ===============================
 Read SNM         151.2 (fs)    9.71 (slow)     112.3  80     cell schematic
-1->0 write       182.0 (slow)  15.92 (fast)    118.4  100    cell schematic with write driver
-0->1 write       252.6 (sf)    16.23 (fast)    187.7  100    cell schematic with write driver
-Sense margin     144.6 (slow)  8.73 (typical)  109.6  60     extracted column
-Read-1 distance  260.0 (fs)    10.36 (sf)      218.5  60     extracted column
+1->0 write       179.9 (slow)  16.00 (sf)      115.9  100    cell schematic with write driver
+0->1 write       276.7 (sf)    19.12 (fast)    200.3  100    cell schematic with write driver
+Sense margin     483.0 (slow)  7.54 (fast)     452.8  60     extracted column
+Read-0 distance  547.7 (sf)    7.54 (fast)     517.5  60     extracted column
+Read-1 distance  483.0 (slow)  7.60 (fast)     452.6  60     extracted column
 ===============  ============  ==============  =====  =====  ===============================
 
 .. figure:: snm_butterfly.png
 
    Butterfly curves of the 30 samples at fs, the corner of the lowest mean
    read SNM, with the largest squares of the lowest sample marked. Cell
-   schematic, cell_snm, CI run on commit a06dd23.
+   schematic, cell_snm, CI f3665e9.
 
 .. figure:: write_margins.png
 
    1->0 write margin at slow and 0->1 write margin at sf, the corners of the
    lowest means, over 30 samples each, with the limit. Cell schematic with the
-   write driver, cell_write, CI run on commit a06dd23.
+   write driver, cell_write, CI f3665e9.
 
 7 Leakage and other rows
 ========================
@@ -387,13 +436,13 @@ holding 1 is mostly the off current of its long N1.
 +====================================================+========+===================+===============================+=================+
 | 64-access pattern, bit errors of 512 bits          | 0      | 0 at every corner | extracted column, whole macro | met             |
 +----------------------------------------------------+--------+-------------------+-------------------------------+-----------------+
-| Array leakage, all cells holding 1, VDDA (stretch) | 0.5 uA | 3.23 uA at fast   | extracted column, whole macro | unmet (stretch) |
+| Array leakage, all cells holding 1, VDDA (stretch) | 0.5 uA | 3.25 uA at fast   | extracted column, whole macro | unmet (stretch) |
 +----------------------------------------------------+--------+-------------------+-------------------------------+-----------------+
-| Periphery idle current, VDD, same run              | none   | 1.04 uA at fast   | extracted column, whole macro | printed         |
+| Periphery idle current, VDD, same run              | none   | 0.61 uA at fast   | extracted column, whole macro | printed         |
 +----------------------------------------------------+--------+-------------------+-------------------------------+-----------------+
-| DOUT held through a write after a read of 0        | 100 mV | 9.95 mV at fast   | extracted column, whole macro | met             |
+| DOUT held through a write after a read of 0        | 100 mV | 1.16 mV at fast   | extracted column, whole macro | met             |
 +----------------------------------------------------+--------+-------------------+-------------------------------+-----------------+
-| WSB dip outside a row's own writes                 | 50 mV  | 0.041 mV at fast  | row driver schematic          | met             |
+| WSB dip outside a row's own writes                 | 50 mV  | 19.08 mV at slow  | row driver schematic          | met             |
 +----------------------------------------------------+--------+-------------------+-------------------------------+-----------------+
 | Controller edges off the phase table by 0.1 ns     | 0      | 0 at every corner | controller in d_cosim         | met             |
 +----------------------------------------------------+--------+-------------------+-------------------------------+-----------------+
@@ -401,9 +450,17 @@ holding 1 is mostly the off current of its long N1.
 +----------------------------------------------------+--------+-------------------+-------------------------------+-----------------+
 | Spacing beside wide metal                          | 0      | 0                 | drawn column                  | met             |
 +----------------------------------------------------+--------+-------------------+-------------------------------+-----------------+
+| Wiring of a sense amplifier inner net              | 3 fF   | 2.72 fF           | drawn column                  | met             |
++----------------------------------------------------+--------+-------------------+-------------------------------+-----------------+
 
-The held DOUT rose by 6.46 to 9.95 mV over the corners, and WSB dipped by
-0.023 to 0.041 mV.
+The held DOUT rose by 0.62 to 1.16 mV over the corners: the output latch is
+closed before the passes reconnect at the fall of SE. WSB dipped by 0.007 to
+19.08 mV, most at slow (19.08 mV) and fs (14.09 mV), each dip about 18.4 ns
+into an access. Stage 3 gave 0.041 mV at most, before the row drivers were
+made lighter in the energy rework. The dip stays below its limit of 50 mV,
+and every pattern run gave 0 bit errors. The
+sense amplifier's inner nets (x, xb, xx, q, qb and the foot) carry at most
+2.72 fF of extracted wiring (sense_wiring, on the drawn column).
 
 The controller is checked in Icarus by a self-checking testbench around a
 behavioural macro that stores a word only when the write phases come in
@@ -411,8 +468,8 @@ order, and by a reset test that fails on any unknown output from the first
 clock edge after reset. It is also taken through the kit's stock OpenROAD
 flow at a 5 ns clock with both edges in use, timed at the slow and fast
 corners of the standard cells with a 5% derate. Its rows are given in the
-following table, from ``signoff sim`` runs on commit 30f623e (folders
-lg_bench, lg_reset and lg_flow).
+following table, from CI f3665e9 (controller_bench, controller_reset and
+controller_flow).
 
 ==========================================  ======  ==========================
 Row                                         Limit   Figure
@@ -434,48 +491,51 @@ starts there.
 
 The column is drawn with the kit's PCells under ordinary logic rules, and it
 is the only block with a layout. The results of its sign-off are given in the
-following table (column configuration, CI run on commit a06dd23).
+following table (column configuration, CI f3665e9). Before the energy
+rework the column was 6.10 um by 156.98 um (957.6 um2) with 245.1 fF of
+extracted wiring.
 
 =========================  ================================================
 Item                       Value
 =========================  ================================================
-Outline                    6.10 um by 156.98 um, 957.6 um2
+Outline                    6.10 um by 89.51 um, 546.0 um2
 Cell row pitch             4.4 um, 16 rows in 70.4 um
-Devices                    158 transistors and one MIM capacitor (HI load)
+Periphery                  19.1 um tall, seven device rows, 6 Metal4 lanes
+Devices                    138 transistors and one MIM capacitor (HI load)
 DRC                        no violation
-LVS                        159 devices and 57 ports match
-Extracted wiring           245.1 fF, capacitance only
+LVS                        139 devices and 57 ports match
+Extracted wiring           131.4 fF, capacitance only
 =========================  ================================================
 
 .. figure:: column_layout.png
 
    The drawn column on its side, cut below the array. Layout of
-   build/layout/nosdl_column.gds, made by ``make`` on commit a06dd23.
+   build/layout/nosdl_column.gds, made by ``make`` on commit f3665e9.
 
 The periphery outside the columns is not drawn, so the macro's area is an
-estimate. It holds 560 transistors: 16 row drivers of 30, 4 address buffers
-of 6, 6 control buffers of 4 and 16 data inverters of 2. The column's
+estimate. It holds 564 transistors: 16 row drivers of 30, 4 address buffers
+of 6, 6 line buffers with 28 in all and 16 data inverters of 2. The column's
 precharge, write driver and sense amplifier rows, with their track channels
-and the HI load, take the 86.18 um of the column below the array, 525.7 um2
-for 46 transistors, or 11.43 um2 a transistor. The periphery is estimated at
-that density. The estimate is given in the following table.
+and the HI load over them, take the 19.11 um of the column below the array,
+116.6 um2 for 26 transistors, or 4.48 um2 a transistor. The periphery is
+estimated at that density. The estimate is given in the following table.
 
 =================================  ==============
 Part                               Area
 =================================  ==============
-16 columns, 16 x 957.6 um2         15,321 um2
-Periphery, 560 x 11.43 um2         6,400 um2
-Macro                              21,721 um2
+16 columns, 16 x 546.0 um2         8,736 um2
+Periphery, 564 x 4.48 um2          2,529 um2
+Macro                              11,265 um2
 =================================  ==============
 
-At the whole column's average of 6.06 um2 a transistor, the periphery would
-take 3,394 um2 and the macro 18,715 um2. The column is drawn on a 5.6 um
-pitch with its rails and its HI, PRE_N, SE and WDEN lines running to both
+At the whole column's average of 3.96 um2 a transistor, the periphery would
+take 2,231 um2 and the macro 10,967 um2. The column is drawn on a 5.6 um
+pitch with its rails and its HI, PRE_N, SE and WDEN_N lines running to both
 edges, so that columns can abut. A row of 16 would then be 90.1 um wide
 rather than 97.6 um, but no such row has been drawn or checked. The
 controller is logic, placed outside the macro. Its routed block takes
-3,571 um2 in the OpenROAD run above, which the macro estimate does not
-include.
+3,571 um2 of standard cells in the OpenROAD run of CI f3665e9, which the
+macro estimate does not include.
 
 9 Operating conditions and corners
 ==================================
@@ -508,8 +568,9 @@ fs         fs       1.08 V  85 C    typical
 Each block's shortest bench was also run once without mismatch at the
 crossings of these ranges (ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, ff
 at 1.32 V and -40 C, and ss and ff with the passives reversed), on commit
-5bb6d93, as given in the crossings report (nosdl crossings, section 2).
-Every bench resolved there, with the column extracted wherever a bench uses
-it. The access time was 6.87 ns at most, DOUT held within 10.1 mV and WSB
-within 0.041 mV, while the write energy ratio, a stretch row, missed its 20%
-at four of the five crossings (22.3% at most).
+9f5427f, whose circuits are those of CI f3665e9, as given in the crossings
+report (nosdl crossings, section 2). Every bench resolved there, with the
+column extracted wherever a bench uses it, and no bench failed. The access
+time was 5.37 ns at most, DOUT held within 1.17 mV, WSB within 19.08 mV,
+the sense margin 477.9 mV at least, and the write energy ratio, a stretch
+row, 5.51% at most.

@@ -60,7 +60,7 @@ figure would be wrong) or M (a budget or a margin would be off).
      - A periphery bench with full line loads, and every parameter bench
        counts the charge of its control inputs on the supply it measures
      - model_error_pct at typical
-     - 1.2%: the model gives 212.41 pJ for the 64-access pattern against 209.87 pJ on the transistors (model bench in build/signoff/m_typ3, macro_pattern in CI on a06dd23, extracted column). The periphery bench drives every control buffer from the controller's edges with 16 columns' pin charge on its line
+     - 4.6%: the model gives 75.59 pJ for the 64-access pattern against 79.27 pJ on the transistors (model bench and macro_pattern in CI f3665e9, extracted column; 1.2% on the stage-3 design). The periphery bench drives every control buffer from the controller's edges with 16 columns' pin charge on its line
    * - 4
      - The 1->0 write fails at sf and slow, 1.08 V and -40 C, because N4
        raises B only to WWL less a threshold of about 0.62 V with body effect
@@ -158,7 +158,7 @@ figure would be wrong) or M (a budget or a margin would be off).
      - M
      - The model prints droop_mv
      - the model bench
-     - 0.018 mV at typical and 2.51 mV at fast (build/signoff/m_typ3 and m_fast3), beside a read-0 DL 8.6 and 4.6 mV above HI at strobe in column_sense (CI on a06dd23)
+     - 0.045 mV at typical (model bench in CI f3665e9) and 6.16 mV at fast (build/signoff/m5_fast), beside a read-0 distance of 547.7 mV or more on DL at strobe in column_sense (CI f3665e9)
    * - 17
      - A delayed SE that is also delayed on its fall keeps the output latch
        transparent after the passes reconnect the latch to the precharging
@@ -221,7 +221,7 @@ table, numbered on from section 2.
      - WWL over P1 and P2, write select from the middle of P0 to the end of
        P3, the write driver from P0 with no precharge there
      - cell_write with 30 samples at every corner, pattern_corners
-     - cell_write after the leakage trade of inverter A: lowest mean 182.0 mV (slow), largest sigma 15.9 mV (fast), 118.4 mV at mean less 4 sigma (signoff sim in build/signoff/cw_new, schematic cell)
+     - cell_write through the NOR-gated write driver: lowest mean 179.9 mV (slow), largest sigma 16.0 mV (sf), 115.9 mV at mean less 4 sigma (CI f3665e9, schematic cell); 118.4 mV on the stage-3 driver
    * - 21
      - A write with no precharge left DL low after a written 1, so the
        energy of an access depended on the one before it (7 to 11 pJ of DL
@@ -231,7 +231,7 @@ table, numbered on from section 2.
        ends with DL and HI high
      - model_error_pct at typical, a second pattern of alternating reads
        and writes (goal mixed_model_error_pct)
-     - 1.2% on the 64-access pattern, and 0.8% on 8 alternating writes and reads over random data (23.96 pJ against 23.77 pJ, build/signoff/m_typ3 and mx8)
+     - 4.6% on the 64-access pattern, and 3.9% on 8 alternating writes and reads over random data (7.81 pJ against 8.13 pJ), model bench, macro_pattern and macro_mixed in CI f3665e9
    * - 22
      - The 0->0 write energy after a write of 1 paid for raising DL, and
        the 0->1 write after a read paid nothing for it
@@ -239,7 +239,7 @@ table, numbered on from section 2.
      - The P3 precharge above, and column_write takes each write over its
        own 20 ns, P3 included
      - column_write at every corner
-     - column_write on the extracted column: 147.9 fJ for 0->1 and 29.9 fJ for 0->0 at typical, 20.2%, and at most 21.7% (fs), against the stretch row's 20%, with write_state_errors = 0 at every corner (signoff sim in build/signoff/v_cw). The schematic gave 11.6% at typical (build/signoff/t_column_write)
+     - column_write on the extracted column: 92.0 fJ for 0->1 and 0.73 fJ for 0->0 at typical, 0.79%, and at most 5.34% (fast), against the stretch row's 20%, with write_state_errors = 0 at every corner (CI f3665e9); 20.2% at typical on the stage-3 driver
    * - 23
      - SE fell in the write's P0 while the driver pulled DL and the
        DL-side latch node low, so DOUT could flip when a write followed a
@@ -249,7 +249,7 @@ table, numbered on from section 2.
        falling DL
      - dout_hold_write, a read of 0 followed by a write of 1 with DOUT
        probed through the write in column_read, and bit_errors
-     - With the reworked sense amplifier, DOUT rose by 9.95 mV at most, at fast, against 100 mV (signoff sim in build/signoff/cr_fast_5, extracted column), and by 6.5 to 7.4 mV at the other corners
+     - With the zero-switching sense amplifier, DOUT rose by 1.16 mV at most, at fast, against 100 mV, and by 0.62 to 0.96 mV at the other corners (CI f3665e9, extracted column)
    * - 24
      - WSEN rose about 70 ps before the old row's select fell, so that
        row's WSB dipped for about 80 ps, about 60 fJ a write
@@ -258,7 +258,7 @@ table, numbered on from section 2.
        the decoder has settled
      - wsb_dip, rowdrv with the address and WSEN from the controller's
        own edges over eight rows, phase_table in ctrl_cosim
-     - WSB dipped by 0.041 mV at most outside a row's own writes, at fast (signoff sim in build/signoff/v_rd and t_rowdrv, schematic), and every controller edge lay within 0.1 ns of the phase table at every corner (build/signoff/v_cc)
+     - WSB dipped by 19.08 mV at most outside a row's own writes, at slow, against 50 mV (CI f3665e9, schematic; 0.041 mV with the stage-3 row drivers), and every controller edge lay within 0.1 ns of the phase table at every corner (CI f3665e9)
    * - 25
      - cell_write passed the 0->1 write where the macro lost it, because
        its DL came from a kit buffer far stronger than the write driver
@@ -266,7 +266,7 @@ table, numbered on from section 2.
      - cell_write drives DL through nosdl_wdrv with the column's DL load
        and prints a 0->1 write margin, with mean, sigma and goal rows
      - write1_margin rows at every corner with 30 samples, column_write
-     - lowest mean 252.6 mV (sf), largest sigma 16.2 mV (fast), 187.7 mV at mean less 4 sigma (signoff sim in build/signoff/cw_new, schematic cell)
+     - lowest mean 276.7 mV (sf), largest sigma 19.1 mV (fast), 200.3 mV at mean less 4 sigma (CI f3665e9, schematic cell)
 
 A reset in write P1 or P2 turns the precharge on while WWL is still
 falling, so the word being written is left undefined. This is accepted.
@@ -274,3 +274,69 @@ controller_bench asserts reset in each half of every phase of a read and of
 a write and then reads back all 16 words. Only the word being written may
 change, and the bench rewrites it before it goes on. It gave 0 failures over
 18 resets (signoff sim in build/signoff/ctrl, and every CI run).
+
+4 Review of the energy change
+=============================
+
+After the third stage, the plan gained the sense amplifier's form, a budget
+of energy for each event of an access and a drawing budget of the column
+periphery. That plan was read again in the same way, against the stage-3
+model's parameters at typical. The findings are given in the following
+table, numbered on from section 3, each with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 4 28 18 18
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+     - Result
+   * - 26
+     - The budget lines of the selected WWL and WSB and of PRE_N lay below
+       the gates on them, 114 fF and 84 fF against 100 fF and 80 fF
+     - M
+     - Budgets of 135 fF and 90 fF, and the precharge restores a line
+       within P3, so its PMOS are at minimum width
+     - the model bench's per-event figures at typical, printed in every CI
+       run, and the budget table of the datasheet (section 5)
+     - WWL and WSB 105.0 fF, PRE_N 36.3 fF (model bench in CI f3665e9, extracted column). DL restored in P3 in 0.75 ns at slow, with the line back at its precharge level 1.99 ns after PRE_N falls at fs (column_write in build/signoff/cw_all)
+   * - 27
+     - The mean read and write left out the DOUT and DIN toggles, so both
+       came to about 0.96 pJ, not 0.72 and 0.87 pJ
+     - M
+     - Budget lines for a DOUT toggle, a DIN toggle and the DL, and the
+       model plays the published mix with every toggle and DL swing counted
+     - stream_read_pj and stream_write_pj of the model bench at typical,
+       beside the per-event figures
+     - mean read 0.442 pJ and mean write 0.713 pJ, a DOUT toggle 13.1 fF, a DIN toggle 8.04 fF (budget 8 fF, failure notes section 8.5) and the DL 24.8 fF (model bench in CI f3665e9)
+   * - 28
+     - Latch NMOS near minimum size would leave the sense margin at 59 mV
+       at four sigma, against 60 mV
+     - S
+     - The output latch's NMOS are 0.30 by 0.20 um (0.06 um2) each, and
+       the deciding gate sets the trip point, not the latch
+     - column_sense with 20 samples at every corner, sense distance goals
+     - read-0 distance: lowest mean 547.7 mV (sf), largest sigma 7.54 mV (fast), 517.5 mV at mean less 4 sigma; read-1 distance: lowest mean 483.0 mV (slow), largest sigma 7.60 mV (fast), 452.6 mV (column_sense with 20 samples at every corner in CI f3665e9, extracted column)
+   * - 29
+     - A zero-switching amplifier that watched the clamped DL-side latch
+       node would have 30 to 80 mV of read-1 distance before mismatch
+     - S
+     - The deciding gate's input is DL itself, against HI, and column_sense
+       takes both sense distances on DL, from the trip point that a DC
+       sweep of DL finds
+     - column_sense at every corner with 20 samples, distances on DL
+     - as row 28: at least 483.0 mV mean on either side of the trip point, with sigma at most 7.60 mV (CI f3665e9)
+   * - 30
+     - The plain form needs 14 fF a column to close its output stage, which
+       leaves the mean read little room
+     - M
+     - The zero-switching form: a read of 0 moves only the SE foot, and
+       the output latch is set or reset only when the data changes, so it
+       holds DOUT from one read to the next
+     - the model's read0_hold figure, dout_hold_write and column_read with
+       DOUT probed through P0
+     - a read of 0 switches 0.093 fF a column (model bench in CI f3665e9); DOUT rose by 1.16 mV at most through a write after a read of 0, at fast, against 100 mV (column_read in CI f3665e9, extracted column)
+

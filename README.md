@@ -16,7 +16,7 @@ The macro works over 1.08 to 1.32 V and -40 to 85 C with untrimmed margins. It i
      |      |      |      |      |      |      |      |
   +--v------v------v------v------v------v------v------v----+
   | nosdl_macro                                  VDD VDDA  |
-  |  nosdl_ctrlbuf x 6     16 x nosdl_column               |
+  |  6 line buffers        16 x nosdl_column               |
   |  nosdl_addrbuf x 4     +----------------------------+  |
   |  nosdl_rowdrv x 16 --->| 16 x nosdl_cell   (DL)     |  |
   |  nosdl_datainv x 16    | nosdl_precharge   DL, HI   |  |
@@ -34,11 +34,11 @@ The blocks are hand-written SPICE subcircuits in cells/. The column and the macr
 | Cell | nosdl_cell | 7T zero-sensitive cell, stores 1 when node A is high |
 | Address buffer | nosdl_addrbuf | true and complement of one address bit |
 | Row driver | nosdl_rowdrv | NAND4 row select and the RWL, WWL and WSB drivers of one row |
-| Control buffers | nosdl_ctrlbuf, nosdl_ctrlbuf_strong | the macro's own buffer on each control input |
+| Line buffers | nosdl_ctrlbuf, nosdl_ctrlbuf_columns, nosdl_ctrlbuf_strong, nosdl_ctrlbuf_wden | the macro's own buffer on each control input: RWLEN, WSEN and WWLEN along the rows, PRE_N and SE across the columns, and WDEN gated by PRE_N into the write drivers' enable WDEN_N, active low |
 | Data input | nosdl_datainv | the inverter that each DIN bit passes (DL = NOT data) |
 | Precharge | nosdl_precharge | one PMOS from VDDA to DL or HI |
-| Sense amplifier | nosdl_sense | zero-sensitive latch with an output hold latch |
-| Write driver | nosdl_wdrv | inverter pair with a tri-stated second stage |
+| Sense amplifier | nosdl_sense | zero-switching: a deciding gate on DL against HI, its decision restored to full swing, and an output latch that holds DOUT and is set or reset only when the data changes |
+| Write driver | nosdl_wdrv | inverter pair with a tri-stated second stage, its pull-down gated by a NOR of WDEN_N and DINB |
 | Column | nosdl_column | 16 cells, DL and HI precharge, sense amplifier, write driver |
 | Macro | nosdl_macro | 16 columns, decoder, control buffers, HI line |
 | Controller | nosdl_ctrl | phase sequencer and input registers (rtl/) |
@@ -62,39 +62,41 @@ The ports of the macro are given in the following table.
 
 ## 3 Results
 
-The column is drawn (layout/column.py) and signed off on its own by `signoff run signoff/column.toml`: no DRC error, an LVS match, 6.10 um by 157 um (957.6 um2) and 245.1 fF of extracted wiring. Every bench that uses the column simulates its extracted netlist with capacitance, and the other blocks as schematics with junction areas. The cell benches (cell_snm, cell_write) simulate the cell's schematic alone.
+The column is drawn (layout/column.py) and signed off on its own by `signoff run signoff/column.toml`: no DRC error, an LVS match of 139 devices, 6.10 um by 89.51 um (546.0 um2, against 957.6 um2 before the energy rework) and 131.4 fF of extracted wiring (against 245.1 fF). The periphery below the 16 cells is 19.1 um tall. Every bench that uses the column simulates its extracted netlist with capacitance, and the other blocks as schematics with junction areas. The cell benches (cell_snm, cell_write) simulate the cell's schematic alone.
 
-The figures below come from the whole sign-off run of CI on commit a06dd23 (named "CI a06dd23"), or from `signoff sim` runs named by their folder under build/signoff/. No circuit changed after a06dd23. Since then column_sense searches the trip point over 0.66 to 0.92 of VDD in six steps instead of seven, which moved the trip point of six samples at typical and fast by 1.1 to 2.2 mV (build/signoff/cs8_typical and cs8_fast). Margins are given as the lowest mean over the corners and the largest sigma, from 30 samples a corner for the cell and 20 for the column. doc/datasheet.rst gives every figure per corner.
+The figures below come from the whole sign-off run of CI on commit f3665e9 (named "CI f3665e9"), where both configurations ended SIGNOFF PASS. No circuit or bench changed after f3665e9; only the documents did. Margins are given as the lowest mean over the corners and the largest sigma, from 30 samples a corner for the cell and 20 for the column. doc/datasheet.rst gives every figure per corner.
 
 | Row | Limit | Figure, worst corner | Netlist | Run | Status |
 |---|---|---|---|---|---|
-| 64-access pattern, every corner | 0 bit errors | 0 at all five corners | extracted column | CI a06dd23 | met |
-| Read access time | at most 7 ns | 6.87 ns at slow, 5.67 to 6.44 ns elsewhere | extracted column | CI a06dd23 | met |
-| Read SNM, mean less 4 sigma | at least 80 mV | 151.2 mV mean (fs), 9.71 mV sigma (slow), 112.35 mV | cell schematic | CI a06dd23 | met |
-| 1->0 write margin, mean less 4 sigma | at least 100 mV | 182.0 mV mean (slow), 15.9 mV sigma (fast), 118.35 mV | cell schematic with the write driver | CI a06dd23 | met |
-| 0->1 write margin, mean less 4 sigma | at least 100 mV | 252.6 mV mean (sf), 16.2 mV sigma (fast), 187.66 mV | cell schematic with the write driver | CI a06dd23 | met |
-| Sense margin, mean less 4 sigma | at least 60 mV | 144.55 mV mean, 8.73 mV sigma, 109.62 mV | extracted column | CI a06dd23 | met |
-| Read-1 distance, mean less 4 sigma | at least 60 mV | 260.0 mV mean, 10.36 mV sigma, 218.54 mV | extracted column | CI a06dd23 | met |
-| All-0 read energy over all-1 read energy (typical) | at most 60% | 83.4% (3.17 pJ over 3.80 pJ) | extracted column | CI a06dd23 | unmet, pending (three attempts) |
-| Average energy per access (typical) | at most 1 pJ | 3.56 pJ, the mean read over the published mix (mean write 1.55 pJ) | model, extracted column | m_typ3 | unmet, pending (three attempts) |
-| Model against transistors, 64-access energy (typical) | within 10% | 1.2% (212.41 pJ against 209.87 pJ) | model; extracted column | m_typ3; CI a06dd23 | met |
-| Model against transistors, 8-access mixed pattern (typical) | within 10% | 0.8% (23.96 pJ against 23.77 pJ) | model; extracted column | m_typ3; mx8 | met |
-| Mixed pattern bit errors (typical) | 0 | 0 | extracted column | mx8 | met |
-| DOUT held through a write after a read of 0 | at most 100 mV | 9.95 mV at fast | extracted column | CI a06dd23 | met |
-| WSB dip outside a row's own writes | at most 50 mV | 0.041 mV at fast | schematic | CI a06dd23 | met |
-| Controller edges off the phase table by 0.1 ns | 0 | 0 at every corner | controller in d_cosim | CI a06dd23 | met |
-| Controller testbench, failed checks | 0 | 0 | Icarus | lg_bench | met |
-| Controller unknown outputs after reset | 0 | 0 | Icarus | lg_reset | met |
-| Controller setup and hold slack, 5% derate | at least 0 | 0.399 ns setup (slow), 0.120 ns hold (fast) | OpenROAD, routed | lg_flow | met |
-| Controller routing violations | 0 | 0 | OpenROAD, routed | lg_flow | met |
-| N+ beyond 20 um of a substrate tie (LU.b) | 0 | 0 | drawn column | CI a06dd23 | met |
-| Wide-metal spacing | 0 | 0 | drawn column | CI a06dd23 | met |
-| 0->0 over 0->1 write energy (stretch) | at most 20% | 21.7% at fs, 20.2% at typical | extracted column | CI a06dd23 | unmet, pending |
-| Array leakage at fast (stretch) | at most 0.5 uA | 3.23 uA | extracted column | CI a06dd23 | unmet, pending |
+| 64-access pattern, every corner | 0 bit errors | 0 at all five corners | extracted column | CI f3665e9 | met |
+| Read access time | at most 7 ns | 5.37 ns at slow, 5.13 to 5.28 ns elsewhere | extracted column | CI f3665e9 | met |
+| Read SNM, mean less 4 sigma | at least 80 mV | 151.2 mV mean (fs), 9.71 mV sigma (slow), 112.35 mV | cell schematic | CI f3665e9 | met |
+| 1->0 write margin, mean less 4 sigma | at least 100 mV | 179.9 mV mean (slow), 16.0 mV sigma (sf), 115.92 mV | cell schematic with the write driver | CI f3665e9 | met |
+| 0->1 write margin, mean less 4 sigma | at least 100 mV | 276.7 mV mean (sf), 19.1 mV sigma (fast), 200.25 mV | cell schematic with the write driver | CI f3665e9 | met |
+| Sense margin, mean less 4 sigma | at least 60 mV | 483.03 mV mean (slow), 7.54 mV sigma (fast), 452.85 mV | extracted column | CI f3665e9 | met |
+| Read-0 distance, mean less 4 sigma | at least 60 mV | 547.66 mV mean (sf), 7.54 mV sigma (fast), 517.48 mV | extracted column | CI f3665e9 | met |
+| Read-1 distance, mean less 4 sigma | at least 60 mV | 483.03 mV mean (slow), 7.60 mV sigma (fast), 452.61 mV | extracted column | CI f3665e9 | met |
+| All-0 read energy over all-1 read energy (typical) | at most 60% | 15.8% (0.182 pJ over 1.154 pJ) | extracted column | CI f3665e9 | met |
+| Average energy per access (typical) | at most 1 pJ | 0.713 pJ, the mean write over the published mix (mean read 0.442 pJ) | model, extracted column | CI f3665e9 | met |
+| Model against transistors, 64-access energy (typical) | within 10% | 4.6% (75.59 pJ against 79.27 pJ) | model; extracted column | CI f3665e9 | met |
+| Model against transistors, 8-access mixed pattern (typical) | within 10% | 3.9% (7.81 pJ against 8.13 pJ) | model; extracted column | CI f3665e9 | met |
+| Mixed pattern bit errors (typical) | 0 | 0 | extracted column | CI f3665e9 | met |
+| DOUT held through a write after a read of 0 | at most 100 mV | 1.16 mV at fast | extracted column | CI f3665e9 | met |
+| WSB dip outside a row's own writes | at most 50 mV | 19.08 mV at slow | schematic | CI f3665e9 | met |
+| Controller edges off the phase table by 0.1 ns | 0 | 0 at every corner | controller in d_cosim | CI f3665e9 | met |
+| Controller testbench, failed checks | 0 | 0 | Icarus | CI f3665e9 | met |
+| Controller unknown outputs after reset | 0 | 0 | Icarus | CI f3665e9 | met |
+| Controller setup and hold slack, 5% derate | at least 0 | 0.399 ns setup (slow), 0.120 ns hold (fast) | OpenROAD, routed | CI f3665e9 | met |
+| Controller routing violations | 0 | 0 | OpenROAD, routed | CI f3665e9 | met |
+| N+ beyond 20 um of a substrate tie (LU.b) | 0 | 0 | drawn column | CI f3665e9 | met |
+| Wide-metal spacing | 0 | 0 | drawn column | CI f3665e9 | met |
+| Wiring of a sense amplifier inner net | at most 3 fF | 2.72 fF | drawn column | CI f3665e9 | met |
+| 0->0 over 0->1 write energy (stretch) | at most 20% | 5.34% at fast, 0.79% at typical | extracted column | CI f3665e9 | met |
+| Array leakage at fast (stretch) | at most 0.5 uA | 3.25 uA | extracted column | CI f3665e9 | unmet, pending |
 
-The lg_ runs were made on the controller's own commit 30f623e, before it was merged. The energy model runs its own column, periphery, decoder and leakage benches at the corner (model/), and its figures are given in the datasheet (doc/datasheet.rst), section 5. The three attempts on the read energy are in the design failure notes (doc/failures.rst), section 4.6.
+The read-0 and read-1 distances and the 0->1 write margin are rows of the project's own configuration, with the limits of the specification's sense margin and 1->0 write margin. The energy model runs its own column, periphery, decoder and leakage benches at the corner (model/), and its per-event figures, against the budget of the plan, are given in the datasheet (doc/datasheet.rst), section 5.
 
-In CI a06dd23 one macro_pattern run took 28 to 31 min of CPU for its transient (1679 s at typical, 1880 s at slow, 1792 s at fast, 1757 s at sf and 1689 s at fs), on a slower machine than the 18 to 21 min of run v_mp. doc/crossings.rst gives each block's shortest bench at the crossed corners outside CI, and doc/failures.rst every failure met on the way.
+In CI f3665e9 `make test` took 1,629 s on 8 cores, and the whole `.ci/run` 27.2 min and 201 min of CPU. A macro_pattern run took 1,302 to 1,532 s of one core (6,956 s for the five corners), column_sense 1,324 s for its 100 samples, cell_write 1,215 s, column_read 802 s and rowdrv 667 s for five corners each. doc/crossings.rst gives each block's shortest bench at the crossed corners outside CI, and doc/failures.rst every failure met on the way.
 
 signoff/pending lists every row, part and fault of the specification that is not met or not built yet, with its reason.
 
