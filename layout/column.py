@@ -554,7 +554,8 @@ def straight(nets, lanes, index, first_channel):
 
 
 def pack(nets, lanes, index, first_channel):
-    """Tracks of one channel, top first: {net: (track, x1, x2)}."""
+    """Tracks of one channel, top first: {net: (track, x1, x2)}, their count,
+    and the nets that cross the channel in Metal2 alone: {net: x}."""
     intervals = []
     skip = straight(nets, lanes, index, first_channel)
     for net, pins in nets.items():
@@ -599,7 +600,7 @@ def pack(nets, lanes, index, first_channel):
                 break
             placed[net] = (track, x1, x2)
         if not blocked:
-            return placed, 1 + max((track for track, _, _ in placed.values()), default=-1)
+            return placed, 1 + max((track for track, _, _ in placed.values()), default=-1), skip
         names = [item[2] for item in order]
         item = order.pop(names.index(blocked[0]))
         order.insert(names.index(blocked[1]), item)
@@ -631,7 +632,7 @@ def riser(top, x, y_from, y_to, vias):
 
 def draw_channel(top, nets, lanes, index, first_channel, top_y, tracks):
     """Tracks of one channel; also returns the nets that cross it in Metal2 alone."""
-    placed, count = pack(nets, lanes, index, first_channel)
+    placed, count, direct = pack(nets, lanes, index, first_channel)
     ys = {}
     for net, (number, x1, x2) in placed.items():
         y = top_y - TRACK * (number + 1)
@@ -643,7 +644,7 @@ def draw_channel(top, nets, lanes, index, first_channel, top_y, tracks):
             pins = nets[net]["above"] + nets[net]["below"]
             label(top, "Metal3", net, pins[0], y)
         tracks.setdefault(net, []).append(y)
-    return ys, top_y - TRACK * count, straight(nets, lanes, index, first_channel)
+    return ys, top_y - TRACK * count, direct
 
 
 def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
@@ -693,9 +694,9 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
         centred(top, "Via1", lane, rail_y, 0.19)
 
         if "pair" in row:
-            gate_pins, top_y, well_bottom, vss_y = draw_pair(top, row, rail_y, set(ys) | set(direct),
-                                                              set(channels[index + 1]), climb)
-            rails.append(("VSS", vss_y))
+            gate_pins, top_y, well_bottom = draw_pair(top, row, rail_y, set(ys) | set(direct),
+                                                      set(channels[index + 1]), climb)
+            rails.append(("VSS", top_y))
             if wells and previous == rail:
                 wells[-1][1] = well_bottom
             else:
@@ -888,7 +889,7 @@ def draw_pair(top, row, rail_y, above, below, climb):
             rect(top, "Metal1", mos.left.left, dummy_y - 0.18, mos.right.right, dummy_y + 0.18)
             for strip in (mos.left, mos.right):
                 rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, dummy_y)
-    return gate_pins, vss_y, p_bottom - 0.31, vss_y
+    return gate_pins, vss_y, p_bottom - 0.31
 
 
 # ============================================================================

@@ -8,6 +8,8 @@ import sys
 
 import klayout.db as db
 
+import wiring
+
 # ----------------------------------------------------------------------------
 # IHP SG13G2 layers (GDS layer, datatype)
 # ----------------------------------------------------------------------------
@@ -188,20 +190,10 @@ def measure_cell(layout, cell, path, report=None):
 # the top cell's subcircuit in that netlist must be labelled in the top cell.
 def subckt_ports(netlist, name):
     try:
-        text = open(netlist).read()
-    except OSError as error:
-        raise RulesError(f"cannot read {netlist}: {error}")
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            return [word for word in words[2:] if "=" not in word]
-    raise RulesError(f"{netlist} holds no subcircuit {name}")
+        ports, _ = wiring.subckt(wiring.read(netlist), name)
+    except wiring.WiringError as error:
+        raise RulesError(f"{netlist}: {error}")
+    return ports
 
 
 def unlabelled_ports(layout, cell, ports):

@@ -488,7 +488,10 @@ def energy_against_zeros(run, label, out, limit=1.0):
          f"Model energy per access against the share of 0 bits, parameters of {label}.")
 
 
-PLOTS = ["butterfly", "write_margins", "read_waveform", "column_layout", "energy_against_zeros"]
+# Each plot, with the run that it reads: its --SOURCE and --SOURCE-label
+PLOTS = {"butterfly": (butterfly, "signoff"), "write_margins": (write_margins, "signoff"),
+         "read_waveform": (read_waveform, "waveform"), "column_layout": (column_layout, "layout"),
+         "energy_against_zeros": (energy_against_zeros, "model")}
 
 
 def main():
@@ -504,19 +507,17 @@ def main():
     parser.add_argument("--model", type=pathlib.Path,
                         help="folder of a signoff sim run of the model bench at typical")
     parser.add_argument("--model-label")
-    parser.add_argument("--only", choices=PLOTS, action="append", help="make this plot alone")
+    parser.add_argument("--only", choices=list(PLOTS), action="append", help="make this plot alone")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc")
     args = parser.parse_args()
 
-    inputs = {"butterfly": "signoff", "write_margins": "signoff", "read_waveform": "waveform",
-              "column_layout": "layout", "energy_against_zeros": "model"}
     try:
         for plot in args.only or PLOTS:
-            source = inputs[plot]
+            draw, source = PLOTS[plot]
             run, label = getattr(args, source), getattr(args, f"{source}_label")
             if run is None or label is None:
                 raise PlotError(f"{plot} needs --{source} and --{source}-label")
-            globals()[plot](run, label, args.out)
+            draw(run, label, args.out)
     except (PlotError, snm.CurveError, ValueError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -64,7 +64,7 @@ The ports of the macro are given in the following table.
 
 The column is drawn (layout/column.py) and signed off on its own by `signoff run signoff/column.toml`: no DRC error, an LVS match of 139 devices, 6.10 um by 89.51 um (546.0 um2, against 957.6 um2 before the energy rework) and 131.4 fF of extracted wiring (against 245.1 fF). The periphery below the 16 cells is 19.1 um tall. Every bench that uses the column simulates its extracted netlist with capacitance, and the other blocks as schematics with junction areas. The cell benches (cell_snm, cell_write) simulate the cell's schematic alone.
 
-The figures below come from the whole sign-off run of CI on commit f3665e9 (named "CI f3665e9"), where both configurations ended SIGNOFF PASS. No circuit or bench changed after f3665e9; only the documents did. Margins are given as the lowest mean over the corners and the largest sigma, from 30 samples a corner for the cell and 20 for the column. doc/datasheet.rst gives every figure per corner.
+The figures below come from the whole sign-off run of CI on commit f3665e9 (named "CI f3665e9"), where both configurations ended SIGNOFF PASS. After f3665e9 the documents changed, and the layout, layout rules and plot scripts were tidied with no change to what they make: the column's GDS holds the same shapes and labels, and the plots are the same files. Margins are given as the lowest mean over the corners and the largest sigma, from 30 samples a corner for the cell and 20 for the column. doc/datasheet.rst gives every figure per corner.
 
 | Row | Limit | Figure, worst corner | Netlist | Run | Status |
 |---|---|---|---|---|---|
