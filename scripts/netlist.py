@@ -1,15 +1,19 @@
 #!/usr/bin/env python3
 # ============================================================================
-# netlist.py    types out the regular levels of the macro
+# netlist.py    types out the regular levels of the macro and the bank
 # ============================================================================
 
 import argparse
 import pathlib
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORDS = 16
 BITS = 16
 ADDRESS_BITS = 4
+BANK_WORDS = 64
+BANK_ADDRESS_BITS = 6
+GROUP_ROWS = 8
 
 CONTROLS = ["PRE_N", "RWLEN", "SE", "WSEN", "WWLEN", "WDEN"]
 
@@ -86,6 +90,132 @@ def macro():
 
 
 # ----------------------------------------------------------------------------
+# Bank decoder
+# ----------------------------------------------------------------------------
+
+# Estimated wire of the decoder's lines, at 0.2 fF/um for minimum Metal2
+# with neighbours, as in the macro. The row pitch is the cell's 4.4 um, so a
+# group of eight rows is 35.2 um tall. The control block (line buffers,
+# predecoders and group gates) sits at the lower left corner of the array,
+# beside the column periphery, and is about 20 um tall.
+WIRE_FF_PER_UM = 0.2
+ROW_PITCH_UM = 4.4
+CONTROL_BLOCK_UM = 20.0
+
+
+def wire_ff(length_um):
+    return WIRE_FF_PER_UM * length_um
+
+
+def decoder64():
+    rows = row_lines_of(BANK_WORDS)
+    groups = BANK_WORDS // GROUP_ROWS
+    ports = ([f"A{bit}" for bit in range(BANK_ADDRESS_BITS)]
+             + ["RWLEN_T", "WWLEN_T", "WSEN_T"]
+             + rows["RWL"] + rows["WWL"] + rows["WSB"] + ["VDD", "VSS"])
+    lines = banner("nosdl_decoder64.spice", "row decoder and wordline drivers of the bank")
+    lines += generated_note() + [""]
+    lines += [".subckt nosdl_decoder64"] + continued(ports) + [""]
+
+    lines += ["* predecoders, A[2:0] to the rows and A[5:3] to the groups",
+              f"XPL A0 A1 A2 {' '.join(f'L{k}' for k in range(GROUP_ROWS))} VDD VSS nosdl_predec",
+              f"XPG A3 A4 A5 {' '.join(f'G{k}' for k in range(groups))} VDD VSS nosdl_predec", ""]
+
+    lines += ["* group enables"]
+    for group in range(groups):
+        lines.append(f"XG{group} G{group} RWLEN_T WWLEN_T WSEN_T "
+                     f"RWLEN_G{group} WWLEN_G{group} WSEN_G{group} VDD VSS nosdl_group")
+    lines.append("")
+
+    lines += ["* row drivers"]
+    for row in range(BANK_WORDS):
+        group, line = divmod(row, GROUP_ROWS)
+        lines.append(f"XR{row} L{line} RWLEN_G{group} WWLEN_G{group} WSEN_G{group} "
+                     f"RWL{row} WWL{row} WSB{row} VDD VSS nosdl_rowdrv64")
+    lines.append("")
+
+    # Line wire
+    height = BANK_WORDS * ROW_PITCH_UM
+    lines += [f"* A[2:0] lines, from the control block up all {BANK_WORDS} rows "
+              f"({CONTROL_BLOCK_UM:g} + {height:g} um)"]
+    for line in range(GROUP_ROWS):
+        lines.append(f"CL{line} L{line} VSS {wire_ff(CONTROL_BLOCK_UM + height):.4g}f")
+    lines += [f"* A[5:3] lines and the enable trunks, within the control block "
+              f"({CONTROL_BLOCK_UM:g} um)"]
+    for group in range(groups):
+        lines.append(f"CG{group} G{group} VSS {wire_ff(CONTROL_BLOCK_UM):.4g}f")
+    for trunk in ("RWLEN_T", "WWLEN_T", "WSEN_T"):
+        lines.append(f"C{trunk} {trunk} VSS {wire_ff(CONTROL_BLOCK_UM):.4g}f")
+    lines += ["* enable segments, from the control block to the top of their group"]
+    for group in range(groups):
+        length = CONTROL_BLOCK_UM + (group + 1) * GROUP_ROWS * ROW_PITCH_UM
+        for enable in ("RWLEN", "WWLEN", "WSEN"):
+            lines.append(f"C{enable}_G{group} {enable}_G{group} VSS {wire_ff(length):.4g}f")
+    lines += ["", ".ends nosdl_decoder64"]
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Bank
+# ----------------------------------------------------------------------------
+
+# RWLEN, WSEN and WWLEN drive trunks to the group gates. SE is made by the
+# replica from SEW and its own DONE, so it has no buffer here.
+BANK_CONTROLS = ["PRE_N", "RWLEN", "SEW", "WSEN", "WWLEN", "WDEN"]
+BANK_BUFFERS = {"PRE_N": "nosdl_ctrlbuf_columns", "RWLEN": "nosdl_ctrlbuf_group",
+                "WSEN": "nosdl_ctrlbuf_group", "WWLEN": "nosdl_ctrlbuf_group"}
+
+
+def bank():
+    rows = row_lines_of(BANK_WORDS)
+    ports = ([f"A{bit}" for bit in range(BANK_ADDRESS_BITS)] + BANK_CONTROLS
+             + [f"DIN{bit}" for bit in range(BITS)]
+             + [f"DOUT{bit}" for bit in range(BITS)]
+             + ["VDD", "VDDA", "VSS"])
+    lines = banner("nosdl_bank.spice", "64-word by 16-bit bank with a replica-timed SE")
+    lines += generated_note() + [""]
+    lines += [".subckt nosdl_bank"] + continued(ports) + [""]
+
+    lines += ["* control buffers"]
+    for control, buffer in BANK_BUFFERS.items():
+        lines.append(f"XB{control} {control} {control}_BUF VDD VSS {buffer}")
+    lines.append("XBWDEN WDEN PRE_N WDEN_N_BUF VDD VSS nosdl_ctrlbuf_wden")
+    lines.append("")
+
+    lines += ["* decoder"]
+    address = " ".join(f"A{bit}" for bit in range(BANK_ADDRESS_BITS))
+    lines += [f"XDEC {address} RWLEN_BUF WWLEN_BUF WSEN_BUF"] + continued(
+        rows["RWL"] + rows["WWL"] + rows["WSB"] + ["VDD", "VSS", "nosdl_decoder64"])
+    lines.append("")
+
+    lines += ["* replica column and the SE line"]
+    lines.append("XREP RWLEN_BUF PRE_N_BUF SEW HI SE_BUF VDD VDDA VSS nosdl_replica")
+    lines.append("")
+
+    lines += ["* data inputs"]
+    for bit in range(BITS):
+        lines.append(f"XD{bit} DIN{bit} DINB{bit} VDD VSS nosdl_datainv")
+    lines.append("")
+
+    lines += ["* columns"]
+    for bit in range(BITS):
+        lines += [f"XC{bit}"] + continued(
+            rows["RWL"] + rows["WWL"] + rows["WSB"]
+            + ["HI", "PRE_N_BUF", "SE_BUF", "WDEN_N_BUF", f"DINB{bit}", f"DOUT{bit}",
+               "VDD", "VDDA", "VSS", "nosdl_column64"])
+    lines += ["", ".ends nosdl_bank"]
+    return lines
+
+
+def row_lines_of(words):
+    return {kind: [f"{kind}{row}" for row in range(words)] for kind in ("RWL", "WWL", "WSB")}
+
+
+def continued(words, width=8):
+    return ["+ " + " ".join(words[start:start + width]) for start in range(0, len(words), width)]
+
+
+# ----------------------------------------------------------------------------
 # Initial array state for the macro benches
 # ----------------------------------------------------------------------------
 
@@ -123,13 +253,24 @@ def write(path, lines):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="types out the macro and bank netlists")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "cells")
+    parser.add_argument("--words", type=int, action="append",
+                        help=f"word count, {WORDS} or {BANK_WORDS} (default: both)")
     args = parser.parse_args()
-    write(args.out / "nosdl_macro.spice", macro())
-    for name, (description, words) in STATES.items():
-        write(ROOT / "benches" / name, initial_state(name, description, words))
+    for words in args.words or (WORDS, BANK_WORDS):
+        if words == WORDS:
+            write(args.out / "nosdl_macro.spice", macro())
+            for name, (description, state) in STATES.items():
+                write(ROOT / "benches" / name, initial_state(name, description, state))
+        elif words == BANK_WORDS:
+            write(args.out / "nosdl_decoder64.spice", decoder64())
+            write(args.out / "nosdl_bank.spice", bank())
+        else:
+            print(f"netlist.py: builds {WORDS} or {BANK_WORDS} words, not {words}", file=sys.stderr)
+            return 2
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
