@@ -58,14 +58,14 @@ def stream_module():
     return module
 
 
-def stream_reads(path):
+def stream_reads(path, words=16):
     """Reads of a stream file and its number of accesses."""
     streams = stream_module()
     try:
-        accesses = streams.read_stream(path)
+        accesses = streams.read_stream(path, words)
     except streams.StreamError as error:
         raise WaveformError(str(error)) from error
-    reads = streams.expected_reads(accesses)
+    reads = streams.expected_reads(accesses, words)
     if not reads:
         raise WaveformError(f"{path} holds no read, so DOUT has nothing to match")
     return reads, len(accesses)
@@ -172,6 +172,8 @@ def main(argv=None):
     parser.add_argument("--stream", metavar="FILE", help="stream file of the stream pattern")
     parser.add_argument("--figure", default="stream_bit_errors",
                         help="name of the stream pattern's figure")
+    parser.add_argument("--words", type=int, default=16, choices=(16, 64),
+                        help="word count of the macro or the bank that played the stream")
     args = parser.parse_args(argv)
     if (args.pattern == "stream") != (args.stream is not None):
         parser.error("--stream goes with the stream pattern, and only with it")
@@ -187,7 +189,7 @@ def main(argv=None):
     try:
         if args.pattern == "stream":
             figure = args.figure
-            reads, accesses = stream_reads(args.stream)
+            reads, accesses = stream_reads(args.stream, args.words)
         else:
             figure, listed = PATTERNS[args.pattern]
             reads = listed()

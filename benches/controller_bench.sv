@@ -9,10 +9,13 @@
 // ============================================================================
 // The inputs are sampled 1 ps after each change, so that enables that fall
 // on the same clock edge count as simultaneous whatever order the simulator
-// runs them in. A word that a write leaves half done becomes unknown.
+// runs them in. A word that a write leaves half done becomes unknown. With
+// AW = 6 the model is the bank, whose SE is the sense window over RWLEN.
 
-module nosdl_macro_model (
-    input  logic [3:0]  A,
+module nosdl_macro_model #(
+    parameter int AW = 4
+) (
+    input  logic [AW-1:0] A,
     input  logic        PRE_N,
     input  logic        RWLEN,
     input  logic        SE,
@@ -23,20 +26,21 @@ module nosdl_macro_model (
     output logic [15:0] DOUT
 );
 
-    localparam realtime PHASE     = 5.0;
-    localparam realtime TOLERANCE = 0.01;
+    localparam realtime PHASE        = 5.0;
+    localparam realtime TOLERANCE    = 0.01;
+    localparam bit      SENSE_WINDOW = AW > 4;
 
-    logic [15:0] word [16];
+    logic [15:0] word [2**AW];
 
     int hazards   = 0;
     int malformed = 0;
     int bad_reads = 0;
 
-    logic [3:0]  was_a;
+    logic [AW-1:0] was_a;
     logic        was_pre_n, was_rwlen, was_se, was_wsen, was_wwlen, was_wden;
 
     realtime     wwlen_rise_time, wwlen_fall_time, rwlen_rise_time;
-    logic [3:0]  write_row, read_row;
+    logic [AW-1:0] write_row, read_row;
     logic [15:0] write_data;
     bit          write_broken, write_pending;
     bit          read_ok, read_ready;
@@ -48,7 +52,7 @@ module nosdl_macro_model (
         {was_pre_n, was_rwlen, was_se, was_wsen, was_wwlen, was_wden} = '0;
     end
 
-    task automatic spoil(input logic [3:0] row);
+    task automatic spoil(input logic [AW-1:0] row);
         word[row] = 'x;
     endtask
 
@@ -104,27 +108,49 @@ module nosdl_macro_model (
         // Read: precharge off, RWLEN for a phase, then SE
         if (!PRE_N)
             read_ready = 0;
-        if (RWLEN && !was_rwlen) begin
-            rwlen_rise_time = now;
-            read_row        = A;
-            read_ok         = PRE_N && !WDEN && !WWLEN;
-            read_ready      = 0;
-        end else if (RWLEN && was_rwlen) begin
-            if (!PRE_N || WDEN || WWLEN)
-                read_ok = 0;
-        end else if (!RWLEN && was_rwlen) begin
-            read_ready = read_ok && now - rwlen_rise_time >= PHASE - TOLERANCE;
-        end
-
-        // Data only on SE
-        if (SE && !was_se) begin
-            if (read_ready && PRE_N && !RWLEN && !WDEN && !WWLEN) begin
-                DOUT = word[read_row];
-            end else begin
-                DOUT = 'x;
-                bad_reads++;
+        if (!SENSE_WINDOW) begin
+            if (RWLEN && !was_rwlen) begin
+                rwlen_rise_time = now;
+                read_row        = A;
+                read_ok         = PRE_N && !WDEN && !WWLEN;
+                read_ready      = 0;
+            end else if (RWLEN && was_rwlen) begin
+                if (!PRE_N || WDEN || WWLEN)
+                    read_ok = 0;
+            end else if (!RWLEN && was_rwlen) begin
+                read_ready = read_ok && now - rwlen_rise_time >= PHASE - TOLERANCE;
             end
-            read_ready = 0;
+
+            // Data only on SE
+            if (SE && !was_se) begin
+                if (read_ready && PRE_N && !RWLEN && !WDEN && !WWLEN) begin
+                    DOUT = word[read_row];
+                end else begin
+                    DOUT = 'x;
+                    bad_reads++;
+                end
+                read_ready = 0;
+            end
+        end else begin
+            // Bank read: RWLEN and the sense window together for two phases,
+            // the data held from their fall
+            if (RWLEN && !was_rwlen) begin
+                rwlen_rise_time = now;
+                read_row        = A;
+                read_ok         = PRE_N && SE && !was_se && !WDEN && !WWLEN;
+            end else if (RWLEN && was_rwlen) begin
+                if (!PRE_N || !SE || WDEN || WWLEN)
+                    read_ok = 0;
+            end else if (!RWLEN && was_rwlen) begin
+                if (read_ok && !SE && now - rwlen_rise_time >= 2 * PHASE - TOLERANCE) begin
+                    DOUT = word[read_row];
+                end else begin
+                    DOUT = 'x;
+                    malformed++;
+                end
+            end
+            if (SE && !was_se && !RWLEN)
+                bad_reads++;
         end
 
         was_a     = A;
@@ -155,34 +181,39 @@ endmodule
 // Testbench
 // ============================================================================
 
-module controller_bench;
+module controller_bench #(
+    parameter int AW = 4
+);
 
     localparam realtime HALF_PERIOD = 2.5;
     localparam int      SHOWN       = 40;
     localparam int      RANDOM_RUNS = 400;
+    localparam int      WORDS       = 2**AW;
 
     // Phase table. Each row is one signal, two half phases a column, over
     // read P0 to P3, write P0 to P3 and idle. WSEN rises in the middle of
-    // write P0.
+    // write P0. The bank holds RWLEN and its sense window over P1 and P2.
     //                                   read P0..P3   write P0..P3  idle
     localparam logic [17:0] PRE_N_TABLE = 18'b00_11_11_00__11_11_11_00__00;
-    localparam logic [17:0] RWLEN_TABLE = 18'b00_11_00_00__00_00_00_00__00;
-    localparam logic [17:0] SE_TABLE    = 18'b00_00_11_00__00_00_00_00__00;
+    localparam logic [17:0] RWLEN_TABLE = AW > 4 ? 18'b00_11_11_00__00_00_00_00__00
+                                                 : 18'b00_11_00_00__00_00_00_00__00;
+    localparam logic [17:0] SE_TABLE    = AW > 4 ? 18'b00_11_11_00__00_00_00_00__00
+                                                 : 18'b00_00_11_00__00_00_00_00__00;
     localparam logic [17:0] WSEN_TABLE  = 18'b00_00_00_00__01_11_11_11__00;
     localparam logic [17:0] WDEN_TABLE  = 18'b00_00_00_00__11_11_11_00__00;
     localparam logic [17:0] WWLEN_TABLE = 18'b00_00_00_00__00_11_11_00__00;
 
-    logic        clk = 1'b0;
-    logic        rst_n;
-    logic        req;
-    logic        we;
-    logic [3:0]  addr;
-    logic [15:0] wdata;
+    logic          clk = 1'b0;
+    logic          rst_n;
+    logic          req;
+    logic          we;
+    logic [AW-1:0] addr;
+    logic [15:0]   wdata;
 
-    logic [3:0]  A;
-    logic        PRE_N, RWLEN, SE, WSEN, WWLEN, WDEN;
-    logic [15:0] DIN;
-    logic [15:0] DOUT;
+    logic [AW-1:0] A;
+    logic          PRE_N, RWLEN, SE, WSEN, WWLEN, WDEN;
+    logic [15:0]   DIN;
+    logic [15:0]   DOUT;
 
     int failures = 0;
     int samples  = 0;
@@ -194,7 +225,7 @@ module controller_bench;
     // Device under test and macro
     // ------------------------------------------------------------------------
 
-    nosdl_ctrl ctrl (
+    nosdl_ctrl #(.AW(AW)) ctrl (
         .clk    (clk),
         .rst_n  (rst_n),
         .req    (req),
@@ -211,7 +242,7 @@ module controller_bench;
         .DIN    (DIN)
     );
 
-    nosdl_macro_model macro (
+    nosdl_macro_model #(.AW(AW)) macro (
         .A      (A),
         .PRE_N  (PRE_N),
         .RWLEN  (RWLEN),
@@ -235,16 +266,16 @@ module controller_bench;
     // Reference sequencer and stored words
     // ------------------------------------------------------------------------
 
-    bit          ref_busy = 0;
-    bit          ref_write;
-    int          ref_phase;
-    logic [3:0]  ref_a;
-    logic [15:0] ref_din;
-    bit          ref_known = 0;
-    int          taken = 0;
+    bit            ref_busy = 0;
+    bit            ref_write;
+    int            ref_phase;
+    logic [AW-1:0] ref_a;
+    logic [15:0]   ref_din;
+    bit            ref_known = 0;
+    int            taken = 0;
 
-    logic [15:0] stored [16];
-    bit          known  [16];
+    logic [15:0]   stored [WORDS];
+    bit            known  [WORDS];
 
     initial
         foreach (known[i])
@@ -258,7 +289,7 @@ module controller_bench;
 
         if (!rst_n) begin
             ref_busy  = 0;
-            ref_a     = 4'd0;
+            ref_a     = '0;
             ref_din   = 16'd0;
             ref_known = 1;
         end else if (req && (!ref_busy || ref_phase == 3)) begin
@@ -361,8 +392,8 @@ module controller_bench;
     // ------------------------------------------------------------------------
     // Macro protocol
     // ------------------------------------------------------------------------
-    // A write cut short is allowed only by a reset, which is still asserted
-    // when the model sees the enables fall.
+    // A write or a bank read cut short is allowed only by a reset, which is
+    // still asserted when the model sees the enables fall.
 
     always @(macro.hazards)
         if (macro.hazards > 0)
@@ -400,7 +431,7 @@ module controller_bench;
 
     // Presents one request and holds it until it is taken. late = 1 raises
     // it only in the last phase of the access before.
-    task automatic access(input bit write, input logic [3:0] address,
+    task automatic access(input bit write, input logic [AW-1:0] address,
                           input logic [15:0] data, input bit late = 0);
         int taken_before;
 
@@ -419,12 +450,12 @@ module controller_bench;
         accesses++;
     endtask
 
-    task automatic write_word(input logic [3:0] address, input logic [15:0] data,
+    task automatic write_word(input logic [AW-1:0] address, input logic [15:0] data,
                               input bit late = 0);
         access(1'b1, address, data, late);
     endtask
 
-    task automatic read_word(input logic [3:0] address, input bit late = 0);
+    task automatic read_word(input logic [AW-1:0] address, input bit late = 0);
         access(1'b0, address, 16'hxxxx, late);
     endtask
 
@@ -448,7 +479,7 @@ module controller_bench;
     endtask
 
     task automatic read_all();
-        for (int i = 0; i < 16; i++)
+        for (int i = 0; i < WORDS; i++)
             read_word(i);
     endtask
 
@@ -460,7 +491,7 @@ module controller_bench;
     // Reset asserted in one half of one phase of a read or a write, held
     // for two cycles with a request pending, then every word read back
     task automatic reset_in(input bit write, input int phase, input int half,
-                            input logic [3:0] target);
+                            input logic [AW-1:0] target);
         logic [15:0] old_data;
 
         old_data = stored[target];
@@ -499,18 +530,18 @@ module controller_bench;
         idle(3);
 
         // back-to-back writes, then reads
-        for (int i = 0; i < 16; i++)
+        for (int i = 0; i < WORDS; i++)
             write_word(i, pattern(i, 0));
         read_all();
 
         // mixed back to back, each word read after its write
-        for (int i = 0; i < 16; i++) begin
+        for (int i = 0; i < WORDS; i++) begin
             write_word(i, pattern(i, 1));
             read_word(i);
         end
-        for (int i = 0; i < 16; i++) begin
-            read_word(15 - i);
-            write_word(15 - i, pattern(15 - i, 2));
+        for (int i = 0; i < WORDS; i++) begin
+            read_word(WORDS - 1 - i);
+            write_word(WORDS - 1 - i, pattern(WORDS - 1 - i, 2));
         end
         read_all();
 
@@ -555,9 +586,9 @@ module controller_bench;
 
         // random accesses, gaps and stray requests
         for (int run = 0; run < RANDOM_RUNS; run++) begin
-            logic [3:0]  address;
-            logic [15:0] data;
-            int          choice;
+            logic [AW-1:0] address;
+            logic [15:0]   data;
+            int            choice;
 
             address = $random(seed);
             data    = $random(seed);
@@ -573,7 +604,7 @@ module controller_bench;
         idle(2);
 
         // stored words as the macro holds them
-        for (int i = 0; i < 16; i++)
+        for (int i = 0; i < WORDS; i++)
             if (known[i] && macro.word[i] !== stored[i])
                 fail($sformatf("word %0d holds %h, expected %h", i,
                                macro.word[i], stored[i]));
@@ -581,14 +612,14 @@ module controller_bench;
         if (samples < 4 * accesses)
             fail($sformatf("only %0d samples were checked", samples));
 
-        $display("controller_bench: %0d accesses, %0d resets, %0d half phases checked",
-                 accesses, resets, samples);
+        $display("controller_bench: AW = %0d, %0d accesses, %0d resets, %0d half phases checked",
+                 AW, accesses, resets, samples);
         $display("failures = %0d", failures);
         $finish;
     end
 
     initial begin
-        #200_000;
+        #(200_000 * WORDS / 16);
         $fatal(1, "controller_bench: the sequence did not finish");
     end
 

@@ -9,28 +9,30 @@
 // synchronous, so the outputs are checked from it on. The request inputs
 // other than req stay unknown whenever no request is made.
 
-module controller_reset;
+module controller_reset #(
+    parameter int AW = 4
+);
 
     localparam realtime HALF_PERIOD = 2.5;
     localparam int      SHOWN       = 20;
 
-    logic        clk = 1'b0;
-    logic        rst_n;
-    logic        req;
-    logic        we;
-    logic [3:0]  addr;
-    logic [15:0] wdata;
+    logic          clk = 1'b0;
+    logic          rst_n;
+    logic          req;
+    logic          we;
+    logic [AW-1:0] addr;
+    logic [15:0]   wdata;
 
-    logic [3:0]  A;
-    logic        PRE_N, RWLEN, SE, WSEN, WWLEN, WDEN;
-    logic [15:0] DIN;
+    logic [AW-1:0] A;
+    logic          PRE_N, RWLEN, SE, WSEN, WWLEN, WDEN;
+    logic [15:0]   DIN;
 
     bit checking = 0;
     int unknown  = 0;
     int checks   = 0;
     int accesses = 0;
 
-    nosdl_ctrl ctrl (
+    nosdl_ctrl #(.AW(AW)) ctrl (
         .clk    (clk),
         .rst_n  (rst_n),
         .req    (req),
@@ -100,7 +102,7 @@ module controller_reset;
         wdata = 'x;
     endtask
 
-    task automatic access(input bit write, input logic [3:0] address,
+    task automatic access(input bit write, input logic [AW-1:0] address,
                           input logic [15:0] data);
         req   = 1'b1;
         we    = write;
@@ -117,13 +119,13 @@ module controller_reset;
     task automatic accesses_after_reset();
         repeat (2)
             next_cycle();
-        access(1'b0, 4'd3, 16'hxxxx);
-        access(1'b1, 4'd5, 16'h8001);
-        access(1'b1, 4'd6, 16'h7ffe);
-        access(1'b0, 4'd5, 16'hxxxx);
+        access(1'b0, AW'(3), 16'hxxxx);
+        access(1'b1, AW'(5), 16'h8001);
+        access(1'b1, AW'(6), 16'h7ffe);
+        access(1'b0, AW'(5), 16'hxxxx);
         repeat (3)
             next_cycle();
-        access(1'b0, 4'd6, 16'hxxxx);
+        access(1'b0, AW'(6), 16'hxxxx);
     endtask
 
     initial begin
@@ -148,7 +150,7 @@ module controller_reset;
         // reset in the middle of a write, with the request inputs unknown
         req   = 1'b1;
         we    = 1'b1;
-        addr  = 4'd9;
+        addr  = AW'(9);
         wdata = 16'hc3c3;
         next_cycle();
         next_cycle();
@@ -165,7 +167,7 @@ module controller_reset;
         if (checks < 100)
             $fatal(1, "controller_reset: only %0d checks were made", checks);
 
-        $display("controller_reset: %0d accesses, %0d checks", accesses, checks);
+        $display("controller_reset: AW = %0d, %0d accesses, %0d checks", AW, accesses, checks);
         $display("unknown_outputs = %0d", unknown);
         $finish;
     end

@@ -19,7 +19,11 @@ ROWS_VVP   := $(BUILD_DIR)/rtl/nosdl_rows.vvp
 MIXED_VVP  := $(BUILD_DIR)/rtl/nosdl_mixed.vvp
 STREAM_VVP := $(BUILD_DIR)/rtl/nosdl_stream.vvp
 
-IMAGES     := $(COSIM_VVP) $(ENERGY_VVP) $(READ_VVP) $(ROWS_VVP) $(MIXED_VVP)
+BANK_PATTERN_VVP := $(BUILD_DIR)/rtl/nosdl_bank_pattern.vvp
+BANK_STREAM_VVP  := $(BUILD_DIR)/rtl/nosdl_bank_stream.vvp
+
+IMAGES     := $(COSIM_VVP) $(ENERGY_VVP) $(READ_VVP) $(ROWS_VVP) $(MIXED_VVP) \
+              $(BANK_PATTERN_VVP)
 
 .PHONY: rtl logic streams
 
@@ -37,14 +41,26 @@ $(ROWS_VVP):   PLAYER_OPTIONS := -Pnosdl_cosim.LATE_START=0
 $(MIXED_VVP):  benches/streams/mixed.txt
 $(STREAM_VVP): $(BUILD_DIR)/stream/stream.txt
 
+# The bank's images run the controller with AW = 6, over 64-word streams
+BANK_IMAGES := $(BANK_PATTERN_VVP) $(BANK_STREAM_VVP)
+$(BANK_IMAGES): ADDRESS_WIDTH := 6
+$(BANK_IMAGES): WORDS := 64
+$(BANK_PATTERN_VVP): benches/streams/bank_pattern.txt
+$(BANK_PATTERN_VVP): PLAYER_OPTIONS := -Pnosdl_cosim.REPORT=1
+$(BANK_STREAM_VVP): $(BUILD_DIR)/stream/stream.txt
+
 # The image holds the stream's absolute path and reads the file when d_cosim
 # starts it. A plusarg in sim_args would reach Icarus too, but ngspice
 # lowercases it and takes an = in it for a parameter.
-$(IMAGES) $(STREAM_VVP): $(IMAGE_SOURCES) scripts/streams.py
+ADDRESS_WIDTH ?= 4
+WORDS         ?= 16
+
+$(IMAGES) $(STREAM_VVP) $(BANK_STREAM_VVP): $(IMAGE_SOURCES) scripts/streams.py
 	mkdir -p $(@D)
-	accesses=$$($(PYTHON) scripts/streams.py --count $(filter %.txt,$^)) && \
+	accesses=$$($(PYTHON) scripts/streams.py --count $(filter %.txt,$^) --words $(WORDS)) && \
 	$(IVERILOG) -g2012 -Wall -s nosdl_cosim -o $@ \
 	    -Pnosdl_cosim.STREAM='"$(abspath $(filter %.txt,$^))"' \
+	    -Pnosdl_cosim.AW=$(ADDRESS_WIDTH) \
 	    -Pnosdl_cosim.ACCESSES=$$accesses $(PLAYER_OPTIONS) $(IMAGE_SOURCES)
 
 # The streams are committed, so they are typed out again only on request
@@ -56,10 +72,17 @@ streams:
 # ----------------------------------------------------------------------------
 
 LOGIC_BENCHES := $(BUILD_DIR)/logic/controller_bench.vvp \
-                 $(BUILD_DIR)/logic/controller_reset.vvp
+                 $(BUILD_DIR)/logic/controller_reset.vvp \
+                 $(BUILD_DIR)/logic/controller_bench64.vvp \
+                 $(BUILD_DIR)/logic/controller_reset64.vvp
 
 logic: $(LOGIC_BENCHES)
 
+# The macro's controller (AW = 4) and the bank's (AW = 6)
 $(BUILD_DIR)/logic/controller_%.vvp: rtl/nosdl_ctrl.sv benches/controller_%.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s controller_$* -o $@ $^
+
+$(BUILD_DIR)/logic/controller_%64.vvp: rtl/nosdl_ctrl.sv benches/controller_%.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s controller_$* -Pcontroller_$*.AW=6 -o $@ $^

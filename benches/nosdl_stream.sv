@@ -11,27 +11,33 @@
 // switches between clock edges stalled ngspice's time step.
 // STREAM is untyped in both modules, because Icarus cannot bind a string
 // parameter that is passed on to an instance.
+// A line holds the operation, the word and the data as hex digits, o_a_dddd
+// for the macro and o_aa_dddd for the bank.
 module nosdl_stream #(
     parameter        STREAM     = "",
+    parameter int    AW         = 4,
     parameter int    ACCESSES   = 1,
     parameter bit    LATE_START = 1,   // 1: first request one clock after reset
     parameter bit    REPORT     = 0    // 1: print the window's edges
 ) (
-    input  logic        clk,
-    input  logic        rst_n,
-    output logic        req,
-    output logic        we,
-    output logic [3:0]  addr,
-    output logic [15:0] wdata,
-    output logic        window,
-    output logic        done
+    input  logic          clk,
+    input  logic          rst_n,
+    output logic          req,
+    output logic          we,
+    output logic [AW-1:0] addr,
+    output logic [15:0]   wdata,
+    output logic          window,
+    output logic          done
 );
 
-    logic [23:0] words [ACCESSES];
-    logic [23:0] access;
-    int          index;
-    logic        started;
-    logic [1:0]  beat;
+    localparam int ADDRESS_DIGITS = (AW + 3) / 4;
+    localparam int WIDTH          = 4 * (1 + ADDRESS_DIGITS + 4);
+
+    logic [WIDTH-1:0] words [ACCESSES];
+    logic [WIDTH-1:0] access;
+    int               index;
+    logic             started;
+    logic [1:0]       beat;
 
     // ------------------------------------------------------------------------
     // Stream file
@@ -49,15 +55,16 @@ module nosdl_stream #(
 
         $readmemh(STREAM, words);
         for (int k = 0; k < ACCESSES; k++)
-            if ($isunknown(words[k]) || words[k][23:21] != 3'd0
-                    || !words[k][20] && words[k][15:0] != 16'd0)
-                $fatal(1, "nosdl_stream: access %0d of %s is %h, not o_a_dddd",
-                       k, STREAM, words[k]);
+            if ($isunknown(words[k]) || words[k][WIDTH-1:WIDTH-3] != 3'd0
+                    || words[k][WIDTH-5:16] >= 2**AW
+                    || !words[k][WIDTH-4] && words[k][15:0] != 16'd0)
+                $fatal(1, "nosdl_stream: access %0d of %s is %h, not a %0d-bit address access",
+                       k, STREAM, words[k], AW);
     end
 
-    assign access = index < ACCESSES ? words[index] : 24'd0;
-    assign we     = access[20];
-    assign addr   = access[19:16];
+    assign access = index < ACCESSES ? words[index] : '0;
+    assign we     = access[WIDTH-4];
+    assign addr   = access[16 +: AW];
     assign wdata  = access[15:0];
 
     // ------------------------------------------------------------------------

@@ -1,14 +1,15 @@
 # ============================================================================
 # config.mk    ORFS design configuration of the access controller
 # ============================================================================
-# NOSDL_ROOT is set by scripts/controller_flow.sh, because ORFS runs from its
-# own folder and reads every path here from there.
+# NOSDL_ROOT and NOSDL_AW are set by scripts/controller_flow.sh, because ORFS
+# runs from its own folder and reads every path here from there.
 
-export DESIGN_NAME      = nosdl_ctrl
-export PLATFORM         = ihp-sg13g2
+export DESIGN_NAME        = nosdl_ctrl
+export PLATFORM           = ihp-sg13g2
 
-export VERILOG_FILES    = $(NOSDL_ROOT)/rtl/nosdl_ctrl.sv
-export SDC_FILE         = $(NOSDL_ROOT)/flow/constraint.sdc
+export VERILOG_FILES      = $(NOSDL_ROOT)/rtl/nosdl_ctrl.sv
+export VERILOG_TOP_PARAMS = AW $(NOSDL_AW)
+export SDC_FILE           = $(NOSDL_ROOT)/flow/constraint.sdc
 
 # ----------------------------------------------------------------------------
 # Floorplan and placement

@@ -11,8 +11,14 @@ import numpy as np
 from .energy import BITS, WORDS, Access
 
 # One access a line as o_a_dddd (o 0 read or 1 write, a the word, dddd the
-# data), which $readmemh reads as one 24-bit word. // starts a comment.
-ACCESS_LINE = re.compile(r"([01])_([0-9a-fA-F])_([0-9a-fA-F]{4})")
+# data), which $readmemh reads as one 24-bit word. The bank's 64 words take
+# two digits, o_aa_dddd. // starts a comment.
+ACCESS_LINE = re.compile(r"([01])_([0-9a-fA-F]+)_([0-9a-fA-F]{4})")
+BANK_WORDS = 64
+
+
+def address_digits(words):
+    return (max(words - 1, 1).bit_length() + 3) // 4
 
 # Published access mix of an instruction cache, SPEC2000 (Value-Conscious
 # Cache: Simple Technique for Reducing Cache Access Power, section 5.1,
@@ -31,24 +37,28 @@ class Request:
     word: int
     data: int = 0
 
-    def line(self):
-        return f"{int(self.write)}_{self.word:x}_{self.data:04x}"
+    def line(self, words=WORDS):
+        return f"{int(self.write)}_{self.word:0{address_digits(words)}x}_{self.data:04x}"
 
 
 # ----------------------------------------------------------------------------
 # Stream files
 # ----------------------------------------------------------------------------
 
-def parse_stream(text, name="stream"):
+def parse_stream(text, name="stream", words=WORDS):
     """Requests of a stream, with every line held to the format."""
+    digits = address_digits(words)
+    form = f"o_{'a' * digits}_dddd"
     requests = []
     for number, line in enumerate(text.split("\n"), start=1):
         field = line.split("//", 1)[0].strip()
         if not field:
             continue
         match = ACCESS_LINE.fullmatch(field)
-        if not match:
-            raise StreamError(f"{name} line {number}: '{field}' is not o_a_dddd")
+        if not match or len(match[2]) != digits:
+            raise StreamError(f"{name} line {number}: '{field}' is not {form}")
+        if int(match[2], 16) >= words:
+            raise StreamError(f"{name} line {number}: word {match[2]} is past the last of {words}")
         request = Request(match[1] == "1", int(match[2], 16), int(match[3], 16))
         if not request.write and request.data:
             raise StreamError(f"{name} line {number}: a read carries data {match[3]}")
@@ -58,17 +68,17 @@ def parse_stream(text, name="stream"):
     return requests
 
 
-def read_stream(path):
+def read_stream(path, words=WORDS):
     try:
         text = pathlib.Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise StreamError(f"cannot read {path}: {error}") from error
-    return parse_stream(text, str(path))
+    return parse_stream(text, str(path), words)
 
 
-def accesses_of(requests):
+def accesses_of(requests, words=WORDS):
     """Accesses with their state, from reset: every word, DOUT, DIN and A at 0."""
-    memory = [0] * WORDS
+    memory = [0] * words
     dout = din = address = 0
     accesses = []
     for request in requests:
@@ -84,9 +94,9 @@ def accesses_of(requests):
     return accesses
 
 
-def expected_reads(requests):
+def expected_reads(requests, words=WORDS):
     """(request index, word read) of every read, with every word 0 at the start."""
-    return [(index, access.new) for index, access in enumerate(accesses_of(requests))
+    return [(index, access.new) for index, access in enumerate(accesses_of(requests, words))
             if not access.write]
 
 
@@ -98,14 +108,14 @@ def _word(bits):
     return int(sum(int(value) << index for index, value in enumerate(bits)))
 
 
-def _play(generator, reads, writes, read_word, write_words):
+def _play(generator, reads, writes, read_word, write_words, words=WORDS):
     """Reads and writes in a random order at uniform random addresses, each
     finding the DOUT, DIN and address that the accesses before it left."""
     order = generator.permutation(np.r_[np.zeros(reads, bool), np.ones(writes, bool)])
     dout = din = address = 0
     accesses = []
     for write in order:
-        new_address = int(generator.integers(WORDS))
+        new_address = int(generator.integers(words))
         changed = bin(new_address ^ address).count("1")
         address = new_address
         if write:
@@ -119,7 +129,7 @@ def _play(generator, reads, writes, read_word, write_words):
     return accesses
 
 
-def synthetic_accesses(reads=10_000, writes=10_000, seed=1):
+def synthetic_accesses(reads=10_000, writes=10_000, seed=1, words=WORDS):
     """The published mix: a read's bits are 1 with the published read-1
     share, and each written bit takes one of the four transitions with its
     published share."""
@@ -136,7 +146,7 @@ def synthetic_accesses(reads=10_000, writes=10_000, seed=1):
         return (_word(names[pick][0] == "1" for pick in picks),
                 _word(names[pick][1] == "1" for pick in picks))
 
-    return _play(generator, reads, writes, read_word, write_words)
+    return _play(generator, reads, writes, read_word, write_words, words)
 
 
 def uniform_accesses(zero_share, reads=2_000, writes=2_000, seed=1):

@@ -4,22 +4,29 @@
 
 `timescale 1ns / 1ps
 
-module nosdl_ctrl (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        req,
-    input  logic        we,
-    input  logic [3:0]  addr,
-    input  logic [15:0] wdata,
-    output logic [3:0]  A,
-    output logic        PRE_N,
-    output logic        RWLEN,
-    output logic        SE,
-    output logic        WSEN,
-    output logic        WWLEN,
-    output logic        WDEN,
-    output logic [15:0] DIN
+// AW = 4 runs the 16-word macro, whose SE is a strobe over P2. AW = 6 runs
+// the 64-word bank, where the replica times the sense enable and SE is the
+// sense window SEW, held over P1 and P2 together with RWLEN.
+module nosdl_ctrl #(
+    parameter int AW = 4
+) (
+    input  logic          clk,
+    input  logic          rst_n,
+    input  logic          req,
+    input  logic          we,
+    input  logic [AW-1:0] addr,
+    input  logic [15:0]   wdata,
+    output logic [AW-1:0] A,
+    output logic          PRE_N,
+    output logic          RWLEN,
+    output logic          SE,
+    output logic          WSEN,
+    output logic          WWLEN,
+    output logic          WDEN,
+    output logic [15:0]   DIN
 );
+
+    localparam bit SENSE_WINDOW = AW > 4;
 
     // ------------------------------------------------------------------------
     // Phase sequencer
@@ -91,8 +98,10 @@ module nosdl_ctrl (
         end else begin
             PRE_N     <= read_access  && (next_phase == 2'd1 || next_phase == 2'd2)
                       || write_access && next_phase != 2'd3;
-            RWLEN     <= read_access  && next_phase == 2'd1;
-            SE        <= read_access  && next_phase == 2'd2;
+            RWLEN     <= read_access  && (next_phase == 2'd1
+                                          || SENSE_WINDOW && next_phase == 2'd2);
+            SE        <= read_access  && (next_phase == 2'd2
+                                          || SENSE_WINDOW && next_phase == 2'd1);
             wsen_hold <= write_access && next_phase != 2'd0;
             WWLEN     <= write_access && (next_phase == 2'd1 || next_phase == 2'd2);
             WDEN      <= write_access && next_phase != 2'd3;
@@ -122,7 +131,7 @@ module nosdl_ctrl (
     // falling through its buffer.
     always_ff @(posedge clk) begin
         if (!rst_n) begin
-            A   <= 4'd0;
+            A   <= '0;
             DIN <= 16'd0;
         end else if (take) begin
             A <= addr;

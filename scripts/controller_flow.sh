@@ -7,8 +7,17 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 
+# Address width: 4 for the macro's controller, 6 for the bank's
+width=${1:-4}
+case $width in
+    4) default_work=build/flow ;;
+    6) default_work=build/flow64 ;;
+    *) echo "controller_flow.sh: the controller is built for an address width of 4 or 6, not '$width'" >&2
+       exit 2 ;;
+esac
+
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-work=$(realpath -m "${SIGNOFF_DIR:-build/flow}/orfs")
+work=$(realpath -m "${SIGNOFF_DIR:-$default_work}/orfs")
 results=$work/results/ihp-sg13g2/nosdl_ctrl/base
 reports=$work/reports/ihp-sg13g2/nosdl_ctrl/base
 
@@ -24,6 +33,7 @@ done
 rm -rf "$work"
 mkdir -p "$work"
 export NOSDL_ROOT=$root
+export NOSDL_AW=$width
 
 if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         NUM_CORES=1 route >"$work/flow.log" 2>&1; then

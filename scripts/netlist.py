@@ -229,7 +229,7 @@ def initial_state(name, description, words, instance="xmacro"):
     lines += ["* Names follow the extracted column: xcN.xcellR_a is cell R's node A.", ""]
     for bit in range(BITS):
         nodes = []
-        for row in range(WORDS):
+        for row in range(len(words)):
             cell = f"{instance}.xc{bit}.xcell{row}_"
             a, b = ("{vdd}", "0") if words[row] >> bit & 1 else ("0", "{vdd}")
             nodes += [f"v({cell}a)={a}", f"v({cell}b)={b}"]
@@ -245,6 +245,11 @@ STATES = {
     "macro_state1.spice": ("every macro cell starts holding 1", [0xFFFF] * WORDS),
     "macro_state_read.spice": ("word 0 holds FFFE, the other words FFFF",
                                [0xFFFE] + [0xFFFF] * (WORDS - 1)),
+}
+
+
+BANK_STATES = {
+    "bank_state0.spice": ("every bank cell starts holding 0", [0x0000] * BANK_WORDS),
 }
 
 
@@ -266,6 +271,8 @@ def main():
         elif words == BANK_WORDS:
             write(args.out / "nosdl_decoder64.spice", decoder64())
             write(args.out / "nosdl_bank.spice", bank())
+            for name, (description, state) in BANK_STATES.items():
+                write(ROOT / "benches" / name, initial_state(name, description, state, "xbank"))
         else:
             print(f"netlist.py: builds {WORDS} or {BANK_WORDS} words, not {words}", file=sys.stderr)
             return 2
