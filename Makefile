@@ -26,12 +26,19 @@ netlists:
 
 include benches/images.mk
 
-# The kit's PCells run one at a time in KLayout's batch mode
-layout: build/layout/nosdl_column.gds
+# The kit's PCells run one at a time in KLayout's batch mode, so the bank
+# column waits for the macro column even under make -j
+KLAYOUT_RUN   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz
+COLUMN_LEAVES := layout/column.py scripts/column.py cells/nosdl_cell.spice cells/nosdl_sense.spice \
+                 cells/nosdl_wdrv.spice cells/nosdl_precharge.spice
 
-build/layout/nosdl_column.gds: layout/column.py cells/nosdl_cell.spice cells/nosdl_precharge.spice \
-		cells/nosdl_sense.spice cells/nosdl_wdrv.spice
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/column.py
+layout: build/layout/nosdl_column.gds build/layout/nosdl_column64.gds
+
+build/layout/nosdl_column.gds: $(COLUMN_LEAVES)
+	$(KLAYOUT_RUN) -r layout/column.py
+
+build/layout/nosdl_column64.gds: $(COLUMN_LEAVES) cells/nosdl_precharge64.spice | build/layout/nosdl_column.gds
+	$(KLAYOUT_RUN) -rd rows=64 -r layout/column.py
 
 # ----------------------------------------------------------------------------
 # Design loop
@@ -81,6 +88,7 @@ SIGNOFF_LABEL  ?= signoff run in $(SIGNOFF_RUN)
 WAVEFORM_RUN   ?= build/signoff/ds_read
 WAVEFORM_LABEL ?= signoff sim in $(WAVEFORM_RUN)
 LAYOUT_LABEL   ?= build/layout/nosdl_column.gds from make
+BANK_LABEL     ?= build/layout/nosdl_column64.gds from make
 MODEL_PLOT_RUN ?= $(MODEL_RUN)
 MODEL_LABEL    ?= signoff sim in $(MODEL_PLOT_RUN)
 WAVEFORM_DATA  := $(WAVEFORM_RUN)/spec/read_waveform/slow/read_waveform.dat
@@ -89,6 +97,7 @@ plots: all $(WAVEFORM_DATA) $(MODEL_PARAMETERS)
 	$(PYTHON) scripts/plots.py --signoff $(SIGNOFF_RUN) --signoff-label "$(SIGNOFF_LABEL)" \
 	    --waveform $(WAVEFORM_RUN) --waveform-label "$(WAVEFORM_LABEL)" \
 	    --layout build/layout/nosdl_column.gds --layout-label "$(LAYOUT_LABEL)" \
+	    --bank-layout build/layout/nosdl_column64.gds --bank-layout-label "$(BANK_LABEL)" \
 	    --model $(MODEL_PLOT_RUN) --model-label "$(MODEL_LABEL)"
 
 $(WAVEFORM_DATA): benches/read_waveform.sp doc/plots.toml | all

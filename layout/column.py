@@ -1,7 +1,8 @@
 # ============================================================================
-# column.py    nosdl_column layout from the kit's PCells
+# column.py    data line column layouts from the kit's PCells
 # ============================================================================
 
+import importlib.util
 import math
 import os
 import pathlib
@@ -10,7 +11,19 @@ import re
 import pya
 
 ROOT = pathlib.Path.cwd()
-OUTPUT = ROOT / "build" / "layout" / "nosdl_column.gds"
+
+# Row count from the command line (klayout -rd rows=64), with the column's
+# name and DL precharge from the script that types out its netlist
+ROWS = int(globals().get("rows", 16))
+script = importlib.util.spec_from_file_location("column_netlist", ROOT / "scripts" / "column.py")
+column_netlist = importlib.util.module_from_spec(script)
+script.loader.exec_module(column_netlist)
+if ROWS not in column_netlist.COLUMNS:
+    raise RuntimeError(f"no column of {ROWS} rows, only of "
+                       f"{' or '.join(map(str, column_netlist.COLUMNS))}")
+NAME, PRECHARGE = column_netlist.COLUMNS[ROWS]
+
+OUTPUT = ROOT / "build" / "layout" / f"{NAME}.gds"
 PICTURE = ROOT / "doc" / "nosdl_column.png"
 
 # ============================================================================
@@ -21,7 +34,6 @@ PICTURE = ROOT / "doc" / "nosdl_column.png"
 # the gates of the upper row and the drains and sources of the lower. Metal4
 # lanes join the tracks of a net in several channels.
 
-ROWS = 16
 PITCH = 5.6
 CELL_HEIGHT = 4.4
 TRACK = 0.42
@@ -61,7 +73,7 @@ def read_devices(block, prefix, nets=None):
 
 
 BITCELL = read_devices("nosdl_cell", "cell")
-PERIPHERY = {**read_devices("nosdl_precharge", "pre", {"LINE": "DL"}),
+PERIPHERY = {**read_devices(PRECHARGE, "pre", {"LINE": "DL"}),
              **read_devices("nosdl_precharge", "hipre", {"LINE": "HI"}),
              **read_devices("nosdl_sense", "sense"),
              **read_devices("nosdl_wdrv", "wdrv")}
@@ -72,9 +84,16 @@ PERIPHERY = {**read_devices("nosdl_precharge", "pre", {"LINE": "DL"}),
 # the rail. The latch pairs mirror about their middle, and the NMOS pair has a
 # dummy at both ends, so both halves see the same neighbours. The VDD rows sit
 # one row away from the VDDA row for the well spacing, and x is driven in the
-# rows next to the gates that it drives, so that it spans one row.
+# rows next to the gates that it drives, so that it spans one row. The two
+# precharge devices share their VDDA strip only where they are alike, so the
+# bank's wider DL precharge stands on its own.
+if PERIPHERY["pre.XP1"]["w"] == PERIPHERY["hipre.XP1"]["w"]:
+    PRECHARGE_CHAINS = [["pre.XP1", "hipre.XP1"]]
+else:
+    PRECHARGE_CHAINS = [["pre.XP1"], ["hipre.XP1"]]
+
 PERIPHERY_ROWS = [
-    ("VDDA", [["pre.XP1", "hipre.XP1"]], 1.75),
+    ("VDDA", PRECHARGE_CHAINS, 1.75),
     ("VSS",  [["wdrv.XNI", "wdrv.XNG2", "wdrv.XNG1"], ["wdrv.XND"]], DEVICE_START),
     ("VDD",  [["wdrv.XPG1", "wdrv.XPG2"], ["wdrv.XPT2", "wdrv.XPT1", "wdrv.XPI"]], RAIL_START),
     ("VDD",  "latch", RAIL_START),
@@ -934,7 +953,7 @@ def picture(top):
 
 def main():
     bitcell, word_lines, dl_lane = draw_bitcell()
-    top = layout.create_cell("nosdl_column")
+    top = layout.create_cell(NAME)
     for row in range(ROWS):
         if row % 2:
             trans = pya.DTrans(pya.DTrans.M0, 0, (row + 1) * CELL_HEIGHT)
@@ -966,8 +985,10 @@ def main():
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
     box = top.dbbox()
-    print(f"nosdl_column {box.width():.2f} x {box.height():.2f} um, {len(lanes)} Metal4 lanes")
-    if os.environ.get("COLUMN_PICTURE", "1") != "0":
+    print(f"{NAME} {box.width():.2f} x {box.height():.2f} um, {len(lanes)} Metal4 lanes")
+    # A picture of 64 rows at this size is a strip too thin to read, so only
+    # the macro column is pictured
+    if ROWS == 16 and os.environ.get("COLUMN_PICTURE", "1") != "0":
         picture(top)
 
 

@@ -130,14 +130,14 @@ def sense_wiring(netlist, top="nosdl_column", block="nosdl_sense", schematics=SC
 # ----------------------------------------------------------------------------
 
 def main(arguments):
-    schematics = SCHEMATICS
-    if len(arguments) == 3 and arguments[1] == "--cells":
-        schematics = arguments[2]
-        arguments = arguments[:1]
+    options = {"--cells": SCHEMATICS, "--top": "nosdl_column"}
+    while len(arguments) >= 3 and arguments[-2] in options:
+        options[arguments[-2]] = arguments[-1]
+        arguments = arguments[:-2]
     if len(arguments) != 1:
-        sys.exit("usage: wiring.py EXTRACTED [--cells DIR]")
+        sys.exit("usage: wiring.py EXTRACTED [--cells DIR] [--top COLUMN]")
     try:
-        totals = sense_wiring(arguments[0], schematics=schematics)
+        totals = sense_wiring(arguments[0], top=options["--top"], schematics=options["--cells"])
     except WiringError as error:
         sys.exit(f"wiring.py: {error}")
     for net, total in totals.items():

@@ -100,3 +100,16 @@ def test_script_fails_on_a_missing_file():
     result = run_script(case("absent.spice"), "--cells", CASES)
     assert result.returncode != 0
     assert "sense_wiring_max_ff" not in result.stdout
+
+
+def test_script_reads_the_column_that_it_is_given():
+    result = run_script(case("extracted.spice"), "--cells", CASES, "--top", "nosdl_column")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "sense_wiring_max_ff = 1.350"
+
+
+def test_script_fails_on_a_column_that_is_not_there():
+    # The stand-in cells hold no bank column
+    result = run_script(case("extracted.spice"), "--cells", CASES, "--top", "nosdl_column64")
+    assert result.returncode != 0
+    assert "sense_wiring_max_ff" not in result.stdout
