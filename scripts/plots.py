@@ -6,6 +6,7 @@
 import argparse
 import csv
 import json
+import math
 import pathlib
 import re
 import sys
@@ -13,6 +14,7 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.patches import ConnectionPatch  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -337,11 +339,30 @@ def read_waveform(run, label, out):
 
 
 # ============================================================================
-# Drawn column
+# Drawn columns
 # ============================================================================
 
-# Periphery rows from the array down, as placed by layout/column.py
-BLOCK_ROWS = [("precharge", 1), ("write driver", 2), ("sense amplifier", 5)]
+# Periphery rows from the array down, as placed by layout/column.py, with
+# the kind of their devices
+PERIPHERY_ROWS = [
+    ("precharge, DL and HI", "pmos"),
+    ("write driver, NMOS", "nmos"),
+    ("write driver, PMOS", "pmos"),
+    ("latch and output, PMOS", "pmos"),
+    ("latch and output, NMOS", "nmos"),
+    ("set, reset and SE foot", "nmos"),
+    ("deciding gate and restore, PMOS", "pmos"),
+    ("deciding gate and restore, NMOS", "nmos"),
+]
+
+# Brackets beside the row labels: name, first and last row, depth
+PERIPHERY_GROUPS = [
+    ("write driver", 1, 2, 0),
+    ("latch pair", 3, 4, 0),
+    ("deciding gate", 6, 7, 0),
+    ("sense amplifier", 3, 7, 1),
+]
+
 LAYERS = [
     ((31, 0), "NWell", "#d8d8a0", 0.35),
     ((1, 0), "Activ", "#2e8b57", 0.8),
@@ -350,36 +371,70 @@ LAYERS = [
     ((10, 0), "Metal2", "#8e44ad", 0.35),
     ((30, 0), "Metal3", "#d9822b", 0.3),
     ((50, 0), "Metal4", "#7f8c8d", 0.3),
-    ((36, 0), "MIM", "#f1c40f", 0.6),
 ]
+MIM = ((36, 0), "HI load (MIM)", "#b7950b")
 
 
-def periphery_blocks(top):
-    devices = sorted((instance.dbbox() for instance in top.each_inst()
+def periphery_rows(top):
+    """Top and bottom of each periphery row's devices, checked against PERIPHERY_ROWS."""
+    devices = sorted(((instance.dbbox(), instance.cell.name[:4]) for instance in top.each_inst()
                       if instance.cell.name.startswith(("nmos", "pmos"))),
-                     key=lambda box: -box.center().y)
+                     key=lambda device: -device[0].center().y)
 
     # A row's devices differ in height, so rows are told apart by centre
     rows = []
-    for box in devices:
-        if rows and abs(rows[-1][0].center().y - box.center().y) < 1.5:
-            rows[-1].append(box)
+    for box, kind in devices:
+        if rows and abs(rows[-1][0][0].center().y - box.center().y) < 1.0:
+            rows[-1].append((box, kind))
         else:
-            rows.append([box])
-    expected = sum(count for _, count in BLOCK_ROWS)
-    if len(rows) != expected:
-        raise PlotError(f"found {len(rows)} periphery rows, expected {expected}")
-
-    blocks = []
-    first = 0
-    for name, count in BLOCK_ROWS:
-        boxes = [box for row in rows[first:first + count] for box in row]
-        blocks.append((name, max(box.top for box in boxes), min(box.bottom for box in boxes)))
-        first += count
-    return blocks
+            rows.append([(box, kind)])
+    kinds = [{kind for _, kind in row} for row in rows]
+    expected = [{kind} for _, kind in PERIPHERY_ROWS]
+    if kinds != expected:
+        raise PlotError(f"periphery rows of {', '.join('/'.join(sorted(k)) for k in kinds)} devices, "
+                        f"expected {', '.join(kind for _, kind in PERIPHERY_ROWS)}")
+    return [(name, max(box.top for box, _ in row), min(box.bottom for box, _ in row))
+            for (name, _), row in zip(PERIPHERY_ROWS, rows)]
 
 
-def column_layout(gds, label, out):
+def polygons(layout, top, source, clip):
+    """Merged shapes of one layer inside a box, as lists of points in um."""
+    import klayout.db as db
+
+    index = layout.find_layer(*source)
+    if index is None:
+        return []
+    region = db.Region(top.begin_shapes_rec(index)).merged()
+    region &= db.Region(db.DBox(*clip).to_itype(layout.dbu))
+    return [[(point.x * layout.dbu, point.y * layout.dbu)
+             for point in polygon.to_simple_polygon().each_point()] for polygon in region.each()]
+
+
+def draw_shapes(axes, layout, top, clip):
+    for source, _, colour, alpha in LAYERS:
+        for points in polygons(layout, top, source, clip):
+            axes.add_patch(plt.Polygon(points, closed=True, facecolor=colour, edgecolor="none",
+                                       alpha=alpha))
+
+    # The HI load lies over the top rows, so it is drawn as an outline
+    for points in polygons(layout, top, MIM[0], clip):
+        axes.add_patch(plt.Polygon(points, closed=True, fill=False, edgecolor=MIM[2], linewidth=1.0,
+                                   linestyle="--"))
+
+
+def bracket(axes, x, top, bottom, text, depth=0.012):
+    """A bracket in axes x and data y with its text outside it, on the right
+    for a positive depth; returns the text's outer edge in axes x."""
+    transform = axes.get_yaxis_transform()
+    axes.plot([x - depth, x, x, x - depth], [top, top, bottom, bottom], color="0.25",
+              linewidth=0.7, transform=transform, clip_on=False)
+    text = axes.text(x + math.copysign(0.02, depth), (top + bottom) / 2, text, transform=transform,
+                     ha="left" if depth > 0 else "right", va="center", fontsize=7, clip_on=False)
+    extent = text.get_window_extent(axes.figure.canvas.get_renderer())
+    return axes.transAxes.inverted().transform((extent.x1 if depth > 0 else extent.x0, 0))[0]
+
+
+def draw_column_layout(gds, label, path, rows):
     import klayout.db as db
 
     if not gds.is_file():
@@ -392,65 +447,76 @@ def column_layout(gds, label, out):
     cells = [instance.dbbox() for instance in top.each_inst()
              if instance.cell.name == "nosdl_bitcell"]
     loads = [instance.dbbox() for instance in top.each_inst() if instance.cell.name == "cmim"]
-    if len(cells) != 16 or len(loads) != 1:
-        raise PlotError(f"{gds}: {len(cells)} cells and {len(loads)} HI loads, expected 16 and 1")
-    blocks = [("16 cells", max(cell.top for cell in cells), min(cell.bottom for cell in cells))]
-    periphery = periphery_blocks(top)
-    blocks += periphery[:2] + [("HI load", loads[0].top, loads[0].bottom)] + periphery[2:]
+    if len(cells) != rows or len(loads) != 1:
+        raise PlotError(f"{gds}: {len(cells)} cells and {len(loads)} HI loads, expected {rows} and 1")
+    # The cell pitch, from the cells' centres, since odd rows are mirrored
+    centres = sorted(cell.center().y for cell in cells)
+    pitch = (centres[-1] - centres[0]) / (rows - 1)
+    array_bottom = centres[0] - pitch / 2
+    array_top = array_bottom + rows * pitch
+    periphery = periphery_rows(top)
 
-    # The column is turned on its side and split under the array
-    split = min(cell.bottom for cell in cells) - 0.3
-    spans = [(box.top, split), (split, box.bottom)]
-    length = max(high - low for high, low in spans)
-    figure, panels = plt.subplots(2, 1, figsize=(9.0, 2.7))
-    for axes, (high, low) in zip(panels, spans):
-        for (number, datatype), name, colour, alpha in LAYERS:
-            index = layout.find_layer(number, datatype)
-            if index is None:
-                continue
-            region = db.Region(top.begin_shapes_rec(index)).merged()
-            region &= db.Region(db.Box(box.left / layout.dbu, low / layout.dbu,
-                                       box.right / layout.dbu, high / layout.dbu))
-            for polygon in region.each():
-                points = [(high - point.y * layout.dbu, point.x * layout.dbu)
-                          for point in polygon.to_simple_polygon().each_point()]
-                axes.add_patch(plt.Polygon(points, closed=True, facecolor=colour,
-                                           edgecolor="none", alpha=alpha))
-        axes.add_patch(plt.Rectangle((0, box.left), high - low, box.width(), fill=False,
+    figure = plt.figure(figsize=(7.4, 6.4))
+    overview = figure.add_axes((0.08, 0.08, 0.06, 0.82))
+    zoom = figure.add_axes((0.235, 0.08, 0.28, 0.82))
+
+    # Whole column, upright as drawn
+    margin = 0.5
+    draw_shapes(overview, layout, top, (box.left, box.bottom, box.right, box.top))
+    overview.set_xlim(box.left - margin, box.right + margin)
+    overview.set_ylim(box.bottom - margin, box.top + margin)
+    overview.set_aspect("equal", anchor="E")
+    overview.apply_aspect()
+    overview.axis("off")
+    bracket(overview, -0.1, array_top, array_bottom, f"{rows} cells\n{rows * pitch:.1f} um", depth=-0.1)
+    bracket(overview, -0.1, array_bottom, box.bottom,
+            f"periphery\n{box.height() - rows * pitch:.1f} um", depth=-0.1)
+
+    # Periphery at a larger scale, rows labelled on the right
+    low, high = box.bottom - 0.3, array_bottom + 0.2
+    draw_shapes(zoom, layout, top, (box.left, low, box.right, high))
+    zoom.set_xlim(box.left - 0.2, box.right + 0.2)
+    zoom.set_ylim(low, high)
+    zoom.set_aspect("equal", anchor="W")
+    zoom.apply_aspect()
+    zoom.set_xticks([0, 2, 4])
+    zoom.tick_params(labelsize=7)
+    zoom.set_xlabel("um", fontsize=7)
+    zoom.set_ylabel("um, from the array's lower edge", fontsize=7)
+    for side in ("top", "right"):
+        zoom.spines[side].set_visible(False)
+    right = max(bracket(zoom, 1.03, row_top, row_bottom, name) for name, row_top, row_bottom in periphery)
+    groups = {}
+    for name, first, last, depth in PERIPHERY_GROUPS:
+        x = groups.get(depth - 1, right) + 0.08
+        groups[depth] = max(groups.get(depth, 0), bracket(zoom, x, periphery[first][1] + 0.1,
+                                                          periphery[last][2] - 0.1, name))
+
+    # The periphery's place in the whole column
+    overview.add_patch(plt.Rectangle((box.left - 0.3, low), box.width() + 0.6, high - low, fill=False,
                                      edgecolor="0.2", linewidth=0.6))
-        # The periphery's blocks are short and the HI load lies over them,
-        # so each label of a strip takes a height of its own
-        shown = 0
-        for name, block_top, block_bottom in blocks:
-            start, stop = high - min(block_top, high), high - max(block_bottom, low)
-            if stop <= start:
-                continue
-            lift = 1.8 * shown
-            shown += 1
-            axes.annotate("", xy=(start, box.right + 0.5 + lift), xytext=(stop, box.right + 0.5 + lift),
-                          arrowprops=dict(arrowstyle="|-|", color="0.25", linewidth=0.6,
-                                          mutation_scale=2))
-            axes.text((start + stop) / 2, box.right + 1.0 + lift, name, ha="center", va="bottom",
-                      fontsize=7)
-        axes.set_xlim(-0.5, length + 0.5)
-        axes.set_ylim(box.left - 0.5, box.right + 8.6)
-        axes.set_aspect("equal")
-        axes.set_yticks([])
-        axes.tick_params(labelsize=7)
-        for side in ("top", "right", "left"):
-            axes.spines[side].set_visible(False)
-    panels[0].set_title(f"nosdl_column as drawn, {box.width():.2f} um by {box.height():.2f} um "
-                        f"({box.width() * box.height():.1f} um2), DL runs left to right",
-                        fontsize=8)
-    panels[1].set_xlabel("um along the column, from its top edge (upper strip) and from "
-                         "the array's lower edge (lower strip)", fontsize=7)
+    for y in (low, high):
+        figure.add_artist(ConnectionPatch(xyA=(box.right + 0.3, y), coordsA=overview.transData,
+                                          xyB=(box.left - 0.2, y), coordsB=zoom.transData,
+                                          color="0.6", linewidth=0.5))
+
+    figure.suptitle(f"{top.name} as drawn, {box.width():.2f} um by {box.height():.2f} um "
+                    f"({box.width() * box.height():.1f} um2), periphery enlarged", fontsize=9, y=0.975)
     handles = [plt.Rectangle((0, 0), 1, 1, facecolor=colour, alpha=alpha)
                for _, _, colour, alpha in LAYERS]
-    figure.legend(handles, [name for _, name, _, _ in LAYERS], loc="lower right", ncol=len(LAYERS),
-                  fontsize=6, frameon=False, bbox_to_anchor=(0.99, 0.0))
+    handles.append(plt.Rectangle((0, 0), 1, 1, fill=False, edgecolor=MIM[2], linestyle="--"))
+    figure.legend(handles, [name for _, name, _, _ in LAYERS] + [MIM[1]], loc="upper center",
+                  ncol=len(handles), fontsize=6, frameon=False, bbox_to_anchor=(0.5, 0.945))
     figure.text(0.01, 0.01, f"layout, {label}", fontsize=7, color="0.3")
-    figure.subplots_adjust(left=0.02, right=0.99, top=0.9, bottom=0.27, hspace=0.3)
-    save(figure, out / "column_layout.png", f"Drawn column from {gds.name}, {label}.")
+    save(figure, path, f"Drawn column {top.name} from {gds.name}, {label}.")
+
+
+def column_layout(gds, label, out):
+    draw_column_layout(gds, label, out / "column_layout.png", 16)
+
+
+def bank_column_layout(gds, label, out):
+    draw_column_layout(gds, label, out / "bank_column_layout.png", 64)
 
 
 # ============================================================================
@@ -491,6 +557,7 @@ def energy_against_zeros(run, label, out, limit=1.0):
 # Each plot, with the run that it reads: its --SOURCE and --SOURCE-label
 PLOTS = {"butterfly": (butterfly, "signoff"), "write_margins": (write_margins, "signoff"),
          "read_waveform": (read_waveform, "waveform"), "column_layout": (column_layout, "layout"),
+         "bank_column_layout": (bank_column_layout, "bank_layout"),
          "energy_against_zeros": (energy_against_zeros, "model")}
 
 
@@ -502,8 +569,10 @@ def main():
     parser.add_argument("--waveform", type=pathlib.Path,
                         help="folder of a signoff sim run of read_waveform at slow and fast")
     parser.add_argument("--waveform-label")
-    parser.add_argument("--layout", type=pathlib.Path)
+    parser.add_argument("--layout", type=pathlib.Path, help="GDS of the macro column")
     parser.add_argument("--layout-label")
+    parser.add_argument("--bank-layout", type=pathlib.Path, help="GDS of the bank column")
+    parser.add_argument("--bank-layout-label")
     parser.add_argument("--model", type=pathlib.Path,
                         help="folder of a signoff sim run of the model bench at typical")
     parser.add_argument("--model-label")
