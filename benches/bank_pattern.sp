@@ -8,7 +8,9 @@
 
 * XSPICE cuts the truncation tolerance to 1 wherever a d_cosim instance is
 * present. The analog default of 7 is restored here, and the relative
-* tolerance is the whole-macro benches' 5e-4.
+* tolerance is the whole-macro benches' 5e-4. The run starts from uic and
+* the state file, whose lines and latches start at their idle levels; the
+* controller holds reset for the first 11 ns.
 .option xtrtol=7 reltol=5e-4
 
 * ngspice runs the deck in build/signoff/NAME/spec/BENCH/RUN and lowercases
@@ -35,7 +37,7 @@ while row < 64
   let row = row + 1
 end
 
-tran 0.5n 480n
+tran 0.5n 480n uic
 rusage totiter traniter tranpoints accept rejected trantime lutime
 
 let half = 0.5 * vsupply

@@ -107,9 +107,9 @@ def _index(label):
     return [name for name, _ in COLUMN_STEPS].index(label)
 
 
-def column_deck(header, netlist):
+def column_deck(header, netlist, rows=WORDS, subckt="nosdl_column", sense_window=False):
     steps = [step for _, step in COLUMN_STEPS]
-    levels = pin_levels(steps)
+    levels = pin_levels(steps, rows, sense_window)
     lines = ["* nosdl model, column parameter bench", includes(header, netlist)]
     lines += [".csparam vsupply = {vdd}", "VVDD   vdd    0 {vdd}", "VVDDA  vdda   0 {vdd}",
               "VBENCH vbench 0 {vdd}", ""]
@@ -125,13 +125,13 @@ def column_deck(header, netlist):
     def row_pin(kind, row):
         return f"{kind}{row}".lower() if row < 2 else ("high" if kind == "WSB" else "low")
 
-    pins = [row_pin("RWL", row) for row in range(WORDS)]
-    pins += [row_pin("WWL", row) for row in range(WORDS)]
-    pins += [row_pin("WSB", row) for row in range(WORDS)]
+    pins = [row_pin("RWL", row) for row in range(rows)]
+    pins += [row_pin("WWL", row) for row in range(rows)]
+    pins += [row_pin("WSB", row) for row in range(rows)]
     pins += ["hi", "pre_n", "se", "wden_n", "dinb", "dout", "vdd", "vdda", "0"]
-    lines.append("XCOL " + " ".join(pins) + " nosdl_column")
+    lines.append("XCOL " + " ".join(pins) + f" {subckt}")
     lines.append("XLOAD q dout vbench 0 sg13g2_buf_1")
-    for row in range(WORDS):
+    for row in range(rows):
         lines.append(f".ic v(xcol.xcell{row}_a)=0 v(xcol.xcell{row}_b)={{vdd}}")
 
     stop = start_ns(len(steps)) + 5

@@ -100,13 +100,16 @@ class Access:
 
     For a read, new is the word read and old the word that DOUT held. For a
     write, old is the word stored before and new the word written, and
-    din_before the DIN register before the access.
+    din_before the DIN register before the access. address and
+    address_before are the word addressed and the one before it.
     """
     write: bool
     address_bits_changed: int
     old: int
     new: int
     din_before: int = 0
+    address: int = 0
+    address_before: int = 0
 
 
 def bit(word, index):

@@ -29,8 +29,12 @@ def start_ns(index):
     return START_NS + ACCESS_NS * index
 
 
-def pin_levels(steps, rows=16):
-    """(time in ns, level 0 or 1) lists, one for each column pin."""
+def pin_levels(steps, rows=16, sense_window=False):
+    """(time in ns, level 0 or 1) lists, one for each column pin.
+
+    With sense_window, a read runs as in the bank: RWL over P1 and P2, and
+    SE from the replica's DONE in the middle of P1 to the end of P2.
+    """
     levels = {name: [] for name in ("PRE_N", "SE", "WDEN_N", "DINB")}
     for row in range(rows):
         for name in ("RWL", "WWL", "WSB"):
@@ -48,6 +52,10 @@ def pin_levels(steps, rows=16):
             pulse(f"WSB{step.row}", t0 + PHASE_NS / 2, t0 + ACCESS_NS, idle=1)
             pulse(f"WWL{step.row}", t0 + PHASE_NS, t0 + 3 * PHASE_NS)
             levels["DINB"].append((t0, 1 - step.data))
+        elif sense_window:
+            pulse("PRE_N", t0 + PHASE_NS, t0 + 3 * PHASE_NS)
+            pulse(f"RWL{step.row}", t0 + PHASE_NS, t0 + 3 * PHASE_NS)
+            pulse("SE", t0 + 1.5 * PHASE_NS, t0 + 3 * PHASE_NS)
         else:
             pulse("PRE_N", t0 + PHASE_NS, t0 + 3 * PHASE_NS)
             pulse(f"RWL{step.row}", t0 + PHASE_NS, t0 + 2 * PHASE_NS)

@@ -83,13 +83,14 @@ def accesses_of(requests, words=WORDS):
     accesses = []
     for request in requests:
         changed = bin(request.word ^ address).count("1")
-        address = request.word
+        address, before = request.word, address
         if request.write:
-            accesses.append(Access(True, changed, memory[address], request.data, din))
+            accesses.append(Access(True, changed, memory[address], request.data, din,
+                                   address, before))
             memory[address] = din = request.data
         else:
             word = memory[address]
-            accesses.append(Access(False, changed, dout, word))
+            accesses.append(Access(False, changed, dout, word, 0, address, before))
             dout = word
     return accesses
 
@@ -117,14 +118,14 @@ def _play(generator, reads, writes, read_word, write_words, words=WORDS):
     for write in order:
         new_address = int(generator.integers(words))
         changed = bin(new_address ^ address).count("1")
-        address = new_address
+        address, before = new_address, address
         if write:
             old, new = write_words()
-            accesses.append(Access(True, changed, old, new, din))
+            accesses.append(Access(True, changed, old, new, din, address, before))
             din = new
         else:
             word = read_word()
-            accesses.append(Access(False, changed, dout, word))
+            accesses.append(Access(False, changed, dout, word, 0, address, before))
             dout = word
     return accesses
 

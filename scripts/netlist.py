@@ -253,6 +253,24 @@ BANK_STATES = {
 }
 
 
+def bank_state(name, description, words):
+    """The bank's runs start from uic, because an operating point of the
+    whole bank with its cells held stalled in gmin stepping. Every line
+    that a cell sees then starts at its idle level, and DOUT at 0."""
+    lines = initial_state(name, description, words, "xbank")
+    lines += ["", "* Lines at their idle levels, output latches holding 0"]
+    nodes = []
+    for bit in range(BITS):
+        column = f"xbank.xc{bit}."
+        nodes += [f"v({column}dl)={{vdd}}", f"v({column}xsense_q)=0", f"v({column}xsense_qb)={{vdd}}"]
+    nodes.append("v(xbank.hi)={vdd}")
+    for row in range(len(words)):
+        nodes += [f"v(xbank.rwl{row})=0", f"v(xbank.wwl{row})=0", f"v(xbank.wsb{row})={{vdd}}"]
+    for start in range(0, len(nodes), 4):
+        lines.append(".ic " + " ".join(nodes[start:start + 4]))
+    return lines
+
+
 def write(path, lines):
     path.write_text("\n".join(lines) + "\n")
 
@@ -272,7 +290,7 @@ def main():
             write(args.out / "nosdl_decoder64.spice", decoder64())
             write(args.out / "nosdl_bank.spice", bank())
             for name, (description, state) in BANK_STATES.items():
-                write(ROOT / "benches" / name, initial_state(name, description, state, "xbank"))
+                write(ROOT / "benches" / name, bank_state(name, description, state))
         else:
             print(f"netlist.py: builds {WORDS} or {BANK_WORDS} words, not {words}", file=sys.stderr)
             return 2

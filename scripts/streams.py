@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 # The format's reader is the energy model's, which the benches share
+from model.bank import ENERGY_ACCESSES as BANK_ENERGY_ACCESSES  # noqa: E402
 from model.energy import WORDS  # noqa: E402
 from model.streams import (BANK_WORDS, Request, StreamError, expected_reads,  # noqa: E402,F401
                            parse_stream, read_stream)
@@ -86,6 +87,14 @@ def bank_pattern():
     return groups
 
 
+def bank_energy():
+    """The bank model's periphery bench takes each line's charge from these."""
+    writes = [write(word, data) for is_write, word, data in BANK_ENERGY_ACCESSES if is_write]
+    reads = [read(word) for is_write, word, _ in BANK_ENERGY_ACCESSES if not is_write]
+    return [("Write two words in group 0 and two in group 7", writes),
+            ("Read each group's word twice, then the other two", reads)]
+
+
 def mixed():
     """Each write is read back at once, over random words and data."""
     generator = random.Random(MIXED_SEED)
@@ -104,6 +113,7 @@ STREAMS = {
     "rows":         ("row driver address steps", rows, WORDS),
     "mixed":        ("writes and reads over random data", mixed, WORDS),
     "bank_pattern": ("bank checkerboard in four groups, read energy", bank_pattern, BANK_WORDS),
+    "bank_energy":  ("line charges of the bank's energy model", bank_energy, BANK_WORDS),
 }
 
 
