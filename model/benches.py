@@ -102,6 +102,18 @@ COLUMN_STEPS = (
 COLUMN_PINS = ("PRE_N", "SE", "WDEN_N", "DINB", "RWL0", "WWL0", "WSB0",
                "RWL1", "WWL1", "WSB1")
 
+# Lines that reach the column through the macro's line buffers, with the
+# buffer's inputs. WDEN_N is made from WDEN and PRE_N.
+LINE_BUFFERS = {
+    "PRE_N": ("nosdl_ctrlbuf_columns", "pre_n_in"),
+    "SE": ("nosdl_ctrlbuf_strong", "se_in"),
+    "WDEN_N": ("nosdl_ctrlbuf_wden", "wden_in pre_n_in"),
+}
+
+# Pin charge of one extracted column on each line at typical, for the other
+# 15 columns on the line buffer
+OTHER_COLUMN_FF = {"PRE_N": 2.2, "SE": 2.4, "WDEN_N": 4.8}
+
 
 def _index(label):
     return [name for name, _ in COLUMN_STEPS].index(label)
@@ -114,13 +126,30 @@ def column_deck(header, netlist, rows=WORDS, subckt="nosdl_column", sense_window
     lines += [".csparam vsupply = {vdd}", "VVDD   vdd    0 {vdd}", "VVDDA  vdda   0 {vdd}",
               "VBENCH vbench 0 {vdd}", ""]
 
-    # Measured pins, each through a kit buffer and an ammeter
+    # Measured pins, each through a kit buffer and an ammeter. PRE_N, SE and
+    # WDEN_N come through the macro's own line buffers with the other 15
+    # columns on the line, because the order of their edges sets a crowbar
+    # current: the precharge turns on a stage before the write drivers turn
+    # off at the end of a write.
+    levels["WDEN"] = [(time, 1 - level) for time, level in levels["WDEN_N"]]
     for pin in COLUMN_PINS:
         node = pin.lower()
+        if pin in LINE_BUFFERS:
+            continue
         lines.append(f"V{node}_src {node}_src 0 {pwl(pin, levels[pin])}")
         lines.append(f"X{node}_buf {node}_drv {node}_src vbench 0 sg13g2_buf_2")
         lines.append(f"V{node}_meter {node}_drv {node} 0")
-    lines += ["XLOW  low  vbench 0 sg13g2_tielo", "XHIGH high vbench 0 sg13g2_tiehi", ""]
+    for pin in ("PRE_N", "SE", "WDEN"):
+        node = pin.lower()
+        lines.append(f"V{node}_src {node}_src 0 {pwl(pin, levels[pin])}")
+        lines.append(f"X{node}_in {node}_in {node}_src vbench 0 sg13g2_buf_2")
+    for pin, (buffer, inputs) in LINE_BUFFERS.items():
+        node = pin.lower()
+        lines.append(f"X{node}_line {inputs} {node}_drv vline 0 {buffer}")
+        lines.append(f"C{node}_others {node}_drv 0 {15 * OTHER_COLUMN_FF[pin]:g}f")
+        lines.append(f"V{node}_meter {node}_drv {node} 0")
+    lines += ["VLINE vline 0 {vdd}",
+              "XLOW  low  vbench 0 sg13g2_tielo", "XHIGH high vbench 0 sg13g2_tiehi", ""]
 
     def row_pin(kind, row):
         return f"{kind}{row}".lower() if row < 2 else ("high" if kind == "WSB" else "low")
