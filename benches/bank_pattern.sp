@@ -4,13 +4,11 @@
 * ============================================================================
 
 .include benches/bank_harness.spice
-.include benches/bank_state0.spice
+.include benches/bank_latches.spice
 
 * XSPICE cuts the truncation tolerance to 1 wherever a d_cosim instance is
 * present. The analog default of 7 is restored here, and the relative
-* tolerance is the whole-macro benches' 5e-4. The run starts from uic and
-* the state file, whose lines and latches start at their idle levels; the
-* controller holds reset for the first 11 ns.
+* tolerance is the whole-macro benches' 5e-4.
 .option xtrtol=7 reltol=5e-4
 
 * ngspice runs the deck in build/signoff/NAME/spec/BENCH/RUN and lowercases
@@ -36,13 +34,36 @@ while row < 64
   save v(xbank.wsb$name)
   let row = row + 1
 end
+let column = 0
+while column < 16
+  set bit = "$&column"
+  foreach row 0 21 42 63
+    save v(xbank.xc{$bit}.xcell{$row}_a)
+  end
+  let column = column + 1
+end
 
-tran 0.5n 480n uic
+tran 0.5n 480n
+
+* Every cell starts holding 0 at the operating point, as the energy model
+* assumes. The pattern rows are checked.
+let bank_start_ones = 0
+let column = 0
+while column < 16
+  set bit = "$&column"
+  foreach row 0 21 42 63
+    if v(xbank.xc{$bit}.xcell{$row}_a)[0] > 0.5 * vsupply
+      let bank_start_ones = bank_start_ones + 1
+    end
+  end
+  let column = column + 1
+end
+print bank_start_ones
 rusage totiter traniter tranpoints accept rejected trantime lutime
 
 let half = 0.5 * vsupply
 meas tran t_start when v(window)=half rise=1
-meas tran t_end   when v(window)=half fall=1
+meas tran t_end   when v(window)=half fall=1 td=$&t_start
 meas tran q_vdd  integ vvdd#branch  from=t_start to=t_end
 meas tran q_vdda integ vvdda#branch from=t_start to=t_end
 let bank_pattern_energy_pj = -1e12 * vsupply * (q_vdd + q_vdda)

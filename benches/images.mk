@@ -21,10 +21,11 @@ STREAM_VVP := $(BUILD_DIR)/rtl/nosdl_stream.vvp
 
 BANK_PATTERN_VVP := $(BUILD_DIR)/rtl/nosdl_bank_pattern.vvp
 BANK_ENERGY_VVP  := $(BUILD_DIR)/rtl/nosdl_bank_energy.vvp
+BANK_READ_VVP    := $(BUILD_DIR)/rtl/nosdl_bank_read.vvp
 BANK_STREAM_VVP  := $(BUILD_DIR)/rtl/nosdl_bank_stream.vvp
 
 IMAGES     := $(COSIM_VVP) $(ENERGY_VVP) $(READ_VVP) $(ROWS_VVP) $(MIXED_VVP) \
-              $(BANK_PATTERN_VVP) $(BANK_ENERGY_VVP)
+              $(BANK_PATTERN_VVP) $(BANK_ENERGY_VVP) $(BANK_READ_VVP)
 
 .PHONY: rtl logic streams
 
@@ -43,12 +44,14 @@ $(MIXED_VVP):  benches/streams/mixed.txt
 $(STREAM_VVP): $(BUILD_DIR)/stream/stream.txt
 
 # The bank's images run the controller with AW = 6, over 64-word streams
-BANK_IMAGES := $(BANK_PATTERN_VVP) $(BANK_ENERGY_VVP) $(BANK_STREAM_VVP)
+BANK_IMAGES := $(BANK_PATTERN_VVP) $(BANK_ENERGY_VVP) $(BANK_READ_VVP) $(BANK_STREAM_VVP)
 $(BANK_IMAGES): ADDRESS_WIDTH := 6
 $(BANK_IMAGES): WORDS := 64
 $(BANK_PATTERN_VVP): benches/streams/bank_pattern.txt
 $(BANK_PATTERN_VVP): PLAYER_OPTIONS := -Pnosdl_cosim.REPORT=1
 $(BANK_ENERGY_VVP): benches/streams/bank_energy.txt
+$(BANK_READ_VVP):   benches/streams/bank_read.txt
+$(BANK_READ_VVP):   PLAYER_OPTIONS := -Pnosdl_cosim.LATE_START=0
 $(BANK_STREAM_VVP): $(BUILD_DIR)/stream/stream.txt
 
 # The image holds the stream's absolute path and reads the file when d_cosim

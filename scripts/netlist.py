@@ -248,24 +248,18 @@ STATES = {
 }
 
 
-BANK_STATES = {
-    "bank_state0.spice": ("every bank cell starts holding 0", [0x0000] * BANK_WORDS),
-}
-
-
-def bank_state(name, description, words):
-    """The bank's runs start from uic, because an operating point of the
-    whole bank with its cells held stalled in gmin stepping. Every line
-    that a cell sees then starts at its idle level, and DOUT at 0."""
-    lines = initial_state(name, description, words, "xbank")
-    lines += ["", "* Lines at their idle levels, output latches holding 0"]
+# The bank's cells are not held by .ic. With them held, the operating point
+# of the whole bank stalled in gmin stepping, while without them every cell
+# settles holding 0, which the benches check. The output latches would settle
+# half way, so they are held.
+def bank_latches(name):
+    lines = banner(name, "bank output latches start holding DOUT at 0")
+    lines += generated_note()
+    lines += ["* Names follow the extracted column: xcN.xsense_q is the latch's node q.", ""]
     nodes = []
     for bit in range(BITS):
         column = f"xbank.xc{bit}."
-        nodes += [f"v({column}dl)={{vdd}}", f"v({column}xsense_q)=0", f"v({column}xsense_qb)={{vdd}}"]
-    nodes.append("v(xbank.hi)={vdd}")
-    for row in range(len(words)):
-        nodes += [f"v(xbank.rwl{row})=0", f"v(xbank.wwl{row})=0", f"v(xbank.wsb{row})={{vdd}}"]
+        nodes += [f"v({column}xsense_q)=0", f"v({column}xsense_qb)={{vdd}}"]
     for start in range(0, len(nodes), 4):
         lines.append(".ic " + " ".join(nodes[start:start + 4]))
     return lines
@@ -289,8 +283,7 @@ def main():
         elif words == BANK_WORDS:
             write(args.out / "nosdl_decoder64.spice", decoder64())
             write(args.out / "nosdl_bank.spice", bank())
-            for name, (description, state) in BANK_STATES.items():
-                write(ROOT / "benches" / name, bank_state(name, description, state))
+            write(ROOT / "benches" / "bank_latches.spice", bank_latches("bank_latches.spice"))
         else:
             print(f"netlist.py: builds {WORDS} or {BANK_WORDS} words, not {words}", file=sys.stderr)
             return 2

@@ -87,6 +87,12 @@ def bank_pattern():
     return groups
 
 
+def bank_read():
+    """Row 63 reads last in the group farthest from the control block."""
+    return [("Write FFFF to row 63, then read 0000 and FFFF in turn",
+             [write(63, 0xFFFF), read(62), read(63), read(62)])]
+
+
 def bank_energy():
     """The bank model's periphery bench takes each line's charge from these."""
     writes = [write(word, data) for is_write, word, data in BANK_ENERGY_ACCESSES if is_write]
@@ -114,6 +120,7 @@ STREAMS = {
     "mixed":        ("writes and reads over random data", mixed, WORDS),
     "bank_pattern": ("bank checkerboard in four groups, read energy", bank_pattern, BANK_WORDS),
     "bank_energy":  ("line charges of the bank's energy model", bank_energy, BANK_WORDS),
+    "bank_read":    ("bank access time and DL at SE, reads both ways", bank_read, BANK_WORDS),
 }
 
 
