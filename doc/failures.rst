@@ -765,6 +765,39 @@ Fix
    64-access pattern then came within 1.9% of the transistors (212.4 pJ
    against 209.9 pJ).
 
+6.3 Model 4.6% below the transistors
+------------------------------------
+
+Symptom
+   In CI f3665e9 the model gave 75.59 pJ for the 64-access pattern against
+   79.27 pJ on the transistors, 4.6% low, and 7.81 pJ against 8.13 pJ for
+   the mixed stream. In stage 3 the gap had been 1.2%.
+
+Cause
+   A copy of macro_pattern that integrates each access's charge on VDD and
+   VDDA (build/signoff/split, typical) put the gap at 14 fC of VDD and
+   35 fC of VDDA an access. A copy of macro_energy with every block of the
+   macro on a supply of its own (build/signoff/split_e) matched the model's
+   line events to within 3 fC each and left the whole gap in the columns:
+   a write of 1 drew 60.2 fC of VDDA a column against the column bench's
+   53.3 fC, and a read of 1 36.0 fC against 34.0 fC. Both copies were made
+   for the trace and are not committed. The column bench drove PRE_N, SE
+   and WDEN_N from kit buffers that switch together. In the macro they
+   come through the line buffers, and WDEN_N passes one stage more than
+   PRE_N, so at the end of a write the precharge turns on while the write
+   driver still holds DL low. The slower edges of the loaded lines also
+   lengthen the restore of a read-1 DL.
+
+Fix
+   The column bench drives the three lines through the macro's own line
+   buffers, with the other 15 columns' pin charge on each line. A write of
+   0->1 now draws 58.4 fC of VDDA a column and a read of 1 36.5 fC, and the
+   model gives 78.77 pJ for the pattern (0.6% low) and 8.15 pJ for the
+   mixed stream (0.3% high), with 0.728 pJ an access (build/signoff/m_typ2,
+   against build/signoff/m_typ before). The overlap itself costs about
+   6 fJ a written 1 and was left in the design, because moving the write
+   driver's enable would move the macro's write timing.
+
 7 Controller logic and flow
 ===========================
 
@@ -961,3 +994,68 @@ Fix
    (build/signoff/mpt_5e-4). A truncation tolerance of 3 at 1e-3 also ran
    it, in 1,599 s (build/signoff/mpt_xtrtol3). The halved tolerance was
    then run at the other four corners (build/signoff/mpt_5e-4_rest).
+
+8.7 WSB dip after the lighter row drivers
+-----------------------------------------
+
+Symptom
+   With the stage-4 row drivers the rowdrv bench gave a WSB dip of
+   19.08 mV at slow and 14.09 mV at fs, against 0.041 mV on the stage-3
+   drivers and a limit of 50 mV. Each dip fell on a row just after its
+   own write, 2.1 ns into the next access as the bench counts it.
+
+Cause
+   The dip is the row's own WSB returning after its write, and no row
+   glitches. At slow the clock edge that ends the write drops the WSEN
+   line at 1.43 ns and the row select at 1.56 ns, WS falls at 1.63 ns,
+   and WSB passes half the supply at 2.18 ns and comes within 1 mV of it
+   at 3.92 ns. The bench ends a row's own write 2 ns after its P3, which
+   is 3.15 ns after the clock edge, while WSB is still 31.6 mV low, and
+   its minimum takes the first simulation point inside the window. The
+   WSB pull-up went from 1.5 um on about 37 fF to 0.6 um on the extracted
+   65.7 fF, so the return is about 4.5 times slower. With the exclusion
+   held to 6 ns after P3, every row's WSB stays within 0.002 mV of the
+   supply, and the selects of the rows not addressed rise at most 4 mV.
+   The enable still leads the decode at the end of a write, so the new
+   row's select rises with the WSEN line already at 0.11 V. It is not the
+   race of the design review's finding 22.
+
+Fix
+   None taken. The design is not at fault, and the row passes. The return
+   ends 0.02 ns after the WSEN rise in the middle of the next P0 at slow,
+   which is the edge that the check for the previous row's WSB pulse must
+   keep in its window, so the bench's window was left as it is. The trace
+   ran rowdrv at slow and at fs on a copy of the deck that saves the row
+   driver's inner nodes (build/signoff/wsb_trace and wsb_trace_fs, 122 s
+   of CPU each).
+
+9 Bank
+======
+
+The figures in this section come from the bank's benches at typical unless
+a corner is named, run with ``signoff sim signoff/bank.toml``. Runs before
+the bank column was drawn used its schematic.
+
+9.1 Operating point of the bank with its cells held
+---------------------------------------------------
+
+Symptom
+   The first whole-bank pattern run held every cell of the bank by .ic, as
+   the macro's benches do. After 5 minutes of CPU it was still in the
+   operating point's gmin stepping, with a singular matrix reported at
+   WSB0 (build/signoff/smoke_bank). Holding only the 64 cells of the four
+   pattern rows stalled the same way. A start from uic with the cells held
+   got past the first point, but every row driver then started with its
+   inner nodes at 0 V, so each WWL and WSB pulsed in the first 0.2 ns and
+   the window's kit buffer glitched high at 1 ps.
+
+Cause
+   Not traced further. The same operating point without any .ic took 729
+   iterations and about 40 s, and left every one of the 1,024 cells
+   holding 0 and each output latch half way at 0.6 V.
+
+Fix
+   The bank's benches start from the operating point with no cell held,
+   and hold only the 16 output latches at DOUT 0. The pattern bench checks
+   that the 64 cells of its rows start at 0, as the energy model assumes,
+   and the read bench writes the word that it reads as 1 first.
