@@ -8,7 +8,7 @@
 
 * XSPICE cuts the truncation tolerance to 1 wherever a d_cosim instance is
 * present. The analog default of 7 is restored here, and the relative
-* tolerance is the whole-macro benches' 5e-4.
+* tolerance is 5e-4, as in every whole-macro and whole-bank bench.
 .option xtrtol=7 reltol=5e-4
 
 * ngspice runs the deck in build/signoff/NAME/spec/BENCH/RUN and lowercases

@@ -7,10 +7,11 @@
 .include benches/macro_state0.spice
 
 * XSPICE cuts the truncation tolerance to 1 wherever a d_cosim instance is
-* present. The analog default of 7 is restored here, and the relative
-* tolerance is ngspice's default, which together run a whole-macro
-* transient about three times faster.
-.option xtrtol=7 reltol=1e-3
+* present. The analog default of 7 is restored here. The relative tolerance
+* is 5e-4, as in every whole-macro and whole-bank bench, five times the
+* configuration's 1e-4 to keep the transient short. At 1e-3 the pattern
+* bench stopped at slow on a time step below the resolution of time.
+.option xtrtol=7 reltol=5e-4
 
 * ngspice runs the deck in build/signoff/NAME/spec/BENCH/RUN and lowercases
 * the path, so the image is reached from there by a relative path.

@@ -8,10 +8,10 @@
 
 * XSPICE cuts the truncation tolerance to 1 wherever a d_cosim instance is
 * present. The analog default of 7 is restored here, and the relative
-* tolerance is 5e-4, five times the configuration's 1e-4, to keep a
-* whole-macro transient short. At ngspice's default of 1e-3 the slow corner
-* stopped at 998 ns with a time step of 6e-22 s (design failure notes,
-* section 8.6).
+* tolerance is 5e-4, as in every whole-macro and whole-bank bench, five
+* times the configuration's 1e-4, to keep a whole-macro transient short. At
+* ngspice's default of 1e-3 the slow corner stopped at 998 ns with a time
+* step of 6e-22 s (design failure notes, section 8.6).
 .option xtrtol=7 reltol=5e-4
 
 * ngspice runs the deck in build/signoff/NAME/spec/BENCH/RUN and lowercases
