@@ -40,5 +40,5 @@ def test_make_builds_every_image_that_a_deck_names():
     plan = subprocess.run(["make", "-n", "-B", "rtl"], cwd=ROOT, capture_output=True,
                           text=True, check=True).stdout
     built = set(re.findall(r"-o build/rtl/(\w+\.vvp)", plan))
-    # The stream bench's image is built by make stream from the user's file
-    assert named - built == {"nosdl_stream.vvp"}
+    # The stream benches' images are built by make stream from the user's file
+    assert named - built == {"nosdl_stream.vvp", "nosdl_bank_stream.vvp"}
