@@ -33,7 +33,7 @@ XPT1  NWS   WSEN_G  VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0510p ad=0
 XNT1  NWS   WSEN_G  NT0   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0510p ad=0.0510p ps=0.98u pd=0.98u  $ minimum
 XNT0  NT0   L       VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0510p ad=0.0510p ps=0.98u pd=0.98u  $ minimum
 XPB   WS    NWS     VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.1020p ad=0.1020p ps=1.28u pd=1.28u  $ drives the WSB driver gates
-XNB   WS    NWS     VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0510p ad=0.0510p ps=0.98u pd=0.98u  $ half of PB
-XPT   WSB   WS      VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.2040p ad=0.2040p ps=1.88u pd=1.88u  $ 66 fF row, tail back on early in P0
+XNB   WS    NWS     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.1020p ad=0.1020p ps=1.28u pd=1.28u  $ opens PT quickly as WSEN falls
+XPT   WSB   WS      VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.4080p ad=0.4080p ps=3.08u pd=3.08u  $ 66 fF row back within 100 mV by 2 ns at slow
 XNT   WSB   WS      VSS   VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u  $ tail off a phase ahead of WWL
 .ends nosdl_rowdrv64

@@ -94,10 +94,11 @@ def macro():
 # ----------------------------------------------------------------------------
 
 # Estimated wire of the decoder's lines, at 0.2 fF/um for minimum Metal2
-# with neighbours, as in the macro. The row pitch is the cell's 4.4 um, so a
+# with neighbours, as in the macro. A row is the drawn cell's 4.4 um, so a
 # group of eight rows is 35.2 um tall. The control block (line buffers,
 # predecoders and group gates) sits at the lower left corner of the array,
-# beside the column periphery, and is about 20 um tall.
+# beside the column periphery, which is drawn 19.1 um tall. Every line is
+# taken to cross the whole block before it leaves it.
 WIRE_FF_PER_UM = 0.2
 ROW_PITCH_UM = 4.4
 CONTROL_BLOCK_UM = 20.0
@@ -146,7 +147,8 @@ def decoder64():
         lines.append(f"CG{group} G{group} VSS {wire_ff(CONTROL_BLOCK_UM):.4g}f")
     for trunk in ("RWLEN_T", "WWLEN_T", "WSEN_T"):
         lines.append(f"C{trunk} {trunk} VSS {wire_ff(CONTROL_BLOCK_UM):.4g}f")
-    lines += ["* enable segments, from the control block to the top of their group"]
+    lines += [f"* enable segments, from the control block to the top of their group "
+              f"({CONTROL_BLOCK_UM:g} um and {GROUP_ROWS * ROW_PITCH_UM:g} um a group)"]
     for group in range(groups):
         length = CONTROL_BLOCK_UM + (group + 1) * GROUP_ROWS * ROW_PITCH_UM
         for enable in ("RWLEN", "WWLEN", "WSEN"):
