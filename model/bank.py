@@ -552,6 +552,14 @@ def decoder_parameters(values, vdd):
 # All benches at the corner
 # ----------------------------------------------------------------------------
 
+# The bank's column lines and their buffers. The precharge waits for WDEN_N,
+# the line that the bench's ammeter follows.
+LINE_BUFFERS = {
+    "PRE_N": ("nosdl_ctrlbuf_precharge", "pre_n_in wden_n_drv"),
+    "SE": ("nosdl_ctrlbuf_strong", "se_in"),
+    "WDEN_N": ("nosdl_ctrlbuf_wden", "wden_in pre_n_in"),
+}
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BANK = ROOT / "cells" / "nosdl_bank.spice"
 DECODER = ROOT / "cells" / "nosdl_decoder64.spice"
@@ -567,7 +575,7 @@ def measure_parameters(folder, header, netlist, vdd):
     leakage = run_deck(folder, "leakage", deck, names)["leakage_na"]
 
     deck, names = benches.column_deck(header, netlist, WORDS, "nosdl_column64",
-                                      sense_window=True)
+                                      sense_window=True, line_buffers=LINE_BUFFERS)
     column, loads, dl_ff = benches.column_parameters(
         run_deck(folder, "column", deck, names), vdd)
 

@@ -119,7 +119,8 @@ def _index(label):
     return [name for name, _ in COLUMN_STEPS].index(label)
 
 
-def column_deck(header, netlist, rows=WORDS, subckt="nosdl_column", sense_window=False):
+def column_deck(header, netlist, rows=WORDS, subckt="nosdl_column", sense_window=False,
+                line_buffers=None):
     steps = [step for _, step in COLUMN_STEPS]
     levels = pin_levels(steps, rows, sense_window)
     lines = ["* nosdl model, column parameter bench", includes(header, netlist)]
@@ -131,10 +132,11 @@ def column_deck(header, netlist, rows=WORDS, subckt="nosdl_column", sense_window
     # columns on the line, because the order of their edges sets a crowbar
     # current: the precharge turns on a stage before the write drivers turn
     # off at the end of a write.
+    line_buffers = line_buffers or LINE_BUFFERS
     levels["WDEN"] = [(time, 1 - level) for time, level in levels["WDEN_N"]]
     for pin in COLUMN_PINS:
         node = pin.lower()
-        if pin in LINE_BUFFERS:
+        if pin in line_buffers:
             continue
         lines.append(f"V{node}_src {node}_src 0 {pwl(pin, levels[pin])}")
         lines.append(f"X{node}_buf {node}_drv {node}_src vbench 0 sg13g2_buf_2")
@@ -143,7 +145,7 @@ def column_deck(header, netlist, rows=WORDS, subckt="nosdl_column", sense_window
         node = pin.lower()
         lines.append(f"V{node}_src {node}_src 0 {pwl(pin, levels[pin])}")
         lines.append(f"X{node}_in {node}_in {node}_src vbench 0 sg13g2_buf_2")
-    for pin, (buffer, inputs) in LINE_BUFFERS.items():
+    for pin, (buffer, inputs) in line_buffers.items():
         node = pin.lower()
         lines.append(f"X{node}_line {inputs} {node}_drv vline 0 {buffer}")
         lines.append(f"C{node}_others {node}_drv 0 {15 * OTHER_COLUMN_FF[pin]:g}f")

@@ -162,10 +162,11 @@ def decoder64():
 # ----------------------------------------------------------------------------
 
 # RWLEN, WSEN and WWLEN drive trunks to the group gates. SE is made by the
-# replica from SEW and its own DONE, so it has no buffer here.
+# replica from SEW and its own DONE, so it has no buffer here. The precharge
+# line waits for the write drivers' enable at the end of a write.
 BANK_CONTROLS = ["PRE_N", "RWLEN", "SEW", "WSEN", "WWLEN", "WDEN"]
-BANK_BUFFERS = {"PRE_N": "nosdl_ctrlbuf_columns", "RWLEN": "nosdl_ctrlbuf_group",
-                "WSEN": "nosdl_ctrlbuf_group", "WWLEN": "nosdl_ctrlbuf_group"}
+BANK_BUFFERS = {"RWLEN": "nosdl_ctrlbuf_group", "WSEN": "nosdl_ctrlbuf_group",
+                "WWLEN": "nosdl_ctrlbuf_group"}
 
 
 def bank():
@@ -179,6 +180,7 @@ def bank():
     lines += [".subckt nosdl_bank"] + continued(ports) + [""]
 
     lines += ["* control buffers"]
+    lines.append("XBPRE_N PRE_N WDEN_N_BUF PRE_N_BUF VDD VSS nosdl_ctrlbuf_precharge")
     for control, buffer in BANK_BUFFERS.items():
         lines.append(f"XB{control} {control} {control}_BUF VDD VSS {buffer}")
     lines.append("XBWDEN WDEN PRE_N WDEN_N_BUF VDD VSS nosdl_ctrlbuf_wden")
