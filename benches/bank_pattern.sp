@@ -38,7 +38,8 @@ let column = 0
 while column < 16
   set bit = "$&column"
   foreach row 0 21 42 63
-    save v(xbank.xc{$bit}.xcell{$row}_a)
+    set cell = "xbank.xc{$bit}.xcell{$row}_a"
+    save v($cell)
   end
   let column = column + 1
 end
@@ -52,7 +53,8 @@ let column = 0
 while column < 16
   set bit = "$&column"
   foreach row 0 21 42 63
-    if v(xbank.xc{$bit}.xcell{$row}_a)[0] > 0.5 * vsupply
+    set cell = "xbank.xc{$bit}.xcell{$row}_a"
+    if v($cell)[0] > 0.5 * vsupply
       let bank_start_ones = bank_start_ones + 1
     end
   end

@@ -180,10 +180,11 @@ def column_deck(header, netlist, rows=WORDS, subckt="nosdl_column", sense_window
     # Pin charges over each pin's rise, from the read of 0 and the writes
     read, write = start_ns(_index("read0_hold")), start_ns(_index("write00"))
     fall = start_ns(_index("write10_din"))
+    se_rise = read + (1.5 if sense_window else 2) * PHASE_NS
     windows = {
         "PRE_N": (read + PHASE_NS, read + 3 * PHASE_NS),
         "RWL0": (read + PHASE_NS, read + 2 * PHASE_NS),
-        "SE": (read + 2 * PHASE_NS, read + 3 * PHASE_NS),
+        "SE": (se_rise, read + 3 * PHASE_NS),
         "WDEN_N": (write + 2 * PHASE_NS, write + ACCESS_NS),
         "WWL0": (write + PHASE_NS, write + 3 * PHASE_NS),
         "WSB0": (write + ACCESS_NS, write + ACCESS_NS + PHASE_NS),

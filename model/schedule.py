@@ -17,6 +17,12 @@ START_NS = 10.0
 DELAY_NS = 0.3
 RAMP_NS = 0.1
 
+# The row lines follow the phase boundary later than the column lines,
+# because they pass the decoder and the row driver: in the macro RWL is at
+# half the supply 1.57 ns after the clock edge of P1, and the PRE_N line
+# about 0.5 ns after it.
+ROW_DELAY_NS = 1.0
+
 
 @dataclasses.dataclass(frozen=True)
 class Step:
@@ -72,12 +78,13 @@ def initial_level(name):
 def pwl(name, changes, supply="{vdd}"):
     """A PWL source text that steps through changes from its idle level."""
     level = initial_level(name)
+    delay = DELAY_NS + (ROW_DELAY_NS if name.startswith(("RWL", "WWL", "WSB")) else 0.0)
     points = [(0.0, level)]
     for time, new in sorted(changes):
         if new == level:
             continue
-        points.append((time + DELAY_NS, level))
-        points.append((time + DELAY_NS + RAMP_NS, new))
+        points.append((time + delay, level))
+        points.append((time + delay + RAMP_NS, new))
         level = new
     text = " ".join(f"{time:g}n {supply if value else 0}" for time, value in points)
     return f"pwl({text})"
