@@ -5,10 +5,11 @@
 * Serves PRE_N in the bank, per column the 0.30 um DL precharge and the
 * 0.15 um HI precharge. The precharge turns off through two stages, as the
 * macro's line does, but turns on only once the write drivers' enable WDEN_N
-* is back high at the end of a write. With the macro's plain buffer the
-* bank's wider precharge drew through drivers still holding DL low. The
-* line itself is drawn in the columns and extracted with them, so only the
-* stub from the buffer to the first column is placed here.
+* is back high at the end of a write, and the bank's WDEN buffer waits for
+* this line in turn at the start of a write. With the macro's plain buffers
+* the bank's wider precharge drew through drivers holding DL low. The line
+* itself is drawn in the columns and extracted with them, so only the stub
+* from the buffer to the first column is placed here.
 
 .subckt nosdl_ctrlbuf_precharge PRE_N WDEN_N OUT VDD VSS
 * drivers on

@@ -552,12 +552,12 @@ def decoder_parameters(values, vdd):
 # All benches at the corner
 # ----------------------------------------------------------------------------
 
-# The bank's column lines and their buffers. The precharge waits for WDEN_N,
-# the line that the bench's ammeter follows.
+# The bank's column lines and their buffers. The precharge and the write
+# drivers' enable each wait for the other's line.
 LINE_BUFFERS = {
     "PRE_N": ("nosdl_ctrlbuf_precharge", "pre_n_in wden_n_drv"),
     "SE": ("nosdl_ctrlbuf_strong", "se_in"),
-    "WDEN_N": ("nosdl_ctrlbuf_wden", "wden_in pre_n_in"),
+    "WDEN_N": ("nosdl_ctrlbuf_wden", "wden_in pre_n_drv"),
 }
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

@@ -18,10 +18,11 @@ DELAY_NS = 0.3
 RAMP_NS = 0.1
 
 # The row lines follow the phase boundary later than the column lines,
-# because they pass the decoder and the row driver: in the macro RWL is at
-# half the supply 1.57 ns after the clock edge of P1, and the PRE_N line
-# about 0.5 ns after it.
-ROW_DELAY_NS = 1.0
+# because they pass the decoder and the row driver. In the macro RWL is at
+# half the supply 1.57 ns after the clock edge of P1 and SE_BUF, two stages
+# like the PRE_N line, 1.41 ns after its edge, while the bench's line
+# buffers add about 0.15 ns to the column lines.
+ROW_DELAY_NS = 0.3
 
 
 @dataclasses.dataclass(frozen=True)

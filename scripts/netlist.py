@@ -163,7 +163,10 @@ def decoder64():
 
 # RWLEN, WSEN and WWLEN drive trunks to the group gates. SE is made by the
 # replica from SEW and its own DONE, so it has no buffer here. The precharge
-# line waits for the write drivers' enable at the end of a write.
+# line and the write drivers' enable hand over to each other: the drivers
+# turn on only once the precharge line is high, and the precharge only once
+# the drivers' enable is back high, because the bank's wider precharge drew
+# through the drivers at both ends of a write.
 BANK_CONTROLS = ["PRE_N", "RWLEN", "SEW", "WSEN", "WWLEN", "WDEN"]
 BANK_BUFFERS = {"RWLEN": "nosdl_ctrlbuf_group", "WSEN": "nosdl_ctrlbuf_group",
                 "WWLEN": "nosdl_ctrlbuf_group"}
@@ -183,7 +186,7 @@ def bank():
     lines.append("XBPRE_N PRE_N WDEN_N_BUF PRE_N_BUF VDD VSS nosdl_ctrlbuf_precharge")
     for control, buffer in BANK_BUFFERS.items():
         lines.append(f"XB{control} {control} {control}_BUF VDD VSS {buffer}")
-    lines.append("XBWDEN WDEN PRE_N WDEN_N_BUF VDD VSS nosdl_ctrlbuf_wden")
+    lines.append("XBWDEN WDEN PRE_N_BUF WDEN_N_BUF VDD VSS nosdl_ctrlbuf_wden")
     lines.append("")
 
     lines += ["* decoder"]
