@@ -300,200 +300,200 @@ XDEC a0 a1 a2 a3 a4 a5 rwlen_t wwlen_t wsen_t
 + vdec 0 nosdl_decoder64
 
 * Row loads of 16 columns, cell gates and wire together, from the pin charge
-* of the extracted macro column at typical: RWL 1.21 fF, WWL 1.43 fF and WSB
-* 4.11 fF a column.
-CRWL0  rwl0  0 19.4f
-CWWL0  wwl0  0 22.9f
-CWSB0  wsb0  0 65.7f
-CRWL1  rwl1  0 19.4f
-CWWL1  wwl1  0 22.9f
-CWSB1  wsb1  0 65.7f
-CRWL2  rwl2  0 19.4f
-CWWL2  wwl2  0 22.9f
-CWSB2  wsb2  0 65.7f
-CRWL3  rwl3  0 19.4f
-CWWL3  wwl3  0 22.9f
-CWSB3  wsb3  0 65.7f
-CRWL4  rwl4  0 19.4f
-CWWL4  wwl4  0 22.9f
-CWSB4  wsb4  0 65.7f
-CRWL5  rwl5  0 19.4f
-CWWL5  wwl5  0 22.9f
-CWSB5  wsb5  0 65.7f
-CRWL6  rwl6  0 19.4f
-CWWL6  wwl6  0 22.9f
-CWSB6  wsb6  0 65.7f
-CRWL7  rwl7  0 19.4f
-CWWL7  wwl7  0 22.9f
-CWSB7  wsb7  0 65.7f
-CRWL8  rwl8  0 19.4f
-CWWL8  wwl8  0 22.9f
-CWSB8  wsb8  0 65.7f
-CRWL9  rwl9  0 19.4f
-CWWL9  wwl9  0 22.9f
-CWSB9  wsb9  0 65.7f
-CRWL10 rwl10 0 19.4f
-CWWL10 wwl10 0 22.9f
-CWSB10 wsb10 0 65.7f
-CRWL11 rwl11 0 19.4f
-CWWL11 wwl11 0 22.9f
-CWSB11 wsb11 0 65.7f
-CRWL12 rwl12 0 19.4f
-CWWL12 wwl12 0 22.9f
-CWSB12 wsb12 0 65.7f
-CRWL13 rwl13 0 19.4f
-CWWL13 wwl13 0 22.9f
-CWSB13 wsb13 0 65.7f
-CRWL14 rwl14 0 19.4f
-CWWL14 wwl14 0 22.9f
-CWSB14 wsb14 0 65.7f
-CRWL15 rwl15 0 19.4f
-CWWL15 wwl15 0 22.9f
-CWSB15 wsb15 0 65.7f
-CRWL16 rwl16 0 19.4f
-CWWL16 wwl16 0 22.9f
-CWSB16 wsb16 0 65.7f
-CRWL17 rwl17 0 19.4f
-CWWL17 wwl17 0 22.9f
-CWSB17 wsb17 0 65.7f
-CRWL18 rwl18 0 19.4f
-CWWL18 wwl18 0 22.9f
-CWSB18 wsb18 0 65.7f
-CRWL19 rwl19 0 19.4f
-CWWL19 wwl19 0 22.9f
-CWSB19 wsb19 0 65.7f
-CRWL20 rwl20 0 19.4f
-CWWL20 wwl20 0 22.9f
-CWSB20 wsb20 0 65.7f
-CRWL21 rwl21 0 19.4f
-CWWL21 wwl21 0 22.9f
-CWSB21 wsb21 0 65.7f
-CRWL22 rwl22 0 19.4f
-CWWL22 wwl22 0 22.9f
-CWSB22 wsb22 0 65.7f
-CRWL23 rwl23 0 19.4f
-CWWL23 wwl23 0 22.9f
-CWSB23 wsb23 0 65.7f
-CRWL24 rwl24 0 19.4f
-CWWL24 wwl24 0 22.9f
-CWSB24 wsb24 0 65.7f
-CRWL25 rwl25 0 19.4f
-CWWL25 wwl25 0 22.9f
-CWSB25 wsb25 0 65.7f
-CRWL26 rwl26 0 19.4f
-CWWL26 wwl26 0 22.9f
-CWSB26 wsb26 0 65.7f
-CRWL27 rwl27 0 19.4f
-CWWL27 wwl27 0 22.9f
-CWSB27 wsb27 0 65.7f
-CRWL28 rwl28 0 19.4f
-CWWL28 wwl28 0 22.9f
-CWSB28 wsb28 0 65.7f
-CRWL29 rwl29 0 19.4f
-CWWL29 wwl29 0 22.9f
-CWSB29 wsb29 0 65.7f
-CRWL30 rwl30 0 19.4f
-CWWL30 wwl30 0 22.9f
-CWSB30 wsb30 0 65.7f
-CRWL31 rwl31 0 19.4f
-CWWL31 wwl31 0 22.9f
-CWSB31 wsb31 0 65.7f
-CRWL32 rwl32 0 19.4f
-CWWL32 wwl32 0 22.9f
-CWSB32 wsb32 0 65.7f
-CRWL33 rwl33 0 19.4f
-CWWL33 wwl33 0 22.9f
-CWSB33 wsb33 0 65.7f
-CRWL34 rwl34 0 19.4f
-CWWL34 wwl34 0 22.9f
-CWSB34 wsb34 0 65.7f
-CRWL35 rwl35 0 19.4f
-CWWL35 wwl35 0 22.9f
-CWSB35 wsb35 0 65.7f
-CRWL36 rwl36 0 19.4f
-CWWL36 wwl36 0 22.9f
-CWSB36 wsb36 0 65.7f
-CRWL37 rwl37 0 19.4f
-CWWL37 wwl37 0 22.9f
-CWSB37 wsb37 0 65.7f
-CRWL38 rwl38 0 19.4f
-CWWL38 wwl38 0 22.9f
-CWSB38 wsb38 0 65.7f
-CRWL39 rwl39 0 19.4f
-CWWL39 wwl39 0 22.9f
-CWSB39 wsb39 0 65.7f
-CRWL40 rwl40 0 19.4f
-CWWL40 wwl40 0 22.9f
-CWSB40 wsb40 0 65.7f
-CRWL41 rwl41 0 19.4f
-CWWL41 wwl41 0 22.9f
-CWSB41 wsb41 0 65.7f
-CRWL42 rwl42 0 19.4f
-CWWL42 wwl42 0 22.9f
-CWSB42 wsb42 0 65.7f
-CRWL43 rwl43 0 19.4f
-CWWL43 wwl43 0 22.9f
-CWSB43 wsb43 0 65.7f
-CRWL44 rwl44 0 19.4f
-CWWL44 wwl44 0 22.9f
-CWSB44 wsb44 0 65.7f
-CRWL45 rwl45 0 19.4f
-CWWL45 wwl45 0 22.9f
-CWSB45 wsb45 0 65.7f
-CRWL46 rwl46 0 19.4f
-CWWL46 wwl46 0 22.9f
-CWSB46 wsb46 0 65.7f
-CRWL47 rwl47 0 19.4f
-CWWL47 wwl47 0 22.9f
-CWSB47 wsb47 0 65.7f
-CRWL48 rwl48 0 19.4f
-CWWL48 wwl48 0 22.9f
-CWSB48 wsb48 0 65.7f
-CRWL49 rwl49 0 19.4f
-CWWL49 wwl49 0 22.9f
-CWSB49 wsb49 0 65.7f
-CRWL50 rwl50 0 19.4f
-CWWL50 wwl50 0 22.9f
-CWSB50 wsb50 0 65.7f
-CRWL51 rwl51 0 19.4f
-CWWL51 wwl51 0 22.9f
-CWSB51 wsb51 0 65.7f
-CRWL52 rwl52 0 19.4f
-CWWL52 wwl52 0 22.9f
-CWSB52 wsb52 0 65.7f
-CRWL53 rwl53 0 19.4f
-CWWL53 wwl53 0 22.9f
-CWSB53 wsb53 0 65.7f
-CRWL54 rwl54 0 19.4f
-CWWL54 wwl54 0 22.9f
-CWSB54 wsb54 0 65.7f
-CRWL55 rwl55 0 19.4f
-CWWL55 wwl55 0 22.9f
-CWSB55 wsb55 0 65.7f
-CRWL56 rwl56 0 19.4f
-CWWL56 wwl56 0 22.9f
-CWSB56 wsb56 0 65.7f
-CRWL57 rwl57 0 19.4f
-CWWL57 wwl57 0 22.9f
-CWSB57 wsb57 0 65.7f
-CRWL58 rwl58 0 19.4f
-CWWL58 wwl58 0 22.9f
-CWSB58 wsb58 0 65.7f
-CRWL59 rwl59 0 19.4f
-CWWL59 wwl59 0 22.9f
-CWSB59 wsb59 0 65.7f
-CRWL60 rwl60 0 19.4f
-CWWL60 wwl60 0 22.9f
-CWSB60 wsb60 0 65.7f
-CRWL61 rwl61 0 19.4f
-CWWL61 wwl61 0 22.9f
-CWSB61 wsb61 0 65.7f
-CRWL62 rwl62 0 19.4f
-CWWL62 wwl62 0 22.9f
-CWSB62 wsb62 0 65.7f
-CRWL63 rwl63 0 19.4f
-CWWL63 wwl63 0 22.9f
-CWSB63 wsb63 0 65.7f
+* of the extracted bank column at typical in the energy model's column
+* bench: RWL 1.24 fF, WWL 1.44 fF and WSB 4.10 fF a column.
+CRWL0  rwl0  0 19.8f
+CWWL0  wwl0  0 23.0f
+CWSB0  wsb0  0 65.6f
+CRWL1  rwl1  0 19.8f
+CWWL1  wwl1  0 23.0f
+CWSB1  wsb1  0 65.6f
+CRWL2  rwl2  0 19.8f
+CWWL2  wwl2  0 23.0f
+CWSB2  wsb2  0 65.6f
+CRWL3  rwl3  0 19.8f
+CWWL3  wwl3  0 23.0f
+CWSB3  wsb3  0 65.6f
+CRWL4  rwl4  0 19.8f
+CWWL4  wwl4  0 23.0f
+CWSB4  wsb4  0 65.6f
+CRWL5  rwl5  0 19.8f
+CWWL5  wwl5  0 23.0f
+CWSB5  wsb5  0 65.6f
+CRWL6  rwl6  0 19.8f
+CWWL6  wwl6  0 23.0f
+CWSB6  wsb6  0 65.6f
+CRWL7  rwl7  0 19.8f
+CWWL7  wwl7  0 23.0f
+CWSB7  wsb7  0 65.6f
+CRWL8  rwl8  0 19.8f
+CWWL8  wwl8  0 23.0f
+CWSB8  wsb8  0 65.6f
+CRWL9  rwl9  0 19.8f
+CWWL9  wwl9  0 23.0f
+CWSB9  wsb9  0 65.6f
+CRWL10 rwl10 0 19.8f
+CWWL10 wwl10 0 23.0f
+CWSB10 wsb10 0 65.6f
+CRWL11 rwl11 0 19.8f
+CWWL11 wwl11 0 23.0f
+CWSB11 wsb11 0 65.6f
+CRWL12 rwl12 0 19.8f
+CWWL12 wwl12 0 23.0f
+CWSB12 wsb12 0 65.6f
+CRWL13 rwl13 0 19.8f
+CWWL13 wwl13 0 23.0f
+CWSB13 wsb13 0 65.6f
+CRWL14 rwl14 0 19.8f
+CWWL14 wwl14 0 23.0f
+CWSB14 wsb14 0 65.6f
+CRWL15 rwl15 0 19.8f
+CWWL15 wwl15 0 23.0f
+CWSB15 wsb15 0 65.6f
+CRWL16 rwl16 0 19.8f
+CWWL16 wwl16 0 23.0f
+CWSB16 wsb16 0 65.6f
+CRWL17 rwl17 0 19.8f
+CWWL17 wwl17 0 23.0f
+CWSB17 wsb17 0 65.6f
+CRWL18 rwl18 0 19.8f
+CWWL18 wwl18 0 23.0f
+CWSB18 wsb18 0 65.6f
+CRWL19 rwl19 0 19.8f
+CWWL19 wwl19 0 23.0f
+CWSB19 wsb19 0 65.6f
+CRWL20 rwl20 0 19.8f
+CWWL20 wwl20 0 23.0f
+CWSB20 wsb20 0 65.6f
+CRWL21 rwl21 0 19.8f
+CWWL21 wwl21 0 23.0f
+CWSB21 wsb21 0 65.6f
+CRWL22 rwl22 0 19.8f
+CWWL22 wwl22 0 23.0f
+CWSB22 wsb22 0 65.6f
+CRWL23 rwl23 0 19.8f
+CWWL23 wwl23 0 23.0f
+CWSB23 wsb23 0 65.6f
+CRWL24 rwl24 0 19.8f
+CWWL24 wwl24 0 23.0f
+CWSB24 wsb24 0 65.6f
+CRWL25 rwl25 0 19.8f
+CWWL25 wwl25 0 23.0f
+CWSB25 wsb25 0 65.6f
+CRWL26 rwl26 0 19.8f
+CWWL26 wwl26 0 23.0f
+CWSB26 wsb26 0 65.6f
+CRWL27 rwl27 0 19.8f
+CWWL27 wwl27 0 23.0f
+CWSB27 wsb27 0 65.6f
+CRWL28 rwl28 0 19.8f
+CWWL28 wwl28 0 23.0f
+CWSB28 wsb28 0 65.6f
+CRWL29 rwl29 0 19.8f
+CWWL29 wwl29 0 23.0f
+CWSB29 wsb29 0 65.6f
+CRWL30 rwl30 0 19.8f
+CWWL30 wwl30 0 23.0f
+CWSB30 wsb30 0 65.6f
+CRWL31 rwl31 0 19.8f
+CWWL31 wwl31 0 23.0f
+CWSB31 wsb31 0 65.6f
+CRWL32 rwl32 0 19.8f
+CWWL32 wwl32 0 23.0f
+CWSB32 wsb32 0 65.6f
+CRWL33 rwl33 0 19.8f
+CWWL33 wwl33 0 23.0f
+CWSB33 wsb33 0 65.6f
+CRWL34 rwl34 0 19.8f
+CWWL34 wwl34 0 23.0f
+CWSB34 wsb34 0 65.6f
+CRWL35 rwl35 0 19.8f
+CWWL35 wwl35 0 23.0f
+CWSB35 wsb35 0 65.6f
+CRWL36 rwl36 0 19.8f
+CWWL36 wwl36 0 23.0f
+CWSB36 wsb36 0 65.6f
+CRWL37 rwl37 0 19.8f
+CWWL37 wwl37 0 23.0f
+CWSB37 wsb37 0 65.6f
+CRWL38 rwl38 0 19.8f
+CWWL38 wwl38 0 23.0f
+CWSB38 wsb38 0 65.6f
+CRWL39 rwl39 0 19.8f
+CWWL39 wwl39 0 23.0f
+CWSB39 wsb39 0 65.6f
+CRWL40 rwl40 0 19.8f
+CWWL40 wwl40 0 23.0f
+CWSB40 wsb40 0 65.6f
+CRWL41 rwl41 0 19.8f
+CWWL41 wwl41 0 23.0f
+CWSB41 wsb41 0 65.6f
+CRWL42 rwl42 0 19.8f
+CWWL42 wwl42 0 23.0f
+CWSB42 wsb42 0 65.6f
+CRWL43 rwl43 0 19.8f
+CWWL43 wwl43 0 23.0f
+CWSB43 wsb43 0 65.6f
+CRWL44 rwl44 0 19.8f
+CWWL44 wwl44 0 23.0f
+CWSB44 wsb44 0 65.6f
+CRWL45 rwl45 0 19.8f
+CWWL45 wwl45 0 23.0f
+CWSB45 wsb45 0 65.6f
+CRWL46 rwl46 0 19.8f
+CWWL46 wwl46 0 23.0f
+CWSB46 wsb46 0 65.6f
+CRWL47 rwl47 0 19.8f
+CWWL47 wwl47 0 23.0f
+CWSB47 wsb47 0 65.6f
+CRWL48 rwl48 0 19.8f
+CWWL48 wwl48 0 23.0f
+CWSB48 wsb48 0 65.6f
+CRWL49 rwl49 0 19.8f
+CWWL49 wwl49 0 23.0f
+CWSB49 wsb49 0 65.6f
+CRWL50 rwl50 0 19.8f
+CWWL50 wwl50 0 23.0f
+CWSB50 wsb50 0 65.6f
+CRWL51 rwl51 0 19.8f
+CWWL51 wwl51 0 23.0f
+CWSB51 wsb51 0 65.6f
+CRWL52 rwl52 0 19.8f
+CWWL52 wwl52 0 23.0f
+CWSB52 wsb52 0 65.6f
+CRWL53 rwl53 0 19.8f
+CWWL53 wwl53 0 23.0f
+CWSB53 wsb53 0 65.6f
+CRWL54 rwl54 0 19.8f
+CWWL54 wwl54 0 23.0f
+CWSB54 wsb54 0 65.6f
+CRWL55 rwl55 0 19.8f
+CWWL55 wwl55 0 23.0f
+CWSB55 wsb55 0 65.6f
+CRWL56 rwl56 0 19.8f
+CWWL56 wwl56 0 23.0f
+CWSB56 wsb56 0 65.6f
+CRWL57 rwl57 0 19.8f
+CWWL57 wwl57 0 23.0f
+CWSB57 wsb57 0 65.6f
+CRWL58 rwl58 0 19.8f
+CWWL58 wwl58 0 23.0f
+CWSB58 wsb58 0 65.6f
+CRWL59 rwl59 0 19.8f
+CWWL59 wwl59 0 23.0f
+CWSB59 wsb59 0 65.6f
+CRWL60 rwl60 0 19.8f
+CWWL60 wwl60 0 23.0f
+CWSB60 wsb60 0 65.6f
+CRWL61 rwl61 0 19.8f
+CWWL61 wwl61 0 23.0f
+CWSB61 wsb61 0 65.6f
+CRWL62 rwl62 0 19.8f
+CWWL62 wwl62 0 23.0f
+CWSB62 wsb62 0 65.6f
+CRWL63 rwl63 0 19.8f
+CWWL63 wwl63 0 23.0f
+CWSB63 wsb63 0 65.6f
 
 * ----------------------------------------------------------------------------
 * Measures

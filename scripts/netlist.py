@@ -93,13 +93,15 @@ def macro():
 # Bank decoder
 # ----------------------------------------------------------------------------
 
-# Estimated wire of the decoder's lines, at 0.2 fF/um for minimum Metal2
-# with neighbours, as in the macro. A row is the drawn cell's 4.4 um, so a
+# Estimated wire of the decoder's lines, at 0.17 fF/um: the drawn bank
+# column's row lines carry 1.05 fF of extracted wire over its 6.1 um pitch,
+# on minimum metal among neighbours. The macro's estimates took 0.2 fF/um
+# before any line was drawn. A row is the drawn cell's 4.4 um, so a
 # group of eight rows is 35.2 um tall. The control block (line buffers,
 # predecoders and group gates) sits at the lower left corner of the array,
 # beside the column periphery, which is drawn 19.1 um tall. Every line is
 # taken to cross the whole block before it leaves it.
-WIRE_FF_PER_UM = 0.2
+WIRE_FF_PER_UM = 0.17
 ROW_PITCH_UM = 4.4
 CONTROL_BLOCK_UM = 20.0
 
