@@ -88,9 +88,10 @@ def bank_pattern():
 
 
 def bank_read():
-    """Row 63 reads last in the group farthest from the control block."""
-    return [("Write FFFF to row 63, then read 0000 and FFFF in turn",
-             [write(63, 0xFFFF), read(62), read(63), read(62)])]
+    """Row 63 reads last in the group farthest from the control block. DOUT
+    starts at 0 from the bench's state file."""
+    return [("Write FFFF to row 63, then read it and the 0000 of row 62",
+             [write(63, 0xFFFF), read(63), read(62)])]
 
 
 def bank_energy():
