@@ -106,9 +106,9 @@ module nosdl_macro_model #(
         end
 
         // Read: precharge off, RWLEN for a phase, then SE
-        if (!PRE_N)
-            read_ready = 0;
         if (!SENSE_WINDOW) begin
+            if (!PRE_N)
+                read_ready = 0;
             if (RWLEN && !was_rwlen) begin
                 rwlen_rise_time = now;
                 read_row        = A;
@@ -132,25 +132,33 @@ module nosdl_macro_model #(
                 read_ready = 0;
             end
         end else begin
-            // Bank read: RWLEN and the sense window together for two phases,
-            // the data held from their fall
+            // Bank read: RWLEN and the sense window rise together, RWLEN
+            // falls in the middle of P2 and the window at its end, and the
+            // data is held from the window's fall
             if (RWLEN && !was_rwlen) begin
                 rwlen_rise_time = now;
                 read_row        = A;
                 read_ok         = PRE_N && SE && !was_se && !WDEN && !WWLEN;
+                read_ready      = 0;
             end else if (RWLEN && was_rwlen) begin
                 if (!PRE_N || !SE || WDEN || WWLEN)
                     read_ok = 0;
             end else if (!RWLEN && was_rwlen) begin
-                if (read_ok && !SE && now - rwlen_rise_time >= 2 * PHASE - TOLERANCE) begin
+                read_ready = read_ok && SE && now - rwlen_rise_time >= 1.5 * PHASE - TOLERANCE;
+                if (!read_ready)
+                    malformed++;
+            end
+            if (SE && !was_se && !RWLEN)
+                bad_reads++;
+            if (!SE && was_se) begin
+                if (read_ready && was_pre_n && !RWLEN && now - rwlen_rise_time >= 2 * PHASE - TOLERANCE) begin
                     DOUT = word[read_row];
                 end else begin
                     DOUT = 'x;
                     malformed++;
                 end
+                read_ready = 0;
             end
-            if (SE && !was_se && !RWLEN)
-                bad_reads++;
         end
 
         was_a     = A;
@@ -192,10 +200,11 @@ module controller_bench #(
 
     // Phase table. Each row is one signal, two half phases a column, over
     // read P0 to P3, write P0 to P3 and idle. WSEN rises in the middle of
-    // write P0. The bank holds RWLEN and its sense window over P1 and P2.
+    // write P0. The bank holds its sense window over P1 and P2 and RWLEN to
+    // the middle of P2.
     //                                   read P0..P3   write P0..P3  idle
     localparam logic [17:0] PRE_N_TABLE = 18'b00_11_11_00__11_11_11_00__00;
-    localparam logic [17:0] RWLEN_TABLE = AW > 4 ? 18'b00_11_11_00__00_00_00_00__00
+    localparam logic [17:0] RWLEN_TABLE = AW > 4 ? 18'b00_11_10_00__00_00_00_00__00
                                                  : 18'b00_11_00_00__00_00_00_00__00;
     localparam logic [17:0] SE_TABLE    = AW > 4 ? 18'b00_11_11_00__00_00_00_00__00
                                                  : 18'b00_00_11_00__00_00_00_00__00;

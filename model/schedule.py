@@ -39,8 +39,9 @@ def start_ns(index):
 def pin_levels(steps, rows=16, sense_window=False):
     """(time in ns, level 0 or 1) lists, one for each column pin.
 
-    With sense_window, a read runs as in the bank: RWL over P1 and P2, and
-    SE from the replica's DONE in the middle of P1 to the end of P2.
+    With sense_window, a read runs as in the bank: RWL from P1 to the middle
+    of P2, and SE from the replica's DONE in the middle of P1 to the end of
+    P2.
     """
     levels = {name: [] for name in ("PRE_N", "SE", "WDEN_N", "DINB")}
     for row in range(rows):
@@ -61,7 +62,7 @@ def pin_levels(steps, rows=16, sense_window=False):
             levels["DINB"].append((t0, 1 - step.data))
         elif sense_window:
             pulse("PRE_N", t0 + PHASE_NS, t0 + 3 * PHASE_NS)
-            pulse(f"RWL{step.row}", t0 + PHASE_NS, t0 + 3 * PHASE_NS)
+            pulse(f"RWL{step.row}", t0 + PHASE_NS, t0 + 2.5 * PHASE_NS)
             pulse("SE", t0 + 1.5 * PHASE_NS, t0 + 3 * PHASE_NS)
         else:
             pulse("PRE_N", t0 + PHASE_NS, t0 + 3 * PHASE_NS)

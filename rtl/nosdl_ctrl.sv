@@ -6,7 +6,8 @@
 
 // AW = 4 runs the 16-word macro, whose SE is a strobe over P2. AW = 6 runs
 // the 64-word bank, where the replica times the sense enable and SE is the
-// sense window SEW, held over P1 and P2 together with RWLEN.
+// sense window SEW, held over P1 and P2. The bank's RWLEN rises with it and
+// falls in the middle of P2.
 module nosdl_ctrl #(
     parameter int AW = 4
 ) (
@@ -81,6 +82,8 @@ module nosdl_ctrl #(
     logic write_access;
     logic wsen_rise;
     logic wsen_hold;
+    logic rwlen_hold;
+    logic rwlen_stop;
 
     assign read_access  = next_active && !next_write;
     assign write_access = next_active &&  next_write;
@@ -89,22 +92,22 @@ module nosdl_ctrl #(
     // at once and they never glitch. Both kinds of access precharge in P3.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            PRE_N     <= 1'b0;
-            RWLEN     <= 1'b0;
-            SE        <= 1'b0;
-            wsen_hold <= 1'b0;
-            WWLEN     <= 1'b0;
-            WDEN      <= 1'b0;
+            PRE_N      <= 1'b0;
+            rwlen_hold <= 1'b0;
+            SE         <= 1'b0;
+            wsen_hold  <= 1'b0;
+            WWLEN      <= 1'b0;
+            WDEN       <= 1'b0;
         end else begin
-            PRE_N     <= read_access  && (next_phase == 2'd1 || next_phase == 2'd2)
-                      || write_access && next_phase != 2'd3;
-            RWLEN     <= read_access  && (next_phase == 2'd1
-                                          || SENSE_WINDOW && next_phase == 2'd2);
-            SE        <= read_access  && (next_phase == 2'd2
-                                          || SENSE_WINDOW && next_phase == 2'd1);
-            wsen_hold <= write_access && next_phase != 2'd0;
-            WWLEN     <= write_access && (next_phase == 2'd1 || next_phase == 2'd2);
-            WDEN      <= write_access && next_phase != 2'd3;
+            PRE_N      <= read_access  && (next_phase == 2'd1 || next_phase == 2'd2)
+                       || write_access && next_phase != 2'd3;
+            rwlen_hold <= read_access  && (next_phase == 2'd1
+                                           || SENSE_WINDOW && next_phase == 2'd2);
+            SE         <= read_access  && (next_phase == 2'd2
+                                           || SENSE_WINDOW && next_phase == 2'd1);
+            wsen_hold  <= write_access && next_phase != 2'd0;
+            WWLEN      <= write_access && (next_phase == 2'd1 || next_phase == 2'd2);
+            WDEN       <= write_access && next_phase != 2'd3;
         end
     end
 
@@ -120,6 +123,19 @@ module nosdl_ctrl #(
     end
 
     assign WSEN = wsen_rise || wsen_hold;
+
+    // The bank's RWLEN falls on the falling edge in the middle of P2, so
+    // that its wordline is down before the precharge of P3 starts. The
+    // replica has set DONE long before, and SEW holds the window to the end
+    // of P2.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            rwlen_stop <= 1'b0;
+        else
+            rwlen_stop <= SENSE_WINDOW && active && !write && phase == 2'd2;
+    end
+
+    assign RWLEN = rwlen_hold && !rwlen_stop;
 
     // ------------------------------------------------------------------------
     // Address and data registers
