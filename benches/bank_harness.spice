@@ -6,6 +6,7 @@
 
 .include cells/nosdl_column64.spice
 .include cells/nosdl_decoder64.spice
+.include cells/nosdl_replica.spice
 .include cells/nosdl_bank.spice
 .csparam vsupply = {vdd}
 

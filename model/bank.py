@@ -387,6 +387,7 @@ def front_end(image):
 
 def periphery_deck(header, netlist, bank_text, decoder_text, loads_ff, image):
     lines = ["* nosdl bank model, periphery parameter bench", includes(header, netlist),
+             f".include {REPLICA}",
              ".option xtrtol=7 reltol=5e-4",
              periphery_subckt(bank_text, decoder_text, loads_ff),
              periphery_supplies(), front_end(image),
@@ -497,6 +498,7 @@ DECODER_STEP_NS = 10.0
 
 def decoder_deck(header, netlist, bank_text, decoder_text, loads_ff):
     lines = ["* nosdl bank model, decoder parameter bench", includes(header, netlist),
+             f".include {REPLICA}",
              periphery_subckt(bank_text, decoder_text, loads_ff), periphery_supplies(),
              "VBENCH vbench 0 {vdd}", "XLOW low vbench 0 sg13g2_tielo"]
     start = 10.0
@@ -563,6 +565,7 @@ LINE_BUFFERS = {
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BANK = ROOT / "cells" / "nosdl_bank.spice"
 DECODER = ROOT / "cells" / "nosdl_decoder64.spice"
+REPLICA = ROOT / "cells" / "nosdl_replica.spice"
 IMAGE = ROOT / "build" / "rtl" / "nosdl_bank_energy.vvp"
 
 
