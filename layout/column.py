@@ -92,10 +92,20 @@ if PERIPHERY["pre.XP1"]["w"] == PERIPHERY["hipre.XP1"]["w"]:
 else:
     PRECHARGE_CHAINS = [["pre.XP1"], ["hipre.XP1"]]
 
+# The macro column keeps the write driver in two rows of its own. The bank
+# column draws it as one CMOS pair of rows, turned over so that its NMOS and
+# not its well lies next to the VDDA row.
+if ROWS == 16:
+    WRITE_ROWS = [
+        ("VSS", [["wdrv.XNI", "wdrv.XNG2", "wdrv.XNG1"], ["wdrv.XND"]], DEVICE_START),
+        ("VDD", [["wdrv.XPG1", "wdrv.XPG2"], ["wdrv.XPT2", "wdrv.XPT1", "wdrv.XPI"]], RAIL_START),
+    ]
+else:
+    WRITE_ROWS = [("VSS", "write", RAIL_START)]
+
 PERIPHERY_ROWS = [
     ("VDDA", PRECHARGE_CHAINS, 1.75),
-    ("VSS",  [["wdrv.XNI", "wdrv.XNG2", "wdrv.XNG1"], ["wdrv.XND"]], DEVICE_START),
-    ("VDD",  [["wdrv.XPG1", "wdrv.XPG2"], ["wdrv.XPT2", "wdrv.XPT1", "wdrv.XPI"]], RAIL_START),
+    *WRITE_ROWS,
     ("VDD",  "latch", RAIL_START),
     ("VSS",  [["sense.XNS", "sense.XNR"], ["sense.XNE"]], DEVICE_START),
     ("VDD",  "decision", 0.65),
@@ -465,11 +475,52 @@ def plan_decision(x0):
     return {"rail": "VDD", "pair": placed, "pairs": pairs}, up, down
 
 
+def plan_write(x0):
+    """The write driver as one CMOS pair of rows, NMOS over PMOS, from x0."""
+    placed = []
+
+    def chain(side, names, x):
+        devices = [dict(PERIPHERY[name], name=name) for name in names]
+        shared = None
+        for device, (left, right) in zip(devices, orient(devices)):
+            _, active, _, pins = pcell(device["kind"], device["w"], device["l"])
+            if shared is not None:
+                x = shared - pins[0].center().x + active.left
+            placed.append((side, device, x, left, right))
+            shared = x - active.left + pins[1].center().x
+        return x - active.left + active.right
+
+    def find(name):
+        side, device, x, left, right = next(entry for entry in placed if entry[1]["name"] == name)
+        _, active, gate, pins = pcell(device["kind"], device["w"], device["l"])
+        shift = x - active.left
+        return {"gate": shift + gate.center().x, left: shift + pins[0].center().x,
+                right: shift + pins[1].center().x}
+
+    # XND on its own at the left, under no PMOS. The NMOS chain
+    # VSS|XNG1|pd|XNG2|VSS|XNI|din lies under the PMOS chain
+    # pd|XPG2|g1|XPG1|VDD|XPI|din, and DL|XPT2|t1|XPT1|VDD follows.
+    first = chain("n", ["wdrv.XND"], x0) + DEVICE_GAP
+    chain("n", ["wdrv.XNG1", "wdrv.XNG2", "wdrv.XNI"], first)
+    end = chain("p", ["wdrv.XPG2", "wdrv.XPG1", "wdrv.XPI"], first)
+    end = chain("p", ["wdrv.XPT2", "wdrv.XPT1"], end + DEVICE_GAP)
+    assert end <= PITCH - 0.28, f"the write driver is {end - x0:.2f} um wide"
+
+    joined = [("wdrv.XPG2", "wdrv.XNG1"), ("wdrv.XPG1", "wdrv.XNG2"), ("wdrv.XPI", "wdrv.XNI")]
+    for pmos, nmos in joined:
+        assert PERIPHERY[pmos]["g"] == PERIPHERY[nmos]["g"], f"{pmos} and {nmos} share no gate"
+        assert abs(find(pmos)["gate"] - find(nmos)["gate"]) < 1e-6, f"{pmos} and {nmos} out of line"
+    assert abs(find("wdrv.XPI")["din"] - find("wdrv.XNI")["din"]) < 1e-6, "din strips apart"
+    row = {"rail": "VSS", "write": placed, "joined": joined}
+    return row, {}, {"DL": [find("wdrv.XND")["DL"], find("wdrv.XPT2")["DL"]]}
+
+
 def plan_rows(dl_x):
     rows, gates, strips = [], [], []
     for rail, chains, start in PERIPHERY_ROWS:
-        if chains in ("latch", "decision"):
-            row, up, down = (plan_latch if chains == "latch" else plan_decision)(start)
+        if chains in ("latch", "decision", "write"):
+            plan = {"latch": plan_latch, "decision": plan_decision, "write": plan_write}[chains]
+            row, up, down = plan(start)
             rows.append(row)
             strips.append(up)
             gates.append(down)
@@ -699,8 +750,11 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
         gap = 0.65 if pmos else 0.55
 
         # Rail, under the tracks, the gate contacts above and any other well
-        members = row["placed"] if "placed" in row else [(device, x) for _, device, x, *_ in row["pair"]
-                                                         if device["kind"] == "pmos"]
+        if "placed" in row:
+            members = row["placed"]
+        else:
+            members = [(device, x) for _, device, x, *_ in row.get("pair", row.get("write"))
+                       if device["kind"] == ("pmos" if pmos else "nmos")]
         pin_drop = min(pcell(device["kind"], device["w"], device["l"])[1].height()
                        for device, *_ in members) / 2
         rail_y = min(last_y + gap + pin_drop, top_y - 0.51 if index else -1.2)
@@ -711,6 +765,14 @@ def draw_periphery(top, dl_lane, rows, channels, lanes, first_channel, local):
         taps(top, "n" if pmos else "p", rail_y, 0.3, PITCH - 0.3)
         lane = {"VSS": VSS_LANE, "VDD": VDD_LANE, "VDDA": VDDA_LANE}[rail][0]
         centred(top, "Via1", lane, rail_y, 0.19)
+
+        if "write" in row:
+            gate_pins, top_y, well = draw_write(top, row, rail_y, climb)
+            assert not wells or wells[-1][1] - well[0] >= WELL_GAP - 1e-6, "write driver well too close"
+            rails.append(("VDD", top_y))
+            wells.append([*well, "VDD"])
+            previous = "VDD"
+            continue
 
         if "pair" in row:
             gate_pins, top_y, well_bottom = draw_pair(top, row, rail_y, set(ys) | set(direct),
@@ -909,6 +971,137 @@ def draw_pair(top, row, rail_y, above, below, climb):
             for strip in (mos.left, mos.right):
                 rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, dummy_y)
     return gate_pins, vss_y, p_bottom - 0.31
+
+
+# ============================================================================
+# Write driver pair
+# ============================================================================
+# The bank column's write driver: NMOS under a VSS rail, PMOS over a VDD rail
+# of its own, and the gates of each input joined in poly between them. The
+# inputs take two levels there, DINB, din and pd next to the NMOS and WDEN_N
+# next to the PMOS. WDEN_N and DINB run in Metal3 straight over their gate
+# contacts, so neither line drops through a channel.
+
+# Levels from the NMOS down. They are 0.7 um apart, where the contacts need
+# only 0.5 um, to keep DINB and pd further from the WDEN_N track.
+WRITE_LEVELS      = (("DINB", "din", "pd"), ("WDEN_N",))
+WRITE_LEVEL_PITCH = 0.7
+
+
+def draw_write(top, row, rail_y, climb):
+    heights = [pcell(device["kind"], device["w"], device["l"])[1].height()
+               for side, device, *_ in row["write"] if side == "n"]
+    n_bottom = rail_y - 0.55 - max(heights)
+    levels = {}
+    for index, nets in enumerate(WRITE_LEVELS):
+        for net in nets:
+            levels[net] = n_bottom - 0.38 - WRITE_LEVEL_PITCH * index
+    p_top = min(levels.values()) - 0.38
+
+    # Devices, NMOS bottoms and PMOS tops in line on either side of the gates
+    devices = {}
+    for side, device, x, left, right in row["write"]:
+        active = pcell(device["kind"], device["w"], device["l"])[1]
+        y = n_bottom if side == "n" else p_top - active.height()
+        devices[device["name"]] = (side, device, Mos(top, device["kind"], device["w"], device["l"], x, y),
+                                   left, right)
+    pmos = [mos for side, _, mos, _, _ in devices.values() if side == "p"]
+    p_bottom = min(mos.active.bottom for mos in pmos)
+    vdd_y = p_bottom - 0.65
+    rect(top, "pSD", min(mos.active.left for mos in pmos) - 0.18, p_bottom - 0.225,
+         max(mos.active.right for mos in pmos) + 0.18, p_top + 0.225)
+
+    # VDD rail over the PMOS
+    rect(top, "Metal1", -0.2, vdd_y - 0.15, PITCH + 0.2, vdd_y + 0.15)
+    taps(top, "n", vdd_y, 0.3, PITCH - 0.3)
+    centred(top, "Via1", VDD_LANE[0], vdd_y, 0.19)
+
+    # Strips on the rails, DL out of the pair, and a bar for each of din and
+    # pd, pd's with a step at its level. DL leaves both drivers downwards,
+    # XND's over the whole pair, because a DL track in the channel above
+    # would run along PRE_N.
+    strips, gate_pins = {}, []
+    for side, device, mos, left, right in devices.values():
+        for strip, net in ((mos.left, left), (mos.right, right)):
+            if net == "VSS":
+                rect(top, "Metal1", strip.left, strip.top - 0.1, strip.right, rail_y)
+            elif net == "VDD":
+                rect(top, "Metal1", strip.left, vdd_y, strip.right, strip.bottom + 0.1)
+            elif net == "DL":
+                pin_y = strip.top - 0.145 if strip.height() >= 0.29 else strip.center().y
+                centred(top, "Metal1", strip.center().x, pin_y, 0.26, 0.36)
+                centred(top, "Via1", strip.center().x, pin_y, 0.19)
+                gate_pins.append(("DL", strip.center().x, pin_y))
+            else:
+                strips.setdefault(net, {})[side] = strip
+    bars = {}
+    for net, sides in strips.items():
+        if len(sides) < 2:
+            # The node inside a PMOS chain (g1, t1) needs the Metal1 area,
+            # from a pad that grows away from the gate contacts
+            strip = sides["p"]
+            rect(top, "Metal1", strip.left - 0.05, strip.top - 0.36, strip.right + 0.05, strip.top)
+            continue
+        upper, lower = sides["n"], sides["p"]
+        bars[net] = (min(upper.left, lower.left), max(upper.right, lower.right))
+        if abs(upper.center().x - lower.center().x) < 0.005:
+            rect(top, "Metal1", upper.left, lower.top - 0.1, upper.right, upper.bottom + 0.1)
+        else:
+            level = levels[net]
+            rect(top, "Metal1", upper.left, level, upper.right, upper.bottom + 0.1)
+            rect(top, "Metal1", lower.left, lower.top - 0.1, lower.right, level)
+
+    # Joined gates, poly from each NMOS down to its PMOS, and the other gates
+    # out to their net's level
+    joined = {name for pair in row["joined"] for name in pair}
+    for pmos_name, nmos_name in row["joined"]:
+        upper, lower = devices[nmos_name][2], devices[pmos_name][2]
+        half = min(upper.gate.width(), lower.gate.width()) / 2
+        gate_x = upper.gate.center().x
+        rect(top, "GatPoly", gate_x - half, lower.gate.top - 0.05, gate_x + half, upper.gate.bottom + 0.05)
+    for name, (side, device, mos, _, _) in devices.items():
+        if name not in joined:
+            level = levels[device["g"]]
+            if side == "n":
+                rect(top, "GatPoly", mos.gate.left, level, mos.gate.right, mos.gate.bottom + 0.05)
+            else:
+                rect(top, "GatPoly", mos.gate.left, mos.gate.top - 0.05, mos.gate.right, level)
+
+    # Gate contacts. DINB's lies between its two gates, over their rail
+    # strip. WDEN_N has one on XPT1 and one right of the pd bar on XPG2. din's
+    # sits on its bar, as far right as the poly spacing to the XPI gate
+    # allows, and reaches the XPT2 gate in poly. pd's is on XND.
+    gate = {name: mos.gate.center().x for name, (_, _, mos, _, _) in devices.items()}
+    beside_pd = strips["pd"]["p"].right + 0.31
+    beside_xpi = devices["wdrv.XPI"][2].gate.right + 0.185 + 0.15
+    contacts = {"DINB": [((gate["wdrv.XPI"] + gate["wdrv.XPG1"]) / 2, ["wdrv.XPI", "wdrv.XPG1"])],
+                "WDEN_N": [(max(gate["wdrv.XPG2"], beside_pd), ["wdrv.XPG2"]), (gate["wdrv.XPT1"], ["wdrv.XPT1"])],
+                "din": [(beside_xpi, ["wdrv.XPT2"])],
+                "pd": [(gate["wdrv.XND"], ["wdrv.XND"])]}
+    for net, level in levels.items():
+        points = []
+        for contact_x, names in contacts[net]:
+            contact_x = snap(contact_x)
+            xs = [gate[name] for name in names] + [contact_x]
+            rect(top, "GatPoly", min(xs) - 0.065, level - 0.15, max(xs) + 0.065, level + 0.15)
+            poly_contact(top, contact_x, level)
+            points.append(contact_x)
+
+        if net in bars:
+            rect(top, "Metal1", min(bars[net][0], *(x - 0.13 for x in points)), level - 0.13,
+                 max(bars[net][1], *(x + 0.13 for x in points)), level + 0.13)
+            continue
+
+        # Inputs straight up to their Metal3, WDEN_N across the pitch
+        for x in points:
+            via(top, x, level, 1, 3)
+            centred(top, "Metal2", x, level, 0.48, 0.3)
+        if net in ACROSS:
+            rect(top, "Metal3", 0, level - 0.1, PITCH, level + 0.1)
+        else:
+            rect(top, "Metal3", min(points) - 0.375, level - 0.1, max(points) + 0.375, level + 0.1)
+        label(top, "Metal3", net, points[0], level)
+    return gate_pins, vdd_y, (p_top + 0.31, vdd_y - 0.39)
 
 
 # ============================================================================
