@@ -29,6 +29,7 @@ xtiehi   high  vb 0 sg13g2_tiehi
 * Column under test, DOUT loaded with one kit gate
 * ----------------------------------------------------------------------------
 xcol
++ hi pre_n low high low dout vdd vdda 0
 + low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low
@@ -41,7 +42,6 @@ xcol
 + high high high high high high high high high high high high high high high high
 + high high high high high high high high high high high high high high high high
 + high high high high high high high high high high high high high high high high
-+ hi pre_n low high low dout vdd vdda 0
 + nosdl_column64
 xload   load dout vb 0 sg13g2_inv_1
 

@@ -284,7 +284,7 @@ XTWSEN  wsen    wsen_t     vtrunk 0 nosdl_ctrlbuf_group
 XREP    vrep rwlen_t 0 0 rep_rwlen rep_wwlen rep_wsen vrep 0 nosdl_group
 CREP    rep_rwlen 0 2f
 
-XDEC a0 a1 a2 a3 a4 a5 rwlen_t wwlen_t wsen_t
+XDEC vdec 0 a0 a1 a2 a3 a4 a5 rwlen_t wwlen_t wsen_t
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwl16 rwl17 rwl18 rwl19 rwl20 rwl21 rwl22 rwl23 rwl24 rwl25 rwl26 rwl27 rwl28 rwl29 rwl30 rwl31
 + rwl32 rwl33 rwl34 rwl35 rwl36 rwl37 rwl38 rwl39 rwl40 rwl41 rwl42 rwl43 rwl44 rwl45 rwl46 rwl47
@@ -297,7 +297,7 @@ XDEC a0 a1 a2 a3 a4 a5 rwlen_t wwlen_t wsen_t
 + wsb16 wsb17 wsb18 wsb19 wsb20 wsb21 wsb22 wsb23 wsb24 wsb25 wsb26 wsb27 wsb28 wsb29 wsb30 wsb31
 + wsb32 wsb33 wsb34 wsb35 wsb36 wsb37 wsb38 wsb39 wsb40 wsb41 wsb42 wsb43 wsb44 wsb45 wsb46 wsb47
 + wsb48 wsb49 wsb50 wsb51 wsb52 wsb53 wsb54 wsb55 wsb56 wsb57 wsb58 wsb59 wsb60 wsb61 wsb62 wsb63
-+ vdec 0 nosdl_decoder64
++ nosdl_decoder64
 
 * Row loads of 16 columns, cell gates and wire together, from the pin charge
 * of the extracted bank column at typical in the energy model's column

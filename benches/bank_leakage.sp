@@ -22,19 +22,19 @@ XLOW  low  vbench 0 sg13g2_tielo
 XHIGH high vbench 0 sg13g2_tiehi
 
 XCOL
-+ low low low low low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low low
-+ high high high high high high high high high high high high high high high high
-+ high high high high high high high high high high high high high high high high
-+ high high high high high high high high high high high high high high high high
-+ high high high high high high high high high high high high high high high high
 + hi low low high low dout vdd vdda 0
++ low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low low
++ high high high high high high high high high high high high high high high high
++ high high high high high high high high high high high high high high high high
++ high high high high high high high high high high high high high high high high
++ high high high high high high high high high high high high high high high high
 + nosdl_column64
 XLOAD load dout vbench 0 sg13g2_inv_1
 

@@ -1059,3 +1059,28 @@ Fix
    and hold only the 16 output latches at DOUT 0. The pattern bench checks
    that the 64 cells of its rows start at 0, as the energy model assumes,
    and the read bench writes the word that it reads as 1 first.
+
+9.2 Supply of the bank column and decoder left floating
+-------------------------------------------------------
+
+Symptom
+   The first whole-bank pattern run at typical gave 88 bit errors of 192,
+   an all-0 read costing as much as an all-1 read, and WSB dips of over
+   1 V (build/signoff/bp1). A shorter run (build/signoff/dbg2) showed
+   every high level of the decoder, the row drivers and DOUT falling
+   together, from 1.20 V to 0.98 V over 95 ns, while the VDD source held
+   1.2 V. The read bench at slow found RWL63 at no more than 0.947 V.
+
+Cause
+   ngspice 45 renames a subcircuit port that stands 100th or later in its
+   list to the global parameter of the same name. The sign-off header sets
+   the parameter vdd, and the bank column (201 ports) and the decoder
+   (203 ports) listed VDD last, so every device below them was tied to one
+   floating node named {vdd} instead of the supply. A test deck with a
+   resistor under a subcircuit of 100 ports showed it, and the same deck
+   with VDD first in the list, or with 99 ports, did not. The 16-row column
+   has 57 ports and was never hit.
+
+Fix
+   The bank column lists its own lines (HI to VSS) ahead of its row lines,
+   and the decoder its supplies first. The macro column keeps its order.

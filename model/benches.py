@@ -119,6 +119,17 @@ def _index(label):
     return [name for name, _ in COLUMN_STEPS].index(label)
 
 
+def subckt_ports(name):
+    """Port list of a generated block, from its committed netlist."""
+    text = (pathlib.Path(__file__).resolve().parent.parent / "cells" / f"{name}.spice").read_text()
+    joined = text.replace("\n+", " ")
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise BenchError(f"no subcircuit {name} in cells/{name}.spice")
+
+
 def column_deck(header, netlist, rows=WORDS, subckt="nosdl_column", sense_window=False,
                 line_buffers=None):
     steps = [step for _, step in COLUMN_STEPS]
@@ -156,10 +167,13 @@ def column_deck(header, netlist, rows=WORDS, subckt="nosdl_column", sense_window
     def row_pin(kind, row):
         return f"{kind}{row}".lower() if row < 2 else ("high" if kind == "WSB" else "low")
 
-    pins = [row_pin("RWL", row) for row in range(rows)]
-    pins += [row_pin("WWL", row) for row in range(rows)]
-    pins += [row_pin("WSB", row) for row in range(rows)]
-    pins += ["hi", "pre_n", "se", "wden_n", "dinb", "dout", "vdd", "vdda", "0"]
+    # Pins by name, in the order of the column's own port list
+    named = {"HI": "hi", "PRE_N": "pre_n", "SE": "se", "WDEN_N": "wden_n", "DINB": "dinb",
+             "DOUT": "dout", "VDD": "vdd", "VDDA": "vdda", "VSS": "0"}
+    for row in range(rows):
+        for kind in ("RWL", "WWL", "WSB"):
+            named[f"{kind}{row}"] = row_pin(kind, row)
+    pins = [named[port] for port in subckt_ports(subckt)]
     lines.append("XCOL " + " ".join(pins) + f" {subckt}")
     lines.append("XLOAD q dout vbench 0 sg13g2_buf_1")
     for row in range(rows):

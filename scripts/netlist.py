@@ -113,9 +113,11 @@ def wire_ff(length_um):
 def decoder64():
     rows = row_lines_of(BANK_WORDS)
     groups = BANK_WORDS // GROUP_ROWS
-    ports = ([f"A{bit}" for bit in range(BANK_ADDRESS_BITS)]
+    # The supplies lead the list, because ngspice 45 renames a port that
+    # stands 100th or later to a global parameter of the same name (vdd).
+    ports = (["VDD", "VSS"] + [f"A{bit}" for bit in range(BANK_ADDRESS_BITS)]
              + ["RWLEN_T", "WWLEN_T", "WSEN_T"]
-             + rows["RWL"] + rows["WWL"] + rows["WSB"] + ["VDD", "VSS"])
+             + rows["RWL"] + rows["WWL"] + rows["WSB"])
     lines = banner("nosdl_decoder64.spice", "row decoder and wordline drivers of the bank")
     lines += generated_note() + [""]
     lines += [".subckt nosdl_decoder64"] + continued(ports) + [""]
@@ -193,8 +195,8 @@ def bank():
 
     lines += ["* decoder"]
     address = " ".join(f"A{bit}" for bit in range(BANK_ADDRESS_BITS))
-    lines += [f"XDEC {address} RWLEN_BUF WWLEN_BUF WSEN_BUF"] + continued(
-        rows["RWL"] + rows["WWL"] + rows["WSB"] + ["VDD", "VSS", "nosdl_decoder64"])
+    lines += [f"XDEC VDD VSS {address} RWLEN_BUF WWLEN_BUF WSEN_BUF"] + continued(
+        rows["RWL"] + rows["WWL"] + rows["WSB"] + ["nosdl_decoder64"])
     lines.append("")
 
     lines += ["* replica column and the SE line"]
@@ -206,12 +208,11 @@ def bank():
         lines.append(f"XD{bit} DIN{bit} DINB{bit} VDD VSS nosdl_datainv")
     lines.append("")
 
-    lines += ["* columns"]
+    lines += ["* columns, with their own lines ahead of the row lines"]
     for bit in range(BITS):
         lines += [f"XC{bit}"] + continued(
-            rows["RWL"] + rows["WWL"] + rows["WSB"]
-            + ["HI", "PRE_N_BUF", "SE_BUF", "WDEN_N_BUF", f"DINB{bit}", f"DOUT{bit}",
-               "VDD", "VDDA", "VSS", "nosdl_column64"])
+            ["HI", "PRE_N_BUF", "SE_BUF", "WDEN_N_BUF", f"DINB{bit}", f"DOUT{bit}",
+             "VDD", "VDDA", "VSS"] + rows["RWL"] + rows["WWL"] + rows["WSB"] + ["nosdl_column64"])
     lines += ["", ".ends nosdl_bank"]
     return lines
 
