@@ -25,19 +25,20 @@
 * ----------------------------------------------------------------------------
 
 * Access  start  kind   row  word
-*   0     15 ns  write  63   FFFF
-*   1     35 ns  read   63   FFFF, every DOUT rises from the state file's 0
-*   2     55 ns  read   62   0000, every DOUT falls
+*   0     15 ns  write  62   0000
+*   1     35 ns  write  63   FFFF
+*   2     55 ns  read   63   FFFF, every DOUT rises from the state file's 0
+*   3     75 ns  read   62   0000, every DOUT falls
 .control
 save v(xbank.rwl62) v(xbank.rwl63) v(xbank.se_buf) v(xbank.xc0.dl)
 +     v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 0.1n 78n
+tran 0.1n 98n
 rusage totiter traniter tranpoints trantime
 
 let half = 0.5 * vsupply
-meas tran one_start  when v(xbank.rwl63)=half rise=1 td=30n
-meas tran zero_start when v(xbank.rwl62)=half rise=1 td=50n
+meas tran one_start  when v(xbank.rwl63)=half rise=1 td=50n
+meas tran zero_start when v(xbank.rwl62)=half rise=1 td=70n
 meas tran one_se     when v(xbank.se_buf)=half rise=1 td=$&one_start
 meas tran zero_se    when v(xbank.se_buf)=half rise=1 td=$&zero_start
 meas tran dl_one_se  find v(xbank.xc0.dl) at=$&one_se
