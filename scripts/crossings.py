@@ -10,7 +10,6 @@ import re
 import subprocess
 import sys
 
-CONFIG = "benches/crossings.toml"
 OUTPUT = "doc/crossings.rst"
 
 CROSSINGS = [
@@ -21,15 +20,24 @@ CROSSINGS = [
     ("ff_worst_passives", "ff, 1.32 V, 85 C, worst-case passives"),
 ]
 
-# Shortest bench of each block, with the figures that the table shows
-BENCHES = [
-    ("cell",                     "cell_snm",     ["read_snm_mv"]),
-    ("cell and write driver",    "cell_write",   ["write_margin_mv", "write1_margin_mv"]),
-    ("precharge and write path", "column_write", ["write_state_errors", "write_energy_ratio_pct"]),
-    ("sense amplifier",          "column_sense", ["sense_read0_mv", "sense_read1_mv", "sense_margin_mv"]),
-    ("row driver",               "rowdrv",       ["wsb_dip_mv"]),
-    ("macro read path",          "column_read",  ["access_time_ns"]),
-]
+# Shortest bench of each block, with the figures that the table shows, by
+# the configuration that holds the bench: the macro's, then the bank's
+CONFIGS = {
+    "benches/crossings.toml": [
+        ("cell",                     "cell_snm",     ["read_snm_mv"]),
+        ("cell and write driver",    "cell_write",   ["write_margin_mv", "write1_margin_mv"]),
+        ("precharge and write path", "column_write", ["write_state_errors", "write_energy_ratio_pct"]),
+        ("sense amplifier",          "column_sense", ["sense_read0_mv", "sense_read1_mv", "sense_margin_mv"]),
+        ("row driver",               "rowdrv",       ["wsb_dip_mv"]),
+        ("macro read path",          "column_read",  ["access_time_ns"]),
+    ],
+    "benches/bank_crossings.toml": [
+        ("bank decoder",             "bank_decoder", ["decoder_faults", "decode_settle_ns"]),
+        ("replica and sense",        "bank_sense",   ["bank_read0_mv", "bank_read1_mv", "bank_se_ns"]),
+        ("bank read path",           "bank_read",    ["bank_access_time_ns", "bank_dl_se_full_mv"]),
+    ],
+}
+BENCHES = [entry for entries in CONFIGS.values() for entry in entries]
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (.*)$")
@@ -41,19 +49,26 @@ LOG_FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 # ----------------------------------------------------------------------------
 
 def run_crossing(corner, cores):
-    """Figures by bench, signoff's row lines and the run's own errors."""
-    # The decks reach the controller images six folders up from their run
-    # folder, so each corner gets a folder at the depth of a sign-off run.
-    folder = pathlib.Path(f"build/signoff/crossings_{corner}")
-    command = ["signoff", "sim", CONFIG] + [bench for _, bench, _ in BENCHES]
-    command += ["--corner", corner, "--samples", "0", "-j", str(cores),
-                "--out", str(folder)]
-    result = subprocess.run(command, capture_output=True, text=True)
-
+    """Figures by bench, signoff's row lines and the runs' own errors."""
     figures = {}
     errors = {}
     rows = []
-    for line in result.stdout.splitlines():
+    for config, benches in CONFIGS.items():
+        # The decks reach the controller images six folders up from their
+        # run folder, so each corner gets a folder at the depth of a run.
+        folder = pathlib.Path(f"build/signoff/{pathlib.Path(config).stem}_{corner}")
+        command = ["signoff", "sim", config] + [bench for _, bench, _ in benches]
+        command += ["--corner", corner, "--samples", "0", "-j", str(cores),
+                    "--out", str(folder)]
+        result = subprocess.run(command, capture_output=True, text=True)
+        read_run(result.stdout, folder, corner, benches, figures, errors, rows)
+        if result.returncode not in (0, 1):
+            errors["signoff"] = (result.stderr.strip() or "exit code %d" % result.returncode)
+    return figures, errors, rows
+
+
+def read_run(output, folder, corner, benches, figures, errors, rows):
+    for line in output.splitlines():
         row = ROW_LINE.match(line)
         if row:
             rows.append(line[len("row "):])
@@ -69,7 +84,7 @@ def run_crossing(corner, cores):
             errors[bench] = text
 
     # signoff shortens a long line of figures, so each bench's own log is read
-    for _, bench, _ in BENCHES:
+    for _, bench, _ in benches:
         if bench not in figures:
             continue
         log = folder / "spec" / bench / corner / "run.log"
@@ -86,10 +101,6 @@ def run_crossing(corner, cores):
                 figures[bench].setdefault(printed.group(1), value)
             elif line.startswith(f"{bench}: "):
                 errors[bench] = line[len(bench) + 2:]
-
-    if result.returncode not in (0, 1):
-        errors["signoff"] = (result.stderr.strip() or "exit code %d" % result.returncode)
-    return figures, errors, rows
 
 
 # ----------------------------------------------------------------------------
@@ -133,8 +144,9 @@ def write_report(results, started, source):
         "",
         f"Each block's shortest bench was run once by ``make crossings``"
         f" (``signoff sim`` without mismatch) on commit {source}, started"
-        f" {started} UTC. The column is simulated as extracted from its"
-        f" layout and the other blocks as schematics. The crossed corners"
+        f" {started} UTC. The macro's and the bank's columns are simulated"
+        f" as extracted from their layouts and the other blocks as"
+        f" schematics. The crossed corners"
         f" are given in the following table.",
         "",
         ".. list-table::",
