@@ -22,8 +22,11 @@ VBENCH vbench 0 {vdd}
 * Clock and reset
 * ----------------------------------------------------------------------------
 
+* Reset is released after one clock edge, so the first access starts at
+* 10 ns and the whole bank's runs are no longer than they need be.
+
 VCLK   clk_src 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
-VRST   rst_src 0 pwl(0 0 11n 0 11.1n {vdd})
+VRST   rst_src 0 pwl(0 0 6n 0 6.1n {vdd})
 XCLK   clk_pin clk_src vbench 0 sg13g2_buf_1
 XRST   rst_pin rst_src vbench 0 sg13g2_buf_1
 

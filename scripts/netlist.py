@@ -262,17 +262,26 @@ STATES = {
 # of the whole bank stalled in gmin stepping, while without them every cell
 # settles holding 0, which the benches check. The output latches would settle
 # half way, so they are held.
-def bank_latches(name):
-    lines = banner(name, "bank output latches start holding DOUT at 0")
+def bank_latches(name, description, dout):
+    lines = banner(name, description)
     lines += generated_note()
     lines += ["* Names follow the extracted column: xcN.xsense_q is the latch's node q.", ""]
     nodes = []
     for bit in range(BITS):
         column = f"xbank.xc{bit}."
-        nodes += [f"v({column}xsense_q)=0", f"v({column}xsense_qb)={{vdd}}"]
+        q, qb = ("{vdd}", "0") if dout >> bit & 1 else ("0", "{vdd}")
+        nodes += [f"v({column}xsense_q)={q}", f"v({column}xsense_qb)={qb}"]
     for start in range(0, len(nodes), 4):
         lines.append(".ic " + " ".join(nodes[start:start + 4]))
     return lines
+
+
+# DOUT at the start of the bank benches: 0000, or 0001 for the read bench,
+# whose bit 0 reads 0 while the other 15 read 1
+BANK_LATCHES = {
+    "bank_latches.spice": ("bank output latches start holding DOUT at 0000", 0x0000),
+    "bank_latches_read.spice": ("bank output latches start holding DOUT at 0001", 0x0001),
+}
 
 
 def write(path, lines):
@@ -293,7 +302,8 @@ def main():
         elif words == BANK_WORDS:
             write(args.out / "nosdl_decoder64.spice", decoder64())
             write(args.out / "nosdl_bank.spice", bank())
-            write(ROOT / "benches" / "bank_latches.spice", bank_latches("bank_latches.spice"))
+            for name, (description, dout) in BANK_LATCHES.items():
+                write(ROOT / "benches" / name, bank_latches(name, description, dout))
         else:
             print(f"netlist.py: builds {WORDS} or {BANK_WORDS} words, not {words}", file=sys.stderr)
             return 2

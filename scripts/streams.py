@@ -88,11 +88,10 @@ def bank_pattern():
 
 
 def bank_read():
-    """Row 63 reads last in the group farthest from the control block. DOUT
-    starts at 0 from the bench's state file, and both rows are written
-    first, because the operating point leaves some cells holding 1."""
-    return [("Write 0000 to row 62 and FFFF to row 63, then read them",
-             [write(62, 0x0000), write(63, 0xFFFF), read(63), read(62)])]
+    """Row 63 reads last in the group farthest from the control block. Its
+    bit 0 reads 0 against a DOUT of 1 from the bench's state file, and the
+    other 15 bits read 1 against a DOUT of 0."""
+    return [("Write FFFE to row 63, then read it", [write(63, 0xFFFE), read(63)])]
 
 
 def bank_energy():
