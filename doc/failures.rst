@@ -1050,15 +1050,21 @@ Symptom
    the window's kit buffer glitched high at 1 ps.
 
 Cause
-   Not traced further. The same operating point without any .ic took 729
-   iterations and about 40 s, and left every one of the 1,024 cells
-   holding 0 and each output latch half way at 0.6 V.
+   Not traced further, and not the floating supply of section 9.2: with
+   the supply mended, the operating point with every cell held was still
+   in gmin stepping after 4 minutes of CPU at slow (build/signoff/br3,
+   optest.sp). Without any .ic it takes 729 iterations and about 40 s, but
+   the state that it leaves is not a fixed one: 48 of the 64 cells of the
+   pattern rows held 1 at typical (build/signoff/bp2), cells of rows 62 and
+   63 held 1 at slow (build/signoff/br2), and the output latches settle
+   half way at 0.6 V.
 
 Fix
    The bank's benches start from the operating point with no cell held,
-   and hold only the 16 output latches at DOUT 0. The pattern bench checks
-   that the 64 cells of its rows start at 0, as the energy model assumes,
-   and the read bench writes the word that it reads as 1 first.
+   and hold only the 16 output latches. Every word that a bench reads is
+   written first. The pattern bench and the model take the pattern's
+   energy from its fifth access on, after the first four writes, whose
+   energy rests on the state that the operating point left.
 
 9.2 Supply of the bank column and decoder left floating
 -------------------------------------------------------

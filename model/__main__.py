@@ -101,7 +101,9 @@ def bank_bench(arguments):
 
     accesses = synthetic_accesses(seed=arguments.seed, words=bank.WORDS)
     mix = bank.stream_energy(accesses, parameters)
-    pattern = accesses_of(read_stream(arguments.pattern, bank.WORDS), bank.WORDS)
+    # As in the pattern bench, the first four writes are left out: they find
+    # the cells in whatever state the operating point left them.
+    pattern = accesses_of(read_stream(arguments.pattern, bank.WORDS), bank.WORDS)[4:]
     figures = {
         "bank_energy_per_access_pj": energy_per_access_pj(mix),
         "bank_stream_read_pj": mix["read_pj"],
