@@ -7,10 +7,11 @@
 * its group. The whole bank is simulated, so RWL comes through the trunk,
 * group gate and row driver, and SE through the replica. Bit 0 reads 0 with
 * DOUT at 1 before it, and the other 15 bits read 1 with DOUT at 0, so one
-* read times both edges.
+* read times both edges. Row 63 and the output latches start from the state
+* file.
 
 .include benches/bank_harness.spice
-.include benches/bank_latches_read.spice
+.include benches/bank_state_read.spice
 
 * XSPICE cuts the truncation tolerance to 1 wherever a d_cosim instance is
 * present. The analog default of 7 is restored here, and the relative
@@ -27,17 +28,16 @@
 * ----------------------------------------------------------------------------
 
 * Access  start  kind   row  word
-*   0     10 ns  write  63   FFFE
-*   1     30 ns  read   63   FFFE, bit 0 falls and bits 1 to 15 rise
+*   0     10 ns  read   63   FFFE, bit 0 falls and bits 1 to 15 rise
 .control
 save v(xbank.rwl63) v(xbank.se_buf) v(xbank.xc1.dl)
 +     v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 0.1n 52n
+tran 0.1n 32n
 rusage totiter traniter tranpoints trantime
 
 let half = 0.5 * vsupply
-meas tran read_start when v(xbank.rwl63)=half rise=1 td=30n
+meas tran read_start when v(xbank.rwl63)=half rise=1 td=10n
 meas tran read_se    when v(xbank.se_buf)=half rise=1 td=$&read_start
 meas tran dl_se      find v(xbank.xc1.dl) at=$&read_se
 meas tran fall_end   when v(dout0)=half fall=1 td=$&read_start

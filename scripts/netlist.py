@@ -262,7 +262,10 @@ STATES = {
 # of the whole bank stalled in gmin stepping, while without them every cell
 # settles holding 0, which the benches check. The output latches would settle
 # half way, so they are held.
-def bank_latches(name, description, dout):
+def bank_state(name, description, dout, cells=None):
+    """Output latches holding dout, and the cells of some rows held to a
+    word. Only a few rows are held: with every cell held, the operating
+    point of the whole bank stalled in gmin stepping."""
     lines = banner(name, description)
     lines += generated_note()
     lines += ["* Names follow the extracted column: xcN.xsense_q is the latch's node q.", ""]
@@ -271,16 +274,20 @@ def bank_latches(name, description, dout):
         column = f"xbank.xc{bit}."
         q, qb = ("{vdd}", "0") if dout >> bit & 1 else ("0", "{vdd}")
         nodes += [f"v({column}xsense_q)={q}", f"v({column}xsense_qb)={qb}"]
+        for row, word in (cells or {}).items():
+            a, b = ("{vdd}", "0") if word >> bit & 1 else ("0", "{vdd}")
+            nodes += [f"v({column}xcell{row}_a)={a}", f"v({column}xcell{row}_b)={b}"]
     for start in range(0, len(nodes), 4):
         lines.append(".ic " + " ".join(nodes[start:start + 4]))
     return lines
 
 
-# DOUT at the start of the bank benches: 0000, or 0001 for the read bench,
-# whose bit 0 reads 0 while the other 15 read 1
-BANK_LATCHES = {
-    "bank_latches.spice": ("bank output latches start holding DOUT at 0000", 0x0000),
-    "bank_latches_read.spice": ("bank output latches start holding DOUT at 0001", 0x0001),
+# DOUT at the start of the bank benches, and the rows held. The read bench's
+# row 63 holds FFFE, whose bit 0 reads 0 against a DOUT of 1 while the other
+# 15 bits read 1 against a DOUT of 0.
+BANK_STATES = {
+    "bank_latches.spice": ("bank output latches start holding DOUT at 0000", 0x0000, None),
+    "bank_state_read.spice": ("DOUT at 0001 and row 63 holding FFFE", 0x0001, {63: 0xFFFE}),
 }
 
 
@@ -302,8 +309,8 @@ def main():
         elif words == BANK_WORDS:
             write(args.out / "nosdl_decoder64.spice", decoder64())
             write(args.out / "nosdl_bank.spice", bank())
-            for name, (description, dout) in BANK_LATCHES.items():
-                write(ROOT / "benches" / name, bank_latches(name, description, dout))
+            for name, (description, dout, cells) in BANK_STATES.items():
+                write(ROOT / "benches" / name, bank_state(name, description, dout, cells))
         else:
             print(f"netlist.py: builds {WORDS} or {BANK_WORDS} words, not {words}", file=sys.stderr)
             return 2

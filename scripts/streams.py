@@ -88,10 +88,9 @@ def bank_pattern():
 
 
 def bank_read():
-    """Row 63 reads last in the group farthest from the control block. Its
-    bit 0 reads 0 against a DOUT of 1 from the bench's state file, and the
-    other 15 bits read 1 against a DOUT of 0."""
-    return [("Write FFFE to row 63, then read it", [write(63, 0xFFFE), read(63)])]
+    """Row 63 reads last in the group farthest from the control block. It
+    holds FFFE from the bench's state file."""
+    return [("Read row 63", [read(63)])]
 
 
 def bank_energy():
