@@ -132,11 +132,35 @@ test: all pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side in three chains, each on its share of
+# the cores, and their reports follow one another once all have ended. The
+# macro's and the bank's whole-array runs are the longest, so each starts at
+# once. The two drawn columns share a chain, because the column's layout
+# fault draws with the kit's PCells, which run one at a time.
+SIGNOFF_CHAINS ?= nosdl:6 bank:4 column:1,bank_column:1
+
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff; rm -f build/signoff/*.status; \
+	for chain in $(SIGNOFF_CHAINS); do \
+	    ( for entry in $$(echo $$chain | tr ',' ' '); do \
+	          name=$${entry%%:*}; \
+	          $(SIGNOFF) run signoff/$$name.toml -j $${entry##*:} > build/signoff/$$name.log 2>&1; \
+	          echo $$? > build/signoff/$$name.status; \
+	      done ) & \
+	done; \
+	wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	    if [ -f build/signoff/$$name.status ]; then \
+	        cat build/signoff/$$name.log; \
+	        test "$$(cat build/signoff/$$name.status)" = 0 || failed=1; \
+	    else \
+	        echo "$$config is in no chain of SIGNOFF_CHAINS, so it was not run"; failed=1; \
+	    fi; \
+	done; \
+	exit $$failed
 
 pending:
 	@echo "== signoff/pending"
