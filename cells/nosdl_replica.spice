@@ -7,21 +7,10 @@
 * ----------------------------------------------------------------------------
 * Replica RWL path
 * ----------------------------------------------------------------------------
-* A copy of the path of the row that reads last, in group 7, with its group
-* and row selects tied on. The write enables of both copies are tied off.
-XGROUP VDD RWLEN VSS VSS RWLEN_G WWLEN_G WSEN_G VDD VSS nosdl_group
-XROW   VDD RWLEN_G VSS VSS RWL WWL WSB VDD VSS nosdl_rowdrv64
-
-* Loads of the copies, estimated
-* Segment of group 7, 20 um in the control block and 281.6 um along the rows
-* at 0.2 fF/um, and the RWLEN_G gates of its seven other row drivers, 0.3 um
-* each at 1.7 fF/um.
-CSEG   RWLEN_G VSS 60.32f
-CSEGG  RWLEN_G VSS 3.57f
-* One row's RWL across 16 columns, 1.05 fF of wire and an N5 gate of about
-* 0.15 fF a column (extracted macro column at typical), less the replica
-* cell's own gate
-CRWL   RWL     VSS 19.0f
+* A scaled copy of the path of the row that reads last, in group 7. DONE_N
+* takes the place of the row's select, so the replica RWL falls as soon as
+* DONE is set, while the data rows keep their RWL up until RWLEN falls.
+XRWL   RWLEN DONE_N RWL VDD VSS nosdl_replica_rwl
 
 * ----------------------------------------------------------------------------
 * Replica line RDL
@@ -94,25 +83,27 @@ XI62  RDL VDDA VSS nosdl_replica_idle
 XI63  RDL VDDA VSS nosdl_replica_idle
 
 * Precharge and the write driver of a data line, held off, so that RDL
-* carries a DL's junctions and leakage
+* carries a DL's junctions and leakage. RDL is about 4 fF heavier than a DL
+* for the detector's gates, so a minimum precharge is added to restore it
+* within P3 at slow.
 XPRE   RDL PRE_N VDDA nosdl_precharge64
+XPRE2  RDL PRE_N VDDA nosdl_precharge
 XWDRV  RDL VSS VDD VDD VSS nosdl_wdrv
 
-* RDL wire as on a bank DL, from Magic's extraction of the drawn macro
-* column: 0.66 fF a cell along the array (the DL wire along 16 cells and its
-* coupling to their nodes) for 64 cells, and 5.6 fF in the periphery. The
-* bank column is not drawn yet, so the macro column's figure stands in.
-CRDL   RDL     VSS 48.0f
+* RDL load as on a DL of the extracted bank column: 46.4 fF of wire (0.63 fF
+* a cell and the rest in the periphery), and 1.7 fF by which the drawn
+* cells' diffusions on the line exceed the schematic's
+CRDL   RDL     VSS 48.1f
 
 * ----------------------------------------------------------------------------
 * Detector, DONE latch and SE driver
 * ----------------------------------------------------------------------------
-* The detector's gates put about 6 fF more on RDL than the deciding gate
+* The detector's gates put about 4 fF more on RDL than the deciding gate
 * puts on a DL, which is part of the replica's delay.
-XSENSE RDL HI PRE_N SEW SE VDD VSS nosdl_replica_sense
+XSENSE RDL HI PRE_N SEW SE DONE_N VDD VSS nosdl_replica_sense
 
-* This column's share of the HI and PRE_N lines, as in the extracted macro
+* This column's share of the HI and PRE_N wire, as in the extracted bank
 * column
 CHI    HI      VSS 3.4f
-CPRE   PRE_N   VSS 1.7f
+CPRE   PRE_N   VSS 1.6f
 .ends nosdl_replica
