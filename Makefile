@@ -100,9 +100,9 @@ crossings: all
 # ----------------------------------------------------------------------------
 
 # The margin plots read a whole sign-off run of signoff/nosdl.toml, which make
-# test leaves in build/signoff/nosdl. The read waveform comes from a run of
-# its own, made here when it is missing. Needs matplotlib, which CI does not
-# install.
+# test leaves in build/signoff/nosdl. The macro's and the bank's read
+# waveforms come from runs of their own, made here when they are missing.
+# Needs matplotlib, which CI does not install.
 SIGNOFF_RUN    ?= build/signoff/nosdl
 SIGNOFF_LABEL  ?= signoff run in $(SIGNOFF_RUN)
 WAVEFORM_RUN   ?= build/signoff/ds_read
@@ -111,17 +111,24 @@ LAYOUT_LABEL   ?= build/layout/nosdl_column.gds from make
 BANK_LABEL     ?= build/layout/nosdl_column64.gds from make
 MODEL_PLOT_RUN ?= $(MODEL_RUN)
 MODEL_LABEL    ?= signoff sim in $(MODEL_PLOT_RUN)
+BANK_WAVE_RUN  ?= build/signoff/bank_wave
+BANK_WAVE_LABEL ?= signoff sim in $(BANK_WAVE_RUN)
 WAVEFORM_DATA  := $(WAVEFORM_RUN)/spec/read_waveform/slow/read_waveform.dat
+BANK_WAVE_DATA := $(BANK_WAVE_RUN)/spec/bank_waveform/slow/bank_waveform.dat
 
-plots: all $(WAVEFORM_DATA) $(MODEL_PARAMETERS)
+plots: all $(WAVEFORM_DATA) $(BANK_WAVE_DATA) $(MODEL_PARAMETERS)
 	$(PYTHON) scripts/plots.py --signoff $(SIGNOFF_RUN) --signoff-label "$(SIGNOFF_LABEL)" \
 	    --waveform $(WAVEFORM_RUN) --waveform-label "$(WAVEFORM_LABEL)" \
 	    --layout build/layout/nosdl_column.gds --layout-label "$(LAYOUT_LABEL)" \
 	    --bank-layout build/layout/nosdl_column64.gds --bank-layout-label "$(BANK_LABEL)" \
-	    --model $(MODEL_PLOT_RUN) --model-label "$(MODEL_LABEL)"
+	    --model $(MODEL_PLOT_RUN) --model-label "$(MODEL_LABEL)" \
+	    --bank-waveform $(BANK_WAVE_RUN) --bank-waveform-label "$(BANK_WAVE_LABEL)"
 
 $(WAVEFORM_DATA): benches/read_waveform.sp doc/plots.toml | all
 	$(SIGNOFF) sim doc/plots.toml read_waveform --corner slow,fast --samples 0 -j 2 --out $(WAVEFORM_RUN)
+
+$(BANK_WAVE_DATA): benches/bank_waveform.sp doc/bank_plots.toml | all
+	$(SIGNOFF) sim doc/bank_plots.toml bank_waveform --corner slow,fast --samples 0 -j 2 --out $(BANK_WAVE_RUN)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -29,11 +29,16 @@
 
 * Access  start  kind   row  word
 *   0     10 ns  read   63   FFFE, bit 0 falls and bits 1 to 15 rise
+*
+* The run stops at 24 ns, in P2 of the read. RWL rises at about 17.3 ns at
+* slow, so DOUT has 6.7 ns to cross against an access time limit of 5 ns.
+* A read that has not resolved by then leaves a measure empty, and the run
+* fails.
 .control
 save v(xbank.rwl63) v(xbank.se_buf) v(xbank.xc1.dl)
 +     v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 0.1n 32n
+tran 0.1n 24n
 rusage totiter traniter tranpoints trantime
 
 let half = 0.5 * vsupply

@@ -24,7 +24,7 @@ XNB   NA     DRIVE  VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0510p ad=0
 
 * line driver
 XP2   OUT    NA     VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.2040p ad=0.2040p ps=1.88u pd=1.88u  $ precharge off ahead of RWL at slow
-XN2   OUT    NA     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.1020p ad=0.1020p ps=1.28u pd=1.28u  $ half of P2, restore need not be fast
+XN2   OUT    NA     VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.2040p ad=0.2040p ps=1.88u pd=1.88u  $ as P2, precharge on early in P3 for the restore at slow
 
 * stub to the columns
 CWIRE OUT VSS 2f

@@ -234,26 +234,29 @@ macro's transistors by macro_energy, each as the second of two identical
 reads. Every other energy comes from the model at the same corner. The model
 counts the charge that each event of an access draws from VDD and VDDA,
 with parameters from its own column, periphery, decoder and leakage benches
-(extracted column, schematic periphery), run by ``signoff sim
-signoff/nosdl.toml model`` in build/signoff/m5 at typical and
-build/signoff/m5_fast at fast, both on commit 250594e, whose circuits are
-those of CI f3665e9, and whose model run in CI f3665e9 gave the same
-figures at typical to six digits. The energies are given in the following table. The write
-energies are for a whole word of one transition with DIN unchanged.
+(extracted column, schematic periphery). Its column bench drives PRE_N, SE
+and WDEN_N through the macro's own line buffers, whose edges set how long
+the precharge overlaps the write drivers (failure notes, section 6.3). The
+model and macro_energy were run by ``signoff sim signoff/nosdl.toml`` in
+build/signoff/doc_macro at typical and the model in
+build/signoff/doc_macro_fast at fast, both on commit 2b51438, whose macro
+circuits are those of CI f3665e9. The energies are given in the following
+table. The write energies are for a whole word of one transition with DIN
+unchanged.
 
 ================================  ==========  ==========  ==============================
 Access                            typical     fast        Source
 ================================  ==========  ==========  ==============================
-Read, all-0 word                  0.182 pJ                macro_energy, CI f3665e9
-Read, all-1 word                  1.154 pJ                macro_energy, CI f3665e9
-Read, all-0 word                  0.186 pJ    0.264 pJ    model
-Read, all-1 word                  1.105 pJ    1.451 pJ    model
-Write, 0->0                       0.405 pJ    0.531 pJ    model
-Write, 0->1                       1.749 pJ    2.262 pJ    model
-Write, 1->0                       0.707 pJ    0.916 pJ    model
-Write, 1->1                       1.395 pJ    1.807 pJ    model
-Mean read, published mix          0.442 pJ    0.588 pJ    model
-Mean write, published mix         0.713 pJ    0.922 pJ    model
+Read, all-0 word                  0.184 pJ                macro_energy, doc_macro
+Read, all-1 word                  1.179 pJ                macro_energy, doc_macro
+Read, all-0 word                  0.185 pJ    0.274 pJ    model
+Read, all-1 word                  1.109 pJ    1.463 pJ    model
+Write, 0->0                       0.403 pJ    0.544 pJ    model
+Write, 0->1                       1.857 pJ    2.413 pJ    model
+Write, 1->0                       0.706 pJ    0.930 pJ    model
+Write, 1->1                       1.503 pJ    1.957 pJ    model
+Mean read, published mix          0.447 pJ    0.607 pJ    model
+Mean write, published mix         0.728 pJ    0.956 pJ    model
 ================================  ==========  ==========  ==============================
 
 The published mix is that of an instruction cache (Value-Conscious Cache:
@@ -266,13 +269,17 @@ specification are given in the following table.
 ==========================================  =========  ==============  ==============
 Row                                         Limit      Figure          Status
 ==========================================  =========  ==============  ==============
-All-0 read over all-1 read (transistors)    60%        15.8%           met
-Energy per access (model, typical)          1 pJ       0.713 pJ        met
+All-0 read over all-1 read (transistors)    60%        15.6%           met
+Energy per access (model, typical)          1 pJ       0.728 pJ        met
 0->0 over 0->1 write, one column (stretch)  20%        5.34% (fast)    met (stretch)
 ==========================================  =========  ==============  ==============
 
+The ratio of reads is macro_energy's and the energy per access the model's,
+both in build/signoff/doc_macro; the write ratio is column_write's in CI
+f3665e9, whose column is unchanged.
+
 The energy of each event of an access is given in the following table, as
-the model's parameter benches measure it at typical (build/signoff/m5): the
+the model's parameter benches measure it at typical (build/signoff/doc_macro): the
 charge drawn from VDD and VDDA over the supply, in fF (an event of C costs
 C x 1.44 V^2 at 1.2 V). The budget is that of the plan for this design
 (architecture, section 4), and the stage-3 figures are the plan's, from the
@@ -281,16 +288,16 @@ same benches on the design before.
 =================================================  ==========  ==========  ==========
 Event                                              Stage 3     Budget      Now
 =================================================  ==========  ==========  ==========
-Column, read 0 with DOUT unchanged, a column       99.3 fF     10 fF       0.09 fF
-SE line with 16 sense amplifiers and its buffer    471 fF      80 fF       43.8 fF
-PRE_N line, read or write                          134 fF      90 fF       36.3 fF
-RWLEN line and the selected RWL                    62 fF       50 fF       47.7 fF
-DOUT toggle, added to a read, a column             30.7 fF     15 fF       13.1 fF
-Column, write 0->0 with DIN unchanged, a column    21.2 fF     4 fF        0.66 fF
+Column, read 0 with DOUT unchanged, a column       99.3 fF     10 fF       0.10 fF
+SE line with 16 sense amplifiers and its buffer    471 fF      80 fF       43.3 fF
+PRE_N line, read or write                          134 fF      90 fF       35.8 fF
+RWLEN line and the selected RWL                    62 fF       50 fF       47.6 fF
+DOUT toggle, added to a read, a column             30.7 fF     15 fF       14.2 fF
+Column, write 0->0 with DIN unchanged, a column    21.2 fF     4 fF        0.67 fF
 WDEN line with 16 write drivers                    162 fF      30 fF       82.7 fF
 WSEN and WWLEN lines                               55 fF       50 fF       46.5 fF
-Selected WWL and WSB                               133 fF      135 fF      105.0 fF
-DIN toggle, a bit                                  10.8 fF     8 fF        8.04 fF
+Selected WWL and WSB                               133 fF      135 fF      104.5 fF
+DIN toggle, a bit                                  10.8 fF     8 fF        8.15 fF
 Address line and decoder, a bit changed            16.9 fF     17 fF       16.9 fF
 DL with the sense amplifier's DL-side node         61.6 fF     45 fF       24.8 fF
 =================================================  ==========  ==========  ==========
@@ -301,7 +308,7 @@ column, so the WDEN_N line carries the three enable gates of 16 drivers and
 its wire down to both rows of the driver, while a column's write of 0->0
 falls to 0.66 fF. The line and 16 such writes come to 93 fF, against 94 fF
 for the two budget lines together. DINB also reaches both rows of the driver,
-and a DIN toggle is 0.5% over its budget. The failure notes give both
+and a DIN toggle is 1.9% over its budget. The failure notes give both
 (section 8.5). A read of 0 switches no node of the sense amplifier: its
 deciding gate runs from HI, which the same precharge holds at DL's level, so
 only the SE gate of the foot and the leakage of a read of 0 remain.
@@ -310,25 +317,26 @@ only the SE gate of the foot and the leakage of a read of 0 remain.
 
    Mean read and mean write energy against the share of 0 bits in every
    word read, stored and written, from the model's parameters at typical
-   (build/signoff/m5).
+   (build/signoff/doc_macro).
 
 The model is held to the transistors on two patterns at typical, as given in
 the following table. The 64-access checkerboard is the specification's
 comparison, and the mixed pattern alternates writes and reads over random
-words and data.
+words and data. The model's figures are those of build/signoff/doc_macro,
+and the macro's circuits are unchanged since CI f3665e9.
 
 ========================  ===========  ===========  ======  ======  ==========================
 Pattern                   Model        Transistors  Error   Limit   Transistor run
 ========================  ===========  ===========  ======  ======  ==========================
-64-access checkerboard    75.59 pJ     79.27 pJ     4.6%    10%     macro_pattern, CI f3665e9
-8-access mixed            7.81 pJ      8.13 pJ      3.9%    10%     macro_mixed, CI f3665e9
+64-access checkerboard    78.12 pJ     79.27 pJ     1.5%    10%     macro_pattern, CI f3665e9
+8-access mixed            8.07 pJ      8.23 pJ      2.0%    10%     macro_mixed, doc_macro
 ========================  ===========  ===========  ======  ======  ==========================
 
 The model also gives the droop of a read-0 DL over P1 with the 15 other
 cells holding 1, from the leakage of one cell holding 1 into a precharged DL
 (0.015 nA at typical, 2.12 nA at fast) and the DL capacitance with the
-sense amplifier's DL-side node (24.8 fF and 25.8 fF). The droop is 0.045 mV
-at typical and 6.16 mV at fast, small beside the read-0 distance of the
+sense amplifier's DL-side node (24.8 fF and 25.9 fF). The droop is 0.045 mV
+at typical and 6.12 mV at fast, small beside the read-0 distance of the
 deciding gate, 585 mV or more at every corner (section 6).
 
 6 Margins

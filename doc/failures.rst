@@ -1090,3 +1090,159 @@ Cause
 Fix
    The bank column lists its own lines (HI to VSS) ahead of its row lines,
    and the decoder its supplies first. The macro column keeps its order.
+
+9.3 Old row's WSB late and a new group line early at slow
+---------------------------------------------------------
+
+Symptom
+   The first cut of the decoder gave 45 faults at slow in bank_decoder
+   (build/signoff/dec_first_slow): the row addressed before held its WSB
+   more than 100 mV below the supply 2 ns into the next access, and a
+   row of the new group saw its line rise while the old group's WSEN
+   segment was still high.
+
+Cause
+   The row driver's WSB pull-up, 0.60 um, took the 66 fF of a bank row
+   back too slowly once WSEN fell, and the 0.15 um device that opens it
+   was slow in turn. The old group's WSEN segment and the WSEN trunk fell
+   through 0.40 um and 0.30 um pull-downs, behind the new A[2:0] line.
+   These runs predate the mended port order of section 9.2, so the
+   decoder's supply was the floating node there, which slowed every edge
+   a little more.
+
+Fix
+   XPT of nosdl_rowdrv64 became 1.20 um and XNB 0.30 um, XNS of
+   nosdl_group 0.80 um and XN2 of nosdl_ctrlbuf_group 0.60 um. With the
+   port order mended, bank_decoder at slow gives 0 faults, the weakest own
+   level at 1,048.5 mV and the decoder settled 1.00 ns after the address
+   (build/signoff/dec2).
+
+9.4 Enable lines over their budgets
+-----------------------------------
+
+Symptom
+   The bank model at typical gives RWLEN with its group segment and the
+   selected RWL at 77.1 fF against the budget's 60 fF, and WSEN and WWLEN
+   with one segment each at 102.9 fF against 60 fF
+   (build/signoff/bm5).
+
+Cause
+   A group segment runs past the eight rows of its group and reaches them
+   from the control block at the array's lower left corner, 301.6 um of
+   wire at 0.17 fF/um for group 7, about 51 fF before any gate, and the
+   segment's driver and its row gates add the rest. The budget allowed
+   60 fF for the segment, its gates and the selected line together; it
+   took the segment as eight rows long.
+
+Fix
+   None taken. The three enables cost 0.10 pJ more on a write and 0.02 pJ
+   more on a read than their budget, and the energy per access stays below
+   its limit of 1 pJ. Placing the group gates beside the control block
+   and running each group's segment only over its own rows would cut the
+   wire to about 38 um a segment, at the cost of eight trunks.
+
+9.5 Bank write over 1 pJ
+------------------------
+
+Symptom
+   The first bank model at typical gave a mean write of 1.081 pJ, the
+   energy per access, against the limit of 1 pJ (build/signoff/bm1), with
+   the WDEN_N line at 82.6 fF against its budget of 30 fF and WSEN with
+   WWLEN at 114.7 fF against 60 fF. Holding the precharge off through the
+   write drivers' enable brought it only to 1.074 pJ (build/signoff/bm4).
+
+Cause
+   The WDEN_N line reached the driver's enable gates in two rows of the
+   column, as in the macro (section 8.5), 4.2 fF of wire a column. The
+   decoder's wire was estimated at a basis of 0.20 fF/um, above what the
+   drawn row lines of the bank column give. The wider bank precharge
+   overlapped the drivers that held DL low at the start and the end of a
+   write (section 9.6).
+
+Fix
+   Three changes. The bank column's write driver was drawn as one CMOS
+   pair of rows with joined gates, so WDEN_N and DINB each run on one
+   Metal3 track over their gate contacts: 1.37 fF and 0.81 fF a column
+   extracted, and the WDEN_N line with its buffer at 38.1 fF. The
+   decoder's wire takes 0.17 fF/um from the bank column's drawn row lines.
+   The precharge and the drivers hand over to each other at both ends of a
+   write. The mean write came to 0.941 pJ (build/signoff/bm5). WDEN_N
+   stays 8.1 fF over its budget, because the line still has to cross 16
+   columns with three enable gates each.
+
+9.6 Precharge against the write drivers and the read stack
+----------------------------------------------------------
+
+Symptom
+   With the macro's plain line buffers on the bank's lines, the model's
+   write of 0 to 1 cost 3.020 pJ at typical (build/signoff/bm1), and
+   2.943 pJ once the precharge was held off through the drivers' enable
+   (build/signoff/bm2).
+
+Cause
+   The bank's DL precharge is twice the macro's (0.30 um for the 64-cell
+   line). PRE_N turned it on at the start of P3 while WDEN still held the
+   drivers on, so it drew through a driver holding DL low, and at the
+   start of a write the drivers came on before it was off. The same holds
+   for a read: RWLEN, SEW and PRE_N change on one clock edge at the end of
+   P2, and RWL falls only after the trunk, the group gate and the row
+   driver, about 1 ns later at slow by the decoder's own settling, while
+   the precharge turns on through two stages. This last was found by
+   reading the timing, not by a run.
+
+Fix
+   The precharge line has a buffer of its own, nosdl_ctrlbuf_precharge, a
+   NOR of PRE_N and the drivers' enable, so that the precharge turns on
+   only once WDEN_N is back high, and the bank's WDEN buffer waits for the
+   precharge line in turn. With AW = 6 the controller drops RWLEN at the
+   falling clock edge in the middle of P2, so every wordline is down
+   before the precharge (a change to the plan, recorded in the design
+   review).
+
+9.7 Replica charge over its budget
+----------------------------------
+
+Symptom
+   The first replica cost 238 fF a read at slow and 241 fF at typical
+   against the budget's 150 fF (build/signoff/old_slow and ab_old, the
+   sampled bench bank_sense).
+
+Cause
+   The plan's replica RWL path is a full copy of the path of the row that
+   reads last, group gate, row NAND2 and driver with the load of one RWL,
+   and that RWL stayed up to the end of P2, as the data rows' do.
+
+Fix
+   The replica RWL path became a copy of the group-7 path scaled to 0.196
+   of its devices and line loads (nosdl_replica_rwl), which the bench
+   replica_rwl holds against a full-size copy from the same trunk: the
+   replica RWL crosses half the supply between 7.8 ps ahead and 23.6 ps
+   behind the full-size one over the five corners (build/signoff/
+   replica_rwl in the replica's work). DONE_N takes the place of the
+   replica row's select, so the replica RWL falls as soon as DONE is set.
+   The replica came to 157.6 fF at slow (build/signoff/n1_slow), and
+   148.2 fF with the second precharge of section 9.8 (build/signoff/
+   n2_slow).
+
+9.8 RDL and DL short of the supply at the end of P3
+---------------------------------------------------
+
+Symptom
+   After the change of section 9.7, RDL ended P3 11.2 mV below the supply
+   at slow (build/signoff/n1_slow), and a read-1 DL ended it 10.3 mV
+   below (build/signoff/bs_base), against the plan's 10 mV.
+
+Cause
+   RDL carries a bank DL's load with only the 0.30 um precharge of a data
+   column, and the replica's detector draws on the line until DONE is
+   cleared. The data DL falls further than the replica line before SE at
+   slow, and PRE_N turned the precharge on through a 0.30 um pull-down in
+   its buffer, half the width of the pull-up, so the restore started late
+   in P3.
+
+Fix
+   RDL has a second precharge, the 0.15 um device of the HI line, which
+   took it to within 0.04 mV (build/signoff/n2_slow). XN2 of
+   nosdl_ctrlbuf_precharge became 0.60 um, as wide as its pull-up, and
+   the read-1 DL ends P3 5.5 mV below the supply at slow
+   (build/signoff/bs_xn2).

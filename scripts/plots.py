@@ -339,6 +339,85 @@ def read_waveform(run, label, out):
 
 
 # ============================================================================
+# Bank read with its replica
+# ============================================================================
+
+BANK_SIGNALS = ["rwl", "replica_rwl", "rdl", "done_n", "se", "pre_n", "hi", "dl0", "dl1",
+                "dout0", "dout1"]
+BANK_BEFORE = 3.0
+BANK_AFTER = 14.0
+
+
+def bank_waveform_of(run, corner):
+    folder = run / "spec" / "bank_waveform" / corner
+    path = folder / "bank_waveform.dat"
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    data = np.loadtxt(path, ndmin=2, skiprows=1)
+    if data.shape[1] != 1 + len(BANK_SIGNALS) or data.shape[0] < 100:
+        raise PlotError(f"{path}: expected {1 + len(BANK_SIGNALS)} columns of a transient")
+    wave = {name: data[:, index + 1] for index, name in enumerate(BANK_SIGNALS)}
+    return folder, 1e9 * data[:, 0], wave
+
+
+def bank_waveform(run, label, out):
+    figure, panels = plt.subplots(3, 2, figsize=(9.0, 5.4), sharex=True, sharey=True)
+    access = {}
+    for column, corner in enumerate(WAVEFORM_CORNERS):
+        folder, time, wave = bank_waveform_of(run, corner)
+        log = folder / "run.log"
+        start = figure_in(log, "read_start_ns")
+        se = start + figure_in(log, "se_ns")
+        read0 = figure_in(log, "read0_ns")
+        read1 = figure_in(log, "read1_ns")
+        supply = wave["rwl"].max()
+        for bit, printed in ((0, read0), (1, read1)):
+            end = crossing(time, wave[f"dout{bit}"], supply / 2, bit == 1, start)
+            if abs(end - start - printed) > 0.01:
+                raise PlotError(f"{corner}: DOUT{bit} crossing differs from the printed read{bit}_ns")
+        access[corner] = max(read0, read1)
+
+        window = (time >= start - BANK_BEFORE) & (time <= start + BANK_AFTER)
+        if time[window][-1] < start + BANK_AFTER - 0.5:
+            raise PlotError(f"{corner}: transient ends before the read does")
+        shifted = time[window] - start
+
+        groups = [
+            [("rwl", "RWL63", "black"), ("replica_rwl", "replica RWL", "#7f8c8d"),
+             ("done_n", "DONE_N", "#d9822b"), ("se", "SE", "#2e8b57"), ("pre_n", "PRE_N", "#8e44ad")],
+            [("dl1", "DL bit 1", "#1f5fa8"), ("dl0", "DL bit 0", "#5dade2"), ("rdl", "RDL", "#c0392b"),
+             ("hi", "HI", "#b7950b")],
+            [("dout1", "DOUT1", "black"), ("dout0", "DOUT0", "#c0392b")],
+        ]
+        for row, group in enumerate(groups):
+            axes = panels[row, column]
+            for name, text, colour in group:
+                style = "--" if name == "replica_rwl" else "-"
+                axes.plot(shifted, wave[name][window], color=colour, linewidth=1.0, linestyle=style,
+                          label=text)
+            axes.axvline(0, color="0.6", linewidth=0.6, linestyle=":")
+            axes.axvline(se - start, color="#2e8b57", linewidth=0.6, linestyle="--")
+            axes.set_ylim(-0.08, 1.42)
+            axes.grid(color="0.95", linewidth=0.5)
+            axes.tick_params(labelsize=7)
+            if column == 0:
+                axes.set_ylabel("V", fontsize=8)
+            else:
+                axes.legend(loc="center left", bbox_to_anchor=(1.0, 0.5), fontsize=7, frameon=False)
+        panels[0, column].set_title(f"read of FFFE from row 63 at {corner}, DOUT {access[corner]:.2f} ns "
+                                    f"after RWL\n({conditions(folder)})", fontsize=7)
+        panels[2, column].set_xlabel("time from RWL63 at 50% (ns)", fontsize=7)
+    panels[0, 0].set_xlim(-BANK_BEFORE, BANK_AFTER)
+    figure.text(0.5, 0.01, f"whole bank with its controller, extracted bank column, {label}", ha="center",
+                fontsize=7, color="0.3")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    worst = max(access, key=access.get)
+    save(figure, out / "bank_waveform.png",
+         f"A bank read at slow and fast with the replica's lines, {label}; "
+         f"longest {access[worst]:.2f} ns at {worst}.")
+
+
+# ============================================================================
 # Drawn columns
 # ============================================================================
 
@@ -558,7 +637,8 @@ def energy_against_zeros(run, label, out, limit=1.0):
 PLOTS = {"butterfly": (butterfly, "signoff"), "write_margins": (write_margins, "signoff"),
          "read_waveform": (read_waveform, "waveform"), "column_layout": (column_layout, "layout"),
          "bank_column_layout": (bank_column_layout, "bank_layout"),
-         "energy_against_zeros": (energy_against_zeros, "model")}
+         "energy_against_zeros": (energy_against_zeros, "model"),
+         "bank_waveform": (bank_waveform, "bank_waveform")}
 
 
 def main():
@@ -569,6 +649,9 @@ def main():
     parser.add_argument("--waveform", type=pathlib.Path,
                         help="folder of a signoff sim run of read_waveform at slow and fast")
     parser.add_argument("--waveform-label")
+    parser.add_argument("--bank-waveform", type=pathlib.Path,
+                        help="folder of a signoff sim run of bank_waveform at slow and fast")
+    parser.add_argument("--bank-waveform-label")
     parser.add_argument("--layout", type=pathlib.Path, help="GDS of the macro column")
     parser.add_argument("--layout-label")
     parser.add_argument("--bank-layout", type=pathlib.Path, help="GDS of the bank column")
