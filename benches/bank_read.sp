@@ -35,6 +35,8 @@
 * A read that has not resolved by then leaves a measure empty, and the run
 * fails.
 .control
+* The operating point ends in gmin stepping, so its direct attempt is skipped.
+option noopiter
 save v(xbank.rwl63) v(xbank.se_buf) v(xbank.xc1.dl)
 +     v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

@@ -17,6 +17,8 @@
 + sim_args=["../../../../../../build/rtl/nosdl_bank_read.vvp"]
 
 .control
+* The operating point ends in gmin stepping, so its direct attempt is skipped.
+option noopiter
 save v(xbank.rwl63) v(xbank.xrep.rwl) v(xbank.xrep.rdl) v(xbank.xrep.done_n)
 +    v(xbank.se_buf) v(xbank.pre_n_buf) v(xbank.hi) v(xbank.xc0.dl) v(xbank.xc1.dl)
 +    v(dout0) v(dout1)

@@ -18,8 +18,10 @@ stack off, so reading it leaves DL at its precharge level. A stored 1
 discharges DL, which is precharged again in the same access.
 
 The macro is driven by an access controller in SystemVerilog, which runs
-every access as four 5 ns phases on a 200 MHz clock. The main figures of the
-macro are given in the following table, each at its worst corner.
+every access as four 5 ns phases on a 200 MHz clock. A 64-word bank of the
+same cell, with a replica-timed sense enable, is described in section 9.
+The main figures of the macro are given in the following table, each at
+its worst corner.
 
 ===========================  ===================================  =============================
 Item                         Value                                Netlist or basis
@@ -29,8 +31,8 @@ Supply and temperature       1.08 to 1.32 V, -40 to 85 C
 Access cycle                 20 ns, read or write
 Access time, RWL to DOUT     5.37 ns at slow (at most 7 ns)       extracted column
 Read SNM, goal of section 6  112.3 mV (at least 80 mV)            cell schematic
-Energy per access            0.713 pJ at typical (at most 1 pJ)   model, extracted column
-All-0 over all-1 read        15.8% at typical (at most 60%)       extracted column
+Energy per access            0.728 pJ at typical (at most 1 pJ)   model, extracted column
+All-0 over all-1 read        15.6% at typical (at most 60%)       extracted column
 Column                       6.10 um by 89.51 um, 546.0 um2       layout
 Macro                        about 11,300 um2                     estimate, periphery not drawn
 ===========================  ===================================  =============================
@@ -78,9 +80,9 @@ Column           nosdl_column           16 cells, precharge, sense amplifier, wr
 Controller       nosdl_ctrl             phase sequencer and input registers
 ===============  =====================  ====================================================
 
-The figures in this datasheet come from the CI run on commit f3665e9 (CI
-f3665e9) unless another run is named, and only those of section 5 that say so
-come from the model. Every bench that uses the
+The macro's figures in this datasheet come from the CI run on commit
+f3665e9 (CI f3665e9) unless another run is named, and only those of
+sections 5 and 9 that say so come from the model. Every bench that uses the
 column simulates it as extracted from its layout (capacitance only), with the
 other blocks as schematics carrying junction areas and estimated wire loads.
 The cell benches simulate the cell's schematic alone.
@@ -498,8 +500,8 @@ starts there.
 ======
 
 The column is drawn with the kit's PCells under ordinary logic rules, and it
-is the only block with a layout. The results of its sign-off are given in the
-following table (column configuration, CI f3665e9). Before the energy
+is the macro's only block with a layout. The results of its sign-off are
+given in the following table (column configuration, CI f3665e9). Before the energy
 rework the column was 6.10 um by 156.98 um (957.6 um2) with 245.1 fF of
 extracted wiring.
 
@@ -517,8 +519,10 @@ Extracted wiring           131.4 fF, capacitance only
 
 .. figure:: column_layout.png
 
-   The drawn column on its side, cut below the array. Layout of
-   build/layout/nosdl_column.gds, made by ``make`` on commit f3665e9.
+   The drawn column upright, with the periphery enlarged and each of its
+   rows labelled. Layout of build/layout/nosdl_column.gds, made by ``make``
+   on commit 97a241e, which holds the same shapes as that of commit
+   f3665e9.
 
 The periphery outside the columns is not drawn, so the macro's area is an
 estimate. It holds 564 transistors: 16 row drivers of 30, 4 address buffers
@@ -545,8 +549,228 @@ controller is logic, placed outside the macro. Its routed block takes
 3,571 um2 of standard cells in the OpenROAD run of CI f3665e9, which the
 macro estimate does not include.
 
-9 Operating conditions and corners
-==================================
+9 Bank
+======
+
+The bank holds 64 words of 16 bits in 16 bank columns of 64 cells each
+(nosdl_column64), with a replica column that times the sense enable. Its
+ports are those of the macro, with A[5:0] in place of A[3:0] and the sense
+window SEW in place of SE. A[5:3] selects one of eight groups of eight
+rows, and the read, write and write-select enables reach only that group's
+segments. The controller runs with AW = 6 and keeps the macro's phases and
+write sequence. Its read outputs are given in the following table.
+
+========  ========  ==================  ==================  ========
+Signal    Read P0   Read P1             Read P2             Read P3
+========  ========  ==================  ==================  ========
+PRE_N     0         1                   1                   0
+RWLEN     0         1                   1 until mid         0
+SEW       0         1                   1                   0
+========  ========  ==================  ==================  ========
+
+RWLEN falls at the falling clock edge in the middle of P2, so that every
+wordline is down before the P3 precharge (failure notes, section 9.6). The
+row's RWL and the replica RWL rise together. The replica line RDL falls
+through one replica cell, and a detector on HI, sized to trip lower than
+the deciding gate, sets DONE, which holds until the precharge. SE is DONE
+and SEW. DONE also turns off the replica RWL, so RDL stops falling once its
+work is done.
+
+9.1 Results
+-----------
+
+The bank's rows are given in the following table. They come from
+``signoff run signoff/bank.toml`` on commit de5415d (build/signoff/bank),
+which ended SIGNOFF PASS, with the bank column extracted and the other
+blocks as schematics, and bank_handshake from build/signoff/handshake on
+commit 97a241e. Distances are the lowest mean over the corners and the
+largest sigma, from 20 samples a corner.
+
+==========================================  ============  ========================================
+Row                                         Limit         Figure
+==========================================  ============  ========================================
+Pattern bit errors, typical                 0             0 of 192 read bits
+Decoder faults, slow and fast               0             0 at both
+Decoder settled after the address, slow     2 ns          1.00 ns
+Read-1 distance at SE, mean less 4 sigma    60 mV         359.4 mV (sf), 65.5 mV (sf), 97.2 mV
+Read-1 distance, every sample at sf         60 mV         186.0 mV, the lowest of 20
+Read-0 distance at SE, mean less 4 sigma    60 mV         534.6 mV (sf), 7.96 mV (fast), 502.7 mV
+Access time, slow                           5 ns          3.25 ns
+All-0 over all-1 read energy, typical       60%           14.6% (0.363 pJ over 2.487 pJ)
+Energy per access, model, typical           1 pJ          0.942 pJ, the mean write
+Model against the pattern, typical          10%           1.2% (32.90 pJ against 33.32 pJ)
+WSB dip outside a row's own writes          50 mV         6.3 mV
+Precharge and driver handover gap           0 ns          0.19 ns (fast)
+Controller with AW = 6                      0 failures    0 in the testbench and the reset test
+Controller slack, 5% derate                 0 ns          0.429 ns setup, 0.116 ns hold
+==========================================  ============  ========================================
+
+The sampled bench that gives the distances keeps of the bank only what a
+read moves, each idle cell as its two access devices on its stored node
+and the rest of each line as a capacitor from the extracted bank column.
+It is held to the whole bank without mismatch at each corner by the DL
+level at SE of a read of 1, to within 15 mV, a quarter of the distances'
+limit. The read timing of the whole bank and the sampled bench's
+comparison are given in the following table.
+
+=========  ===========  ===========  ===========  ==========  ==========
+Corner     RWL to SE    Read of 0    Read of 1    DL at SE    Sampled
+=========  ===========  ===========  ===========  ==========  ==========
+typical    1.67 ns      2.03 ns      1.88 ns      60.3 mV     63.0 mV
+slow       2.60 ns      3.25 ns      2.99 ns      42.4 mV     49.5 mV
+fast       1.36 ns      1.60 ns      1.49 ns      74.1 mV     78.1 mV
+sf         2.04 ns      2.53 ns      2.36 ns      78.2 mV     84.1 mV
+fs         2.17 ns      2.63 ns      2.43 ns      29.9 mV     33.6 mV
+=========  ===========  ===========  ===========  ==========  ==========
+
+The whole bank reads FFFE from row 63, the row that reads last, so bit 0
+reads 0 and bits 1 to 15 read 1, and DL at SE is that of bit 1. The sampled
+bench reads 1 in all 16 columns, so its HI droops a little more and its
+trip point is lower. The read distances at SE per corner are given in the
+following table, mean, sigma and mean less 4 sigma in mV.
+
+=========  =========================  =========================
+Corner     Read of 1                  Read of 0
+=========  =========================  =========================
+typical    424.7, 36.5, 278.7         593.0, 7.05, 564.8
+slow       361.8, 58.6, 127.4         577.3, 6.66, 550.6
+fast       477.7, 26.0, 373.5         578.5, 7.96, 546.6
+sf         359.4, 65.5, 97.2          534.6, 6.78, 507.5
+fs         370.4, 24.0, 274.2         561.9, 6.94, 534.2
+=========  =========================  =========================
+
+The read-1 distance spreads most at sf and slow, the two corners with slow
+NMOS at 1.08 V and -40 C. The plan's
+timing budgets at slow are given in the following table, from the same
+runs. The sampled figures are the worst of 20 samples.
+
+=============================================  ==========  ==========================
+Item                                           Budget      Figure
+=============================================  ==========  ==========================
+Decoder settled after the address              2 ns        1.00 ns
+DL of a read 1 60 mV past the trip, from RWL   3 ns        1.51 ns, 1.77 ns sampled
+SE from RWL                                    3.5 ns      2.60 ns, 3.09 ns sampled
+Access time                                    4.5 ns      3.25 ns, 3.46 ns sampled
+DL within 10 mV of VDDA by the end of P3       5 ns        5.5 mV, 10.1 mV sampled
+RDL within 10 mV of VDDA by the end of P3      5 ns        0.02 mV, 0.03 mV sampled
+Read-0 droop until SEW falls, fast (model)     20 mV       19.8 mV
+=============================================  ==========  ==========================
+
+One of the 20 samples at slow leaves DL 10.1 mV short of the supply at the
+end of P3, 0.1 mV past the plan's budget. The next read's P0 precharges it
+further, and the read-0 distance at slow keeps 550.6 mV at mean less 4
+sigma.
+
+.. figure:: bank_waveform.png
+
+   A read of FFFE from row 63 at slow and at fast, aligned on the RWL
+   rise: the row's RWL with the replica RWL, DONE_N, SE and the precharge
+   line, then DL of bit 1 (a read of 1), DL of bit 0, RDL and HI, and the
+   outputs. The replica RWL falls as soon as DONE is set. Whole bank with
+   its controller, run bank_waveform in build/signoff/bank_wave (signoff
+   sim on commit de5415d).
+
+9.2 Energy
+----------
+
+The bank's energies come from its model at typical and fast, run by
+``signoff sim signoff/bank.toml bank_model`` on commit de5415d in
+build/signoff/bm6 and build/signoff/bm6_fast, with the bank column
+extracted. The model takes the bank column's charges from its own column
+bench and the decoder, replica and line buffers' charges from its own
+periphery bench, and plays the published mix as the macro's model does.
+The energies are given in the following table.
+
+================================  ==========  ==========
+Access                            typical     fast
+================================  ==========  ==========
+Read, all-0 word                  0.347 pJ    0.626 pJ
+Read, all-1 word                  2.438 pJ    3.273 pJ
+Write, 0->0                       0.362 pJ    0.629 pJ
+Write, 0->1                       2.802 pJ    3.772 pJ
+Write, 1->0                       0.664 pJ    1.014 pJ
+Write, 1->1                       2.454 pJ    3.326 pJ
+Mean read, published mix          0.870 pJ    1.282 pJ
+Mean write, published mix         0.942 pJ    1.365 pJ
+================================  ==========  ==========
+
+The whole bank on transistors takes 0.363 pJ for an all-0 read and
+2.487 pJ for an all-1 read at typical (bank_pattern in build/signoff/bank).
+The energy of each event of the bank's budget is given in the following
+table, as the charge drawn from VDD and VDDA over the supply.
+
+==========================================================  ==========  ==========  ==========
+Event                                                       Budget      typical     fast
+==========================================================  ==========  ==========  ==========
+Replica on a read, with the SE line                         150 fF      143.3 fF    161.1 fF
+Address change over the mix                                 100 fF      85.1 fF     88.1 fF
+RWLEN with one group segment and the selected RWL           60 fF       76.5 fF     88.2 fF
+WSEN and WWLEN with one group segment each                  60 fF       102.9 fF    106.6 fF
+WDEN_N line with 16 write drivers                           30 fF       38.3 fF     39.3 fF
+DL of a bank column with the sense amplifier's DL-side      100 fF      65.2 fF     67.4 fF
+==========================================================  ==========  ==========  ==========
+
+Three events leave their budgets. Each enable segment runs from the
+control block at the array's corner past the rows of its group, 301.6 um
+of wire for group 7 at 0.17 fF/um, about 51 fF before any gate, where the
+budget took the segment as eight rows long (failure notes, section 9.4).
+The WDEN_N line crosses 16 columns with three enable gates each (section
+9.5 of the failure notes). The mean write, 0.942 pJ, stays within its
+budget of 0.95 pJ and the limit of 1 pJ. The mean read, 0.870 pJ, is over
+its budget of 0.82 pJ by 50 fJ, of which the RWLEN segment accounts for
+24 fJ. The rest was not traced to one event.
+
+9.3 Area and leakage
+--------------------
+
+The bank column is drawn with the column script from a row count and
+signed off in its own configuration (bank_column, run in
+build/signoff/bank_column on commit 97a241e, SIGNOFF PASS). The results
+are given in the following table.
+
+=========================  ================================================
+Item                       Value
+=========================  ================================================
+Outline                    6.10 um by 300.39 um, 1,832.4 um2
+Cell row pitch             4.4 um, 64 rows in 281.6 um
+Periphery                  18.8 um tall, with the write driver as one pair
+Devices                    474 transistors and one MIM capacitor (HI load)
+DRC                        no violation
+LVS                        475 devices and 201 ports match
+Extracted wiring           422.5 fF, capacitance only
+DL of a read 1 to 50%      1.03 ns at slow (limit 3 ns)
+Sense amplifier wiring     2.70 fF (limit 3 fF)
+=========================  ================================================
+
+.. figure:: bank_column_layout.png
+
+   The drawn bank column upright, with the periphery enlarged and each of
+   its rows labelled. Layout of build/layout/nosdl_column64.gds, made by
+   ``make`` on commit 6b2809f, whose bank column layout is unchanged since.
+
+The rest of the bank is not drawn, so its area is an estimate. The bank
+holds 9,713 transistors: 7,584 in the 16 columns, 1,576 in the decoder
+(two predecoders, eight group gates and 64 row drivers), 493 in the
+replica, 28 in the line buffers and 32 in the data inverters. The replica
+column is taken at the size of a bank column, and the rest at the macro's
+4.48 um2 a transistor, as given in the following table.
+
+=====================================  ==============
+Part                                   Area
+=====================================  ==============
+16 bank columns, 16 x 1,832.4 um2      29,318 um2
+Replica column                         1,832 um2
+Decoder and buffers, 1,636 x 4.48 um2  7,329 um2
+Bank                                   38,480 um2
+=====================================  ==============
+
+That is 37.6 um2 a bit, against 26.8 um2 for the cell at its pitch.
+The idle current of one bank column holding 1 in every cell is 0.803 uA
+from VDDA at fast, so the bank's 16 columns draw about 12.8 uA at fast
+(bank_leakage in build/signoff/bank_leak on commit 97a241e, outside CI).
+
+10 Operating conditions and corners
+===================================
 
 The operating conditions are given in the following table.
 

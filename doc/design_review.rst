@@ -340,3 +340,137 @@ table, numbered on from section 3, each with the run that covers it.
        DOUT probed through P0
      - a read of 0 switches 0.093 fF a column (model bench in CI f3665e9); DOUT rose by 1.16 mV at most through a write after a read of 0, at fast, against 100 mV (column_read in CI f3665e9, extracted column)
 
+
+5 Review of the 64-word bank
+============================
+
+The plan of the bank (predecoders, a replica-timed sense enable, a 64-cell
+data line and the bank's own rows and CPU budget) was read by one reviewer
+with the stage-4 figures and the built cells, in the same way. The last
+finding came from checking the fix of the first. The findings are given in
+the following table, numbered on from section 4. The results come from
+``signoff run signoff/bank.toml`` on commit de5415d (build/signoff/bank),
+with the bank column extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 4 28 18 18
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+     - Result
+   * - 31
+     - RWLEN, WSEN and WWLEN along all 64 rows, about 90 fF each, would
+       take the mean write to about 1.15 pJ, and an A[2:0] line along the
+       whole bank passes the first decoder budget
+     - S
+     - The three enables are gated per group of eight rows by the group's
+       A[5:3] line (nosdl_group), so an access switches one segment of
+       each, with budget lines for the enables and an address change
+     - the bank model's per-event figures and bank_energy_per_access at
+       typical
+     - energy per access 0.942 pJ, the mean write; address change 85.1 fF
+       against 100 fF; RWLEN with its segment and RWL 76.5 fF and WSEN
+       with WWLEN 102.9 fF, both over their 60 fF (failure notes, section
+       9.4)
+   * - 32
+     - A replica that is never early costs 130 to 150 fF a read against a
+       120 fF budget, a wordline cut saves at most 0.025 pJ, and the mean
+       read budget lay below the plan's own sum
+     - M
+     - Replica budget of 150 fF with one replica cell and a lower-tripping
+       detector, no wordline cut, and a mean read budget of 0.82 pJ
+     - the bank model's replica event, bank_energy_per_access and the
+       sampled distances at SE
+     - replica 143.3 fF a read; mean read 0.870 pJ, over its budget
+       (datasheet, section 9). The replica's own RWL is cut by DONE, as
+       recorded in section 6
+   * - 33
+     - 100 samples of a whole extracted bank column and replica, a decoder
+       check through 128 accesses on the whole bank and a whole-bank
+       pattern would take the bank to at least 110 CPU-min
+     - M
+     - The decoder bench runs the decoder and row drivers alone, the
+       sampled bench keeps whole only what a read moves and is held to the
+       whole bank at each corner, and the whole bank runs at typical
+     - the CPU time of each bench, and the goals bank_dl_se_error at every
+       corner
+     - bank_sense 9.9 to 10.8 s a sample; the sampled bench's DL at SE
+       lies 2.8 to 7.1 mV above the whole bank's (limit 15 mV); bank CPU
+       over its 75 CPU-min (failure notes, section 9.9)
+   * - 34
+     - A detector on a line of its own keeps its trip while the data
+       columns' trip falls with HI when the other columns read 1, so DONE
+       comes early exactly then
+     - S
+     - The detector runs from HI, and the sampled bench reads the weak
+       column's 1 together with fifteen other 1s
+     - bank read-1 distance at SE, 20 samples at every corner, and every
+       sample at sf
+     - read-1 distance 359.4 mV mean (sf), 65.5 mV sigma (sf), 97.2 mV at
+       the worst mean less 4 sigma; lowest sample 186.0 mV at sf
+   * - 35
+     - With WSEN gated by the group line, a decode that settles in the
+       macro's 3 ns lets the old row's WSB dip when WSEN rises
+     - S
+     - Predecoders and group gates settle within 2 ns at slow, and the
+       decoder bench times them
+     - bank_decoder at slow and fast, and bank_wsb_dip in bank_pattern
+     - 0 faults at slow and fast, settled 1.00 ns after the address at
+       slow; largest WSB dip 6.3 mV at typical
+
+The read-0 droop is budgeted until SEW falls, 20 mV at fast. The model
+gives 19.8 mV at fast with 63 cells holding 1 (build/signoff/bm6_fast,
+commit de5415d). The WWLEN segments keep a row's WWL at the macro's load.
+
+6 Review of the bank as built
+=============================
+
+While the bank was built, its read sequence and replica changed from the
+plan. With AW = 6, RWLEN falls at the clock edge in the middle of P2, so
+that every wordline is down before the P3 precharge. The replica RWL comes
+from a copy of the group-7 path at 0.196 of its devices and loads, and
+DONE_N takes the place of its row select, so the replica RWL falls once
+DONE is set. RDL has a second precharge device. The precharge line turns
+on only once the write drivers' enable is back high, and the enable turns
+on only once the precharge line is off. These changes were read by a
+reviewer who had no part in them, with the specification, the plan and a
+description of the changes. The finding is given in the following table,
+numbered on from section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 4 28 18 18
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+     - Result
+   * - 36
+     - As described to the reviewer, the precharge buffer was a NOR of
+       PRE_N and WDEN_N itself, so the line would be PRE_N or WDEN_N and
+       the precharge would never turn on, and a skew at the end of a write
+       would make an odd loop that rings
+     - S
+     - None needed in the circuit, whose NOR takes the inverse of WDEN_N:
+       the line is PRE_N or (WDEN and the line), which holds its state
+       through a skew. The description was wrong. A bench of the two line
+       buffers with the loads of 16 columns and the replica was added
+     - bank_handshake at every corner, a read and three writes with PRE_N
+       and WDEN skewed 0.5 ns both ways
+     - the drivers turn on at least 0.19 ns after the precharge line is
+       off, and the precharge on at least 0.19 ns after the drivers are
+       off (fast), with no extra edge at any corner (build/signoff/
+       handshake, commit 97a241e); 0 bit errors in bank_pattern
+
+The reviewer found no failing case in the other changes. Two margins that
+the review worked by hand were measured. At slow, RWL of row 63 falls
+1.56 ns before the precharge line turns on (build/signoff/bank_wave). The
+scaled replica path crosses half the supply between 7.8 ps ahead of and
+23.6 ps behind a full-size copy over the five corners (replica_rwl in
+build/signoff/bank), about 5 mV of DL at the worst.

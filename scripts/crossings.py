@@ -187,14 +187,17 @@ def write_report(results, started, source):
         "",
         "The rows of the specification that these benches print were judged by",
         "``signoff sim`` at each crossing, as listed below. Mismatch rows are",
-        "left out, because no samples were run.",
+        "left out, because no samples were run, and so are rows printed with",
+        "no limit, whose names may carry the corner that the sign-off gives",
+        "them.",
         "",
     ]
     for corner, _ in CROSSINGS:
         _, errors, rows = results[corner]
         lines.append(f"{corner}")
         lines.append("")
-        for row in rows or ["no row was judged"]:
+        judged = [row for row in rows if "(no limit)" not in row]
+        for row in judged or ["no row was judged"]:
             lines.append(f"- {row}")
         if "signoff" in errors:
             lines.append(f"- signoff failed: {errors['signoff']}")
