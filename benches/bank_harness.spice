@@ -22,17 +22,27 @@ VBENCH vbench 0 {vdd}
 * Clock and reset
 * ----------------------------------------------------------------------------
 
+* The clock is a digital oscillator that drives the controller image
+* directly, so its edges add no analog time points. A pulse source through
+* a kit buffer and a bridge, as the macro's harness has, took 13 time
+* points at each edge, eight edges an access, about 45% of a whole-bank
+* run's points (design failure notes, section 9.9). No gate of the bank
+* lies between the oscillator and the controller, which runs as RTL here.
+* The oscillator's edges come 0.1 ns after each 2.5 ns.
+
+VCLKCTL clk_ctl 0 0
+ACLK    clk_ctl clk_d clock_osc
+.model clock_osc d_osc cntl_array=[-1 1] freq_array=[200e6 200e6]
++ duty_cycle=0.5 init_phase=180 rise_delay=100p fall_delay=100p
+
 * Reset is released after one clock edge, so the first access starts at
-* 10 ns and the whole bank's runs are no longer than they need be.
+* 10 ns and the whole bank's runs are no longer than they need be. It
+* crosses a single threshold, because a band would pass its edge through
+* an unknown state.
 
-VCLK   clk_src 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
 VRST   rst_src 0 pwl(0 0 6n 0 6.1n {vdd})
-XCLK   clk_pin clk_src vbench 0 sg13g2_buf_1
 XRST   rst_pin rst_src vbench 0 sg13g2_buf_1
-
-* Clock and reset cross at one threshold, because a band would pass each
-* edge through an unknown state that Icarus counts as a second posedge.
-AEDGE [clk_pin rst_pin] [clk_d rst_d] edge_bridge
+AEDGE  [rst_pin] [rst_d] edge_bridge
 .model edge_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=10p fall_delay=10p
 

@@ -35,10 +35,10 @@ while row < 64
   let row = row + 1
 end
 
-* The window opens 1.2 ns after the clock edge at 15 ns, where the first
-* of the 22 accesses leaves P0, and closes 440 ns later, at about 456.2 ns.
-* (A run with reset released 5 ns later opened it at 21.21 ns.) The WSB
-* check runs 2 ns past its fall, and the run stops about 4 ns after that.
+* The window opens 1.1 ns after the clock edge at 15 ns, where the first
+* of the 22 accesses leaves P0, and closes 440 ns later, at about 456.1 ns.
+* The WSB check runs 2 ns past its fall, and the run stops about 4 ns after
+* that.
 tran 0.5n 462n
 
 rusage totiter traniter tranpoints accept rejected trantime lutime

@@ -30,8 +30,8 @@
 * Access  start  kind   row  word
 *   0     10 ns  read   63   FFFE, bit 0 falls and bits 1 to 15 rise
 *
-* The run stops at 24 ns, in P2 of the read. RWL rises at about 17.3 ns at
-* slow, so DOUT has 6.7 ns to cross against an access time limit of 5 ns.
+* The run stops at 24 ns, in P2 of the read. RWL rises at about 17.1 ns at
+* slow, so DOUT has 6.9 ns to cross against an access time limit of 5 ns.
 * A read that has not resolved by then leaves a measure empty, and the run
 * fails.
 .control
