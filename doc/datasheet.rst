@@ -580,11 +580,10 @@ work is done.
 -----------
 
 The bank's rows are given in the following table. They come from
-``signoff run signoff/bank.toml`` on commit de5415d (build/signoff/bank),
+``signoff run signoff/bank.toml`` on commit d5abfb3 (build/signoff/bank),
 which ended SIGNOFF PASS, with the bank column extracted and the other
-blocks as schematics, and bank_handshake from build/signoff/handshake on
-commit 97a241e. Distances are the lowest mean over the corners and the
-largest sigma, from 20 samples a corner.
+blocks as schematics. Distances are the lowest mean over the corners and
+the largest sigma, from 20 samples a corner.
 
 ==========================================  ============  ========================================
 Row                                         Limit         Figure
@@ -595,10 +594,10 @@ Decoder settled after the address, slow     2 ns          1.00 ns
 Read-1 distance at SE, mean less 4 sigma    60 mV         359.4 mV (sf), 65.5 mV (sf), 97.2 mV
 Read-1 distance, every sample at sf         60 mV         186.0 mV, the lowest of 20
 Read-0 distance at SE, mean less 4 sigma    60 mV         534.6 mV (sf), 7.96 mV (fast), 502.7 mV
-Access time, slow                           5 ns          3.25 ns
-All-0 over all-1 read energy, typical       60%           14.6% (0.363 pJ over 2.487 pJ)
+Access time, slow                           5 ns          3.26 ns
+All-0 over all-1 read energy, typical       60%           14.6% (0.363 pJ over 2.488 pJ)
 Energy per access, model, typical           1 pJ          0.942 pJ, the mean write
-Model against the pattern, typical          10%           1.2% (32.90 pJ against 33.32 pJ)
+Model against the pattern, typical          10%           1.0% (32.90 pJ against 33.23 pJ)
 WSB dip outside a row's own writes          50 mV         6.3 mV
 Precharge and driver handover gap           0 ns          0.19 ns (fast)
 Controller with AW = 6                      0 failures    0 in the testbench and the reset test
@@ -611,16 +610,19 @@ and the rest of each line as a capacitor from the extracted bank column.
 It is held to the whole bank without mismatch at each corner by the DL
 level at SE of a read of 1, to within 15 mV, a quarter of the distances'
 limit. The read timing of the whole bank and the sampled bench's
-comparison are given in the following table.
+comparison are given in the following table. The whole bank's DL at SE
+moved by -6.1 to +5.7 mV over the corners when only the bench's clock
+source changed (failure notes, section 9.9), so part of the 15 mV is the
+runs' own numerical spread.
 
 =========  ===========  ===========  ===========  ==========  ==========
 Corner     RWL to SE    Read of 0    Read of 1    DL at SE    Sampled
 =========  ===========  ===========  ===========  ==========  ==========
-typical    1.67 ns      2.03 ns      1.88 ns      60.3 mV     63.0 mV
-slow       2.60 ns      3.25 ns      2.99 ns      42.4 mV     49.5 mV
-fast       1.36 ns      1.60 ns      1.49 ns      74.1 mV     78.1 mV
-sf         2.04 ns      2.53 ns      2.36 ns      78.2 mV     84.1 mV
-fs         2.17 ns      2.63 ns      2.43 ns      29.9 mV     33.6 mV
+typical    1.68 ns      2.04 ns      1.89 ns      57.9 mV     63.0 mV
+slow       2.61 ns      3.26 ns      3.00 ns      41.6 mV     49.5 mV
+fast       1.34 ns      1.58 ns      1.47 ns      79.8 mV     78.1 mV
+sf         2.07 ns      2.56 ns      2.38 ns      72.1 mV     84.1 mV
+fs         2.17 ns      2.64 ns      2.43 ns      29.6 mV     33.6 mV
 =========  ===========  ===========  ===========  ==========  ==========
 
 The whole bank reads FFFE from row 63, the row that reads last, so bit 0
@@ -649,8 +651,8 @@ Item                                           Budget      Figure
 =============================================  ==========  ==========================
 Decoder settled after the address              2 ns        1.00 ns
 DL of a read 1 60 mV past the trip, from RWL   3 ns        1.51 ns, 1.77 ns sampled
-SE from RWL                                    3.5 ns      2.60 ns, 3.09 ns sampled
-Access time                                    4.5 ns      3.25 ns, 3.46 ns sampled
+SE from RWL                                    3.5 ns      2.61 ns, 3.09 ns sampled
+Access time                                    4.5 ns      3.26 ns, 3.46 ns sampled
 DL within 10 mV of VDDA by the end of P3       5 ns        5.5 mV, 10.1 mV sampled
 RDL within 10 mV of VDDA by the end of P3      5 ns        0.02 mV, 0.03 mV sampled
 Read-0 droop until SEW falls, fast (model)     20 mV       19.8 mV
@@ -668,7 +670,7 @@ sigma.
    line, then DL of bit 1 (a read of 1), DL of bit 0, RDL and HI, and the
    outputs. The replica RWL falls as soon as DONE is set. Whole bank with
    its controller, run bank_waveform in build/signoff/bank_wave (signoff
-   sim on commit de5415d).
+   sim on commit d5abfb3).
 
 9.2 Energy
 ----------
@@ -695,7 +697,8 @@ Mean write, published mix         0.942 pJ    1.365 pJ
 ================================  ==========  ==========
 
 The whole bank on transistors takes 0.363 pJ for an all-0 read and
-2.487 pJ for an all-1 read at typical (bank_pattern in build/signoff/bank).
+2.488 pJ for an all-1 read at typical (bank_pattern in build/signoff/bank,
+commit d5abfb3).
 The energy of each event of the bank's budget is given in the following
 table, as the charge drawn from VDD and VDDA over the supply.
 

@@ -398,9 +398,11 @@ with the bank column extracted and the other blocks as schematics.
        whole bank at each corner, and the whole bank runs at typical
      - the CPU time of each bench, and the goals bank_dl_se_error at every
        corner
-     - bank_sense 9.9 to 10.8 s a sample; the sampled bench's DL at SE
-       lies 2.8 to 7.1 mV above the whole bank's (limit 15 mV); bank CPU
-       over its 75 CPU-min (failure notes, section 9.9)
+     - bank_sense 14.3 CPU-min for 105 runs; the sampled bench's DL at SE
+       lies 1.8 mV below to 12.0 mV above the whole bank's (limit 15 mV);
+       the bank's benches about 58 CPU-min against 75 in the run on commit
+       d5abfb3, after the whole-bank runs took about 90 and their clock
+       became a digital oscillator (failure notes, section 9.9)
    * - 34
      - A detector on a line of its own keeps its trip while the data
        columns' trip falls with HI when the other columns read 1, so DONE

@@ -1246,3 +1246,71 @@ Fix
    nosdl_ctrlbuf_precharge became 0.60 um, as wide as its pull-up, and
    the read-1 DL ends P3 5.5 mV below the supply at slow
    (build/signoff/bs_xn2).
+
+9.9 Whole-bank runs over the CPU budget
+---------------------------------------
+
+Symptom
+   The bank's sign-off took about 90 min of CPU against the 75 min of the
+   plan (nosdl architecture, section 7), and bank_pattern alone 36.6 min:
+   2,198 s of transient analysis on 6,545 time points and 27,377 Newton
+   iterations (run on commit de5415d, build/signoff/bank). CI on commit
+   5c7b6ce took 2,618 s of wall time, close to its 45 min bound.
+
+Cause
+   An access cost about 100 s of CPU, nearly all of it in the transistor
+   models of the 1,024 cells and the periphery: a 40 ns run took 129.8 s
+   with the extracted column's capacitors and 121.7 s with them left out.
+   The time points were set by events, not by the largest step: the
+   pattern's first 142 ns took 1,984, 1,977 and 1,956 points with largest
+   steps of 0.5, 1 and 2 ns. A list of every time point from 20 to 60 ns,
+   two accesses, held 466 points, 217 of them in the 0.45 ns after a clock
+   edge, also where no enable moved: the clock was a pulse source through
+   a kit buffer and a bridge, whose two break points and edge took about
+   13 points, eight edges an access.
+
+   Two other changes were run and not kept. Trapezoidal integration took
+   18% less time on the 142 ns run, with 1.6% more energy in its two reads,
+   and it would have left the bank's whole runs on another method than the
+   rest of the project. A relative tolerance of 1e-3 saved 11% of bank_read's
+   iterations and moved its DL at SE from 42.4 to 40.8 mV at slow.
+
+Fix
+   The bank's harness clocks the controller image from a digital
+   oscillator, with no analog node, so the clock's edges add no time
+   points; the controller's outputs still reach the bank through the
+   bridges and kit buffers. From 20 to 60 ns the run took 271 points. The
+   whole pattern took 1,311 s on 3,996 time points and 19,999 iterations,
+   with 0 bit errors, 33.23 pJ against 33.32 pJ before, an energy ratio of
+   14.59% against 14.6% and a WSB dip of 6.29 mV against 6.3 mV
+   (build/signoff/osc_pat in a work tree at commit d5abfb3). A bank_read
+   run fell from 134 s to 62 s at typical. The bank's whole sign-off on
+   commit d5abfb3 (build/signoff/bank) then took about 58 min of CPU, 21.8
+   of them in bank_pattern, and ended SIGNOFF PASS.
+
+   With the clock alone changed, SE came 20 ps earlier to 29 ps later
+   after RWL over the five corners, and the whole bank's DL at SE moved by
+   -6.1 to +5.7 mV (build/signoff/osc_read). That is the numerical spread
+   of the replica's race in these runs, and it takes up part of the 15 mV
+   allowed between the sampled bench and the whole bank: the largest
+   difference became 12.0 mV, at sf.
+
+9.10 Planted late-WWLEN fault no longer applied
+-----------------------------------------------
+
+Symptom
+   CI on commit 5c7b6ce ended SIGNOFF FAIL for signoff/nosdl.toml: the
+   patch of the fault logic_wwlen_late exited with 1, its one hunk failed.
+
+Cause
+   Giving the controller its address width and splitting the bank's RWLEN
+   realigned the assignments of the enables in the controller, so the
+   patch's context no longer matched. After that change only the bank's
+   configuration and the controller's benches were run, never the macro's
+   faults.
+
+Fix
+   The patch was written again against the controller as it is, with the
+   same change: WWLEN decoded from the registered phase. Applied to a copy
+   of the project, ``make logic`` and the controller testbench reported
+   2,133 failures, WWLEN high in write P3.

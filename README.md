@@ -144,7 +144,7 @@ In CI f3665e9 `make test` took 1,629 s on 8 cores, and the whole `.ci/run` 27.2 
 
 ### 3.1 Bank
 
-The bank is signed off by `signoff run signoff/bank.toml`, of kind models, and its drawn column by `signoff run signoff/bank_column.toml`, of kind analog: no DRC error, an LVS match of 475 devices and 201 ports, 6.10 um by 300.39 um (1,832.4 um2) and 422.5 fF of extracted wiring. The bank's other blocks are schematics. Its rows are the project's own, from the plan of the bank, and are given in the following table, from the run on commit de5415d (build/signoff/bank), which ended SIGNOFF PASS, except bank_handshake (build/signoff/handshake, commit 97a241e). Distances are given as the lowest mean over the corners, the largest sigma and the mean less 4 sigma, from 20 samples a corner.
+The bank is signed off by `signoff run signoff/bank.toml`, of kind models, and its drawn column by `signoff run signoff/bank_column.toml`, of kind analog: no DRC error, an LVS match of 475 devices and 201 ports, 6.10 um by 300.39 um (1,832.4 um2) and 422.5 fF of extracted wiring. The bank's other blocks are schematics. Its rows are the project's own, from the plan of the bank, and are given in the following table, from the run on commit d5abfb3 (build/signoff/bank), which ended SIGNOFF PASS. Distances are given as the lowest mean over the corners, the largest sigma and the mean less 4 sigma, from 20 samples a corner.
 
 | Row | Limit | Figure, worst corner | Netlist | Status |
 |---|---|---|---|---|
@@ -154,11 +154,11 @@ The bank is signed off by `signoff run signoff/bank.toml`, of kind models, and i
 | Read-1 distance at SE, mean less 4 sigma | at least 60 mV | 359.4 mV mean (sf), 65.5 mV sigma (sf), 97.2 mV | sampled bench | met |
 | Read-1 distance at SE, every sample at sf | at least 60 mV | 186.0 mV | sampled bench | met |
 | Read-0 distance at SE, mean less 4 sigma | at least 60 mV | 534.6 mV mean (sf), 7.96 mV sigma (fast), 502.7 mV | sampled bench | met |
-| Sampled bench against the whole bank, DL at SE, each corner | within 15 mV | 7.1 mV (slow) | both | met |
-| Access time (slow) | at most 5 ns | 3.25 ns | extracted bank column, whole bank | met |
-| All-0 over all-1 read energy (typical) | at most 60% | 14.6% (0.363 pJ over 2.487 pJ) | extracted bank column, whole bank | met |
+| Sampled bench against the whole bank, DL at SE, each corner | within 15 mV | 12.0 mV (sf) | both | met |
+| Access time (slow) | at most 5 ns | 3.26 ns | extracted bank column, whole bank | met |
+| All-0 over all-1 read energy (typical) | at most 60% | 14.6% (0.363 pJ over 2.488 pJ) | extracted bank column, whole bank | met |
 | Energy per access (typical) | at most 1 pJ | 0.942 pJ, the mean write (mean read 0.870 pJ) | model, extracted bank column | met |
-| Model against transistors, pattern energy (typical) | within 10% | 1.2% (32.90 pJ against 33.32 pJ) | model; extracted bank column | met |
+| Model against transistors, pattern energy (typical) | within 10% | 1.0% (32.90 pJ against 33.23 pJ) | model; extracted bank column | met |
 | WSB dip outside a row's own writes (typical) | at most 50 mV | 6.3 mV | extracted bank column, whole bank | met |
 | Precharge and write driver handover, every corner | at least 0 ns | 0.19 ns (fast) | line buffer schematics | met |
 | Controller with AW = 6, testbench and reset test | 0 | 0 and 0 | Icarus | met |
@@ -166,6 +166,8 @@ The bank is signed off by `signoff run signoff/bank.toml`, of kind models, and i
 | Planted fault: replica detector sized as the deciding gate | caught | caught by the every-sample row at sf | sampled bench | met |
 
 The datasheet (doc/datasheet.rst, section 9) gives the figures per corner, the bank's timing and energy budgets and an area estimate of 38,480 um2.
+
+In that run the bank's benches took about 58 min of CPU against the bank's budget of 75 min: bank_pattern 21.8 min at typical, bank_sense 14.3 min for its five nominal runs and 100 samples, bank_decoder 6.1 min at slow and fast, bank_read 5.6 min for the five corners, the bank model 5.2 min, the planted fault 2.5 min, and the handshake, replica RWL and controller flow runs about 2 min together, taken from each ngspice run's own timing and, for the model and flow, from their logs' times. The bank's whole runs clock the controller from a digital oscillator, which cut the pattern's time points from 6,545 to 3,996 (design failures, section 9.9).
 
 signoff/pending lists every row, part and fault of the specification that is not met or not built yet, with its reason.
 
