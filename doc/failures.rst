@@ -1283,10 +1283,11 @@ Fix
    whole pattern took 1,311 s on 3,996 time points and 19,999 iterations,
    with 0 bit errors, 33.23 pJ against 33.32 pJ before, an energy ratio of
    14.59% against 14.6% and a WSB dip of 6.29 mV against 6.3 mV
-   (build/signoff/osc_pat in a work tree at commit d5abfb3). A bank_read
-   run fell from 134 s to 62 s at typical. The bank's whole sign-off on
-   commit d5abfb3 (build/signoff/bank) then took about 58 min of CPU, 21.8
-   of them in bank_pattern, and ended SIGNOFF PASS.
+   (build/signoff/osc_pat, in a work tree holding the harness of commit
+   d5abfb3). A bank_read run fell from 134 s to 62 s at typical. The
+   bank's whole sign-off on commit d5abfb3 (build/signoff/bank) then took
+   about 58 min of CPU, 21.8 of them in bank_pattern, and ended SIGNOFF
+   PASS.
 
    With the clock alone changed, SE came 20 ps earlier to 29 ps later
    after RWL over the five corners, and the whole bank's DL at SE moved by
