@@ -268,17 +268,20 @@ follow it, and the energy per access is the larger of the mean read and the
 mean write, so that it holds for any mix of the two. The energy rows of the
 specification are given in the following table.
 
-==========================================  =========  ==============  ==============
+==========================================  =========  ==============  ================================================================
 Row                                         Limit      Figure          Status
-==========================================  =========  ==============  ==============
+==========================================  =========  ==============  ================================================================
 All-0 read over all-1 read (transistors)    60%        15.6%           met
 Energy per access (model, typical)          1 pJ       0.728 pJ        met
-0->0 over 0->1 write, one column (stretch)  20%        5.34% (fast)    met (stretch)
-==========================================  =========  ==============  ==============
+0->0 over 0->1 write, one column (stretch)  20%        5.34% (fast)    met for one column, missed for a whole word (21.7%, model, typical)
+==========================================  =========  ==============  ================================================================
 
 The ratio of reads is macro_energy's and the energy per access the model's,
 both in build/signoff/doc_macro; the write ratio is column_write's in CI
-f3665e9, whose column is unchanged.
+f3665e9, whose column is unchanged. The ratio for a whole word is that of
+the model's 0->0 and 0->1 word writes in the first table of this section,
+because a word write drives its row's WWL and WSB and the write enable lines
+whatever its data.
 
 The energy of each event of an access is given in the following table, as
 the model's parameter benches measure it at typical (build/signoff/doc_macro): the
@@ -357,7 +360,10 @@ margins are defined as follows.
 - The sense margin is the smaller distance from the trip point of the
   deciding gate, found by a DC sweep of DL against HI, to DL itself at
   strobe, on a read of 0 with the 15 other cells holding 1 and on a read of
-  1, with HI loaded as in the whole macro.
+  1. The other 15 columns on HI are schematic stand-ins without the
+  extracted wiring, so HI falls less at the strobe than in the whole macro,
+  and the read-1 distances and sense margin given here are higher than the
+  whole macro's.
 - The read-0 distance is DL's level on a read of 0 less the trip point, and
   the read-1 distance is the trip point less DL's level on a read of 1.
 

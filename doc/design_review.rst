@@ -82,10 +82,11 @@ figure would be wrong) or M (a budget or a margin would be off).
        amplifier draws charge from the shared HI line
      - S
      - SE turns the passes off and a delayed local enable turns the latch
-       on. column_sense loads HI with the whole macro's HI in its worst
-       state
+       on. column_sense puts 15 schematic stand-ins on HI beside the column,
+       each a precharge, a MIM square, 1 fF and a sense amplifier that
+       reads 1
      - column_sense at typical and fast
-     - column_sense with the worst HI load resolves at every corner without mismatch, and macro_energy reads FFFE and 0001 without error at typical (signoff sim, schematic). The macro read at fast is not run yet
+     - column_sense with its HI stand-ins resolves at every corner without mismatch, and macro_energy reads FFFE and 0001 without error at typical (signoff sim, schematic). The macro read at fast is not run yet
    * - 7
      - The rows judged on the extracted column would pass on the schematic
      - S

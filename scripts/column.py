@@ -25,8 +25,7 @@ COLUMN_PORTS = ["HI", "PRE_N", "SE", "WDEN_N", "DINB", "DOUT", "VDD", "VDDA", "V
 PORTS_BEFORE_SUPPLY = 100
 
 # HI load, a MIM square of about 26 fF a column. The deciding gates of the
-# columns that read 1 draw their rise from HI, and 16 of them may take it down
-# by no more than about 80 mV.
+# columns that read 1 draw their rise from HI.
 HI_LOAD_SIDE_UM = 4.1
 
 

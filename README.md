@@ -117,9 +117,9 @@ The figures below come from the whole sign-off run of CI on commit f3665e9 (name
 | Read SNM, mean less 4 sigma | at least 80 mV | 151.2 mV mean (fs), 9.71 mV sigma (slow), 112.35 mV | cell schematic | CI f3665e9 | met |
 | 1->0 write margin, mean less 4 sigma | at least 100 mV | 179.9 mV mean (slow), 16.0 mV sigma (sf), 115.92 mV | cell schematic with the write driver | CI f3665e9 | met |
 | 0->1 write margin, mean less 4 sigma | at least 100 mV | 276.7 mV mean (sf), 19.1 mV sigma (fast), 200.25 mV | cell schematic with the write driver | CI f3665e9 | met |
-| Sense margin, mean less 4 sigma | at least 60 mV | 483.03 mV mean (slow), 7.54 mV sigma (fast), 452.85 mV | extracted column | CI f3665e9 | met |
+| Sense margin, mean less 4 sigma | at least 60 mV | 483.03 mV mean (slow), 7.54 mV sigma (fast), 452.85 mV | extracted column with HI stand-ins, above the whole macro's | CI f3665e9 | met |
 | Read-0 distance, mean less 4 sigma | at least 60 mV | 547.66 mV mean (sf), 7.54 mV sigma (fast), 517.48 mV | extracted column | CI f3665e9 | met |
-| Read-1 distance, mean less 4 sigma | at least 60 mV | 483.03 mV mean (slow), 7.60 mV sigma (fast), 452.61 mV | extracted column | CI f3665e9 | met |
+| Read-1 distance, mean less 4 sigma | at least 60 mV | 483.03 mV mean (slow), 7.60 mV sigma (fast), 452.61 mV | extracted column with HI stand-ins, above the whole macro's | CI f3665e9 | met |
 | All-0 read energy over all-1 read energy (typical) | at most 60% | 15.6% (0.184 pJ over 1.179 pJ) | extracted column | doc_macro | met |
 | Average energy per access (typical) | at most 1 pJ | 0.728 pJ, the mean write over the published mix (mean read 0.447 pJ) | model, extracted column | doc_macro | met |
 | Model against transistors, 64-access energy (typical) | within 10% | 1.5% (78.12 pJ against 79.27 pJ of CI f3665e9) | model; extracted column | doc_macro | met |
@@ -135,7 +135,7 @@ The figures below come from the whole sign-off run of CI on commit f3665e9 (name
 | N+ beyond 20 um of a substrate tie (LU.b) | 0 | 0 | drawn column | CI f3665e9 | met |
 | Wide-metal spacing | 0 | 0 | drawn column | CI f3665e9 | met |
 | Wiring of a sense amplifier inner net | at most 3 fF | 2.72 fF | drawn column | CI f3665e9 | met |
-| 0->0 over 0->1 write energy (stretch) | at most 20% | 5.34% at fast, 0.79% at typical | extracted column | CI f3665e9 | met |
+| 0->0 over 0->1 write energy, one column (stretch) | at most 20% | 5.34% at fast, 0.79% at typical | extracted column | CI f3665e9 | met for one column, missed for a whole word (21.7%, model, typical, doc_macro) |
 | Array leakage at fast (stretch) | at most 0.5 uA | 3.25 uA | extracted column | CI f3665e9 | unmet, pending |
 
 The read-0 and read-1 distances and the 0->1 write margin are rows of the project's own configuration, with the limits of the specification's sense margin and 1->0 write margin. The energy model runs its own column, periphery, decoder and leakage benches at the corner (model/), and its per-event figures, against the budget of the plan, are given in the datasheet (doc/datasheet.rst), section 5.
