@@ -1315,3 +1315,31 @@ Fix
    same change: WWLEN decoded from the registered phase. Applied to a copy
    of the project, ``make logic`` and the controller testbench reported
    2,133 failures, WWLEN high in write P3.
+
+10 Sign-off runs
+================
+
+10.1 Whole-array runs past their time-out
+-----------------------------------------
+
+Symptom
+   CI on commit 1d9c389, on a clean clone, ended SIGNOFF FAIL for the
+   macro and the bank. macro_pattern at typical, fast and slow and
+   bank_pattern at typical were stopped at their 45-minute time-out, so
+   the pattern, energy ratio, WSB dip and model error rows had no value.
+   Every goal that was measured was that of CI 743f2c5. The whole run
+   took 65.8 min and 450.7 CPU-min, against 36.9 min and 254.4 CPU-min on
+   743f2c5.
+
+Cause
+   The machine was slower. bank_decoder took 430 s and 458 s of analysis
+   at slow and fast against 258 s a corner in CI 743f2c5, and bank_sense
+   35.4 min against 17.0 min, 1.7 to 2.1 times as long. macro_pattern at
+   sf and fs ended after 42 and 44 min, so the three others and
+   bank_pattern, whose runs are the longest, passed 45 min.
+
+Fix
+   signoff/nosdl.toml and signoff/bank.toml set patience = 2, which
+   doubles every time-out. No circuit, bench or limit changed. This
+   shortens nothing, so on such a machine CI stays above the project's
+   bounds of 45 min and 260 CPU-min, as the run on 1d9c389 already was.
